@@ -1,0 +1,50 @@
+BUILD   := build
+CELLS   := kunoff_bias kunoff_stage1 kunoff_stage2 kunoff_dac_ref kunoff_dac_msb \
+           kunoff_dac_mid kunoff_dac_unit kunoff_comparator kunoff_ctrl
+BENCHES := cal wake ac sleep startup noise
+CORNER  ?= typ
+CONFIG  := signoff/kunoff.toml
+
+XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
+COSIM    := $(BUILD)/verilator/kunoff_search_cosim.so
+RTL      := sim/kunoff_search_cosim.v rtl/kunoff_search.sv sim/sg13g2_slgcp_1.v
+
+.PHONY: all netlists cosim lint test signoff $(BENCHES) clean
+
+all: netlists cosim
+
+# NETLISTS
+# xschem wants a writable ~/.xschem, so it gets a home of its own under build/.
+netlists: $(NETLISTS)
+
+$(BUILD)/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(BUILD)/xschem $(BUILD)/home/.xschem
+	HOME=$(abspath $(BUILD)/home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD)/xschem $< > $(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "no netlist for $*, see $(BUILD)/xschem/$*.log"; exit 1; }
+
+# SEARCH BLOCK FOR D_COSIM
+cosim: $(COSIM)
+
+$(COSIM): $(RTL)
+	rm -rf $(BUILD)/verilator && mkdir -p $(BUILD)/verilator
+	cd $(BUILD)/verilator && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
+	@test -f $@ || { echo "vlnggen failed, see $(BUILD)/verilator/vlnggen.log"; exit 1; }
+
+lint:
+	verilator --lint-only -Wall $(RTL)
+
+# TESTS
+test: lint all
+	tclsh tests/test_settle.tcl
+
+# BENCHES, ONE CORNER
+$(BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

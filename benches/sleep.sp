@@ -1,0 +1,72 @@
+kunoff supply current asleep with the clock running
+.include ../spice/kunoff_core.sp
+.include ../spice/kunoff_dac.sp
+.param vdd=1.2
+.option method=gear reltol=1e-4
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* CLOCK AND CONTROL
+* The clock keeps running at 10 MHz. EN falls at 1 us and the current is averaged
+* from 3 to 5 us, once the bias and the gate lines have discharged.
+vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclock clock_source clk_pad 50
+ven en_pad 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
+vcmp_en cmp_en 0 0
+
+* INPUT
+vcommon common 0 0.75
+rsource_p common inp 1k
+rsource_n common inn 1k
+
+* HELD CODE 1706, STATIC LINES
+vmsb0 msb0 0 {vdd}
+vmsb1 msb1 0 {vdd}
+vmsb2 msb2 0 {vdd}
+vmsb3 msb3 0 {vdd}
+vmsb4 msb4 0 {vdd}
+vmsb5 msb5 0 {vdd}
+vmsb6 msb6 0 {vdd}
+vmsb7 msb7 0 {vdd}
+vmsb8 msb8 0 {vdd}
+vmsb9 msb9 0 {vdd}
+vmsb10 msb10 0 {vdd}
+vmsb11 msb11 0 {vdd}
+vmsb12 msb12 0 {vdd}
+vmsb13 msb13 0 0
+vmsb14 msb14 0 0
+vmid0 mid0 0 {vdd}
+vmid1 mid1 0 {vdd}
+vmid2 mid2 0 {vdd}
+vmid3 mid3 0 {vdd}
+vmid4 mid4 0 {vdd}
+vmid5 mid5 0 0
+vmid6 mid6 0 0
+vmid7 mid7 0 0
+vmid8 mid8 0 0
+vmid9 mid9 0 0
+vmid10 mid10 0 0
+vmid11 mid11 0 0
+vmid12 mid12 0 0
+vmid13 mid13 0 0
+vmid14 mid14 0 0
+vlsb0 lsb0 0 0
+vlsb1 lsb1 0 {vdd}
+vlsb2 lsb2 0 0
+
+* CHANNEL
+xdut vdd 0 inp inn outp outn clk_pad en_pad msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5
++ msb4 msb3 msb2 msb1 msb0 mid14 mid13 mid12 mid11 mid10 mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2
++ mid1 mid0 lsb2 lsb1 lsb0 cmp_en cmp kunoff_core
+cload_p outp 0 1p
+cload_n outn 0 1p
+
+.control
+save i(vsupply)
+tran 1n 5u
+meas tran idd avg i(vsupply) from=3u to=5u
+let idd_ua = abs(idd) * 1e6
+print idd_ua
+.endc
+.end

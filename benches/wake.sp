@@ -1,0 +1,64 @@
+kunoff wake with the held code
+.include ../spice/kunoff.sp
+.include ../spice/kunoff_core.sp
+.include ../spice/kunoff_dac.sp
+.param vdd=1.2 vos=0.008
+.option method=gear reltol=1e-4
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* INPUT
+* 0.75 V common mode and the offset, 1 kOhm a side. The .noise run sees the dc
+* values (no offset), the transient sees the offset and a seeded noise source
+* whose size the control block takes from that .noise run.
+vcommon common 0 0.75
+voffset offset common dc 0 pwl(0 {vos/2})
+vnoise_in sense offset dc 0
+bnoise noisy sense v=v(unit_noise)*v(noise_scale)
+vunit_noise unit_noise 0 dc 0 trrandom(2 10n 0 1 0)
+vnoise_scale noise_scale 0 dc 0
+rsource_p noisy inp 1k
+vreturn common_n common dc 0 pwl(0 {-vos/2})
+rsource_n common_n inn 1k
+
+* CLOCK AND CONTROL
+* EN is high for the .noise operating point. In the transient it rises at 1 us
+* for the calibration, falls at 11 us for 4 us of sleep, and rises again with CAL low.
+vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
+rclock clock_source clk 50
+ven en 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd} 11u {vdd} 11.001u 0 15u 0 15.001u {vdd})
+vreset rst_n 0 dc 0 pulse(0 {vdd} 0.5u 1n 1n 1 2)
+vcal cal 0 0
+vavg avg 0 {vdd}
+
+* CHANNEL
+xdut vdd 0 inp inn outp outn clk rst_n en cal avg lock ovr code10 code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 kunoff
+cload_p outp 0 1p
+cload_n outn 0 1p
+
+.control
+save v(outp) v(outn) v(lock) v(en) v(vdd)
+
+* noise density at 1 MHz, referred to the input, at mid-scale with no offset
+noise v(outp,outn) vnoise_in dec 10 100k 10meg
+setplot noise1
+let noise_density = inoise_spectrum[10]
+let noise_sigma = noise_density / sqrt(2 * 10n)
+print noise_density noise_sigma
+set noise_value = $&noise_sigma
+alter vnoise_scale = $noise_value
+
+tran 1n 20u
+let half = v(vdd)[0] / 2
+meas tran locked when v(lock)=$&half rise=1
+meas tran relocked when v(lock)=$&half rise=2
+let lock_us = (locked - 1u) * 1e6
+let relock_us = (relocked - 15u) * 1e6
+print lock_us relock_us
+let vdiff = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.dat v(en) vdiff
+.endc
+.end

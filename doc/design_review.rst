@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. "Not yet" marks a cover whose part comes later, and each of those stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - After sleep the DAC gate line (6 to 15 pF against a 10 uA reference) needs 0.8 to 1.5 us at the slow corner, so the first SAR trials are strobed on a slewing line and a +8 mV wake misses 2 us.
+     - serious
+     - Stage1's load drop is 0.25 to 0.45 V, so the DAC sources run near gm/Id of 10 with about 30 um2 each (a 5 pF line). The 15 uA reference runs at the cells' current density, and WAKE_CYCLES covers the line as well as the bias.
+     - ``wake_time`` and ``cal_lock_time`` at the slow corner, and ``dac_settle_us`` of the startup bench, whose bias carries the reference and every DAC cell.
+   * - R2
+     - The chain's noise (about 2.4 mV rms at the comparator) was left out of the residual budget, and a noiseless transient cannot show it. A code locked at the fourth reversal came to 17.9 mV at 3 sigma.
+     - serious
+     - AVG is high in every bench, so the 16-decision mean is locked. The cal and wake benches add a seeded input source whose density is taken from a ``.noise`` run of the same circuit at the same corner.
+     - ``cal_residual`` and ``cal_corners``, with ``output_mv`` of the noise bench beside them. ``model_sweep`` with noise: not yet.
+   * - R3
+     - The input-referred DAC range and LSB grow with temperature, up to 2.7 mV an LSB at the fast corner in strong inversion, which broke the residual budget there.
+     - serious
+     - The bias and stage1 stay in weak to moderate inversion, and the DAC reference is flat over temperature (see S1), so the range no longer follows temperature. The budget takes 2.0 mV an LSB at the fast corner.
+     - ``cal_residual`` at the fast corner. The range at each corner printed by the model bench: not yet.
+   * - R4
+     - Asleep both outputs sit at VDD, so a first-entry wake measure read 0 us while the output later ran to a rail, and LOCK rose before the output settled.
+     - serious
+     - ``settle_us`` is the last exit from the 15 mV band around the mean of the last 0.5 us before sleep, in a window of at least 4 us that fails when the output ends outside the band. LOCK waits WAKE_HELD clocks on a held-code wake.
+     - ``wake_time``, and ``tests/test_settle.tcl``, which feeds the measure a waveform that starts in the band, leaves it and returns, and garbled or short ones that must fail.
+   * - R5
+     - With CLK running while asleep, the search block's flops and the CLK receiver draw 15 to 20 uA against 3 uA, which a bench of kunoff_core alone would not show.
+     - serious
+     - kunoff_ctrl gates its CLK receiver with EN, and every flop of the search block but the synchronisers sits behind the kit's clock gate.
+     - ``supply_asleep`` with CLK running at 10 MHz. The flow's power figure for the logic asleep: not yet.
+   * - R6
+     - At the comparator's input common mode the PMOS pair carries almost none of its current, so gain and offset planned on both pairs were wrong, and the folded branch moved the output common mode with corner.
+     - serious
+     - Gain, offset and current rest on the NMOS pair, the folded branches carry fixed currents of their own, and the PMOS pair only serves during saturated steps.
+     - ``cal_corners``, and ``benches/comparator.sp``. The comparator's own analog configuration: not yet.
+   * - R7
+     - With an offset beyond the DAC range the SAR ends at a rail, no reversal comes, and LOCK never rises.
+     - minor
+     - The code is clamped at 0 and 2047, and two decisions in a row beyond a rail lock there with OVR.
+     - The logic bench and the model at +-20 mV: not yet.
+   * - R8
+     - A 60 ns EN low pulse between two clock rises resets the analog blocks while the synchroniser misses it, so LOCK stays high over a dead channel.
+     - minor
+     - EN low clears the first synchroniser pair at once and masks LOCK.
+     - A logic bench case with a 60 ns pulse: not yet.
+   * - R9
+     - A single 45 ns pole settles a 512-LSB step to 2 LSB in 249.5 ns of a 250 ns window, with no margin for stage1's own pole.
+     - minor
+     - The rule is 3 LSB at the strobe with every pole counted, and the linear phase absorbs the rest.
+     - ``cal_lock_time`` at the slow corner.
+   * - R10
+     - The first ripple bench had no supply path and no noise, so it read 0 whatever the supply rejection was.
+     - minor
+     - The model takes supply coefficients and noise from block runs, and starts each repeated calibration at another ripple phase.
+     - ``ripple_spread``: not yet.
+   * - S1
+     - The DAC current followed a PTAT bias while gm1 stays flat, so a held correction of 8 mV moved by 0.33 %/K, about 2.7 mV/K at the output, and a wake 6 C away from the calibration missed 15 mV with LOCK high.
+     - serious
+     - The bias feeds the DAC reference a temperature-flat current over rppd (PTAT plus VGS/R), so Idac/gm1 stays flat.
+     - A wake run on a code calibrated at another temperature: not yet.
+   * - S2
+     - The binding residual row asks for the extracted comparator in the channel, but only the comparator alone was to be run after layout, so 5 mV of layout offset would pass unseen.
+     - serious
+     - The comparator's analog configuration will run the whole cal bench with its extracted netlist at both offsets, every corner and five samples, held to 15 mV, and ``cal_residual`` stays pending until then.
+     - Not yet.
+   * - S3
+     - EN's asynchronous clear reached the state and code flops directly, so an EN fall at the edge that ends a search could store a mix of old and new code bits as a locked code.
+     - serious
+     - EN low clears the first synchroniser pair and masks LOCK at once, and the state logic and the clock gate see EN only through a second clocked pair.
+     - The logic bench: not yet.
+   * - S4
+     - With only EN's synchroniser clocked in sleep, a CAL that fell while asleep was still seen high at the wake, and a held-code wake started a new search.
+     - minor
+     - CAL's synchroniser is clocked through sleep together with EN's.
+     - This sequence in the logic bench: not yet.

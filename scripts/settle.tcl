@@ -1,0 +1,208 @@
+#!/usr/bin/env tclsh
+# Settling after an enable edge, read from an ngspice wrdata file written with
+# wr_singlescale and wr_vecnames.
+#
+#   tclsh scripts/settle.tcl wake FILE     wake with the held code
+#   tclsh scripts/settle.tcl startup FILE  bias current after EN
+
+namespace eval settle {}
+
+# READING
+proc settle::read_table {path names} {
+    if {![file readable $path]} {
+        error "no waveform file $path"
+    }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] < 3} {
+        error "$path holds no waveform"
+    }
+
+    set header [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns {}
+    foreach name $names {
+        set index [lsearch -exact $header $name]
+        if {$index < 0} {
+            error "$path has no column $name (it has: $header)"
+        }
+        lappend columns $index
+    }
+
+    set table [dict create]
+    foreach name $names { dict set table $name {} }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        incr row
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != [llength $header]} {
+            error "$path line $row has [llength $words] fields, not [llength $header]"
+        }
+        foreach name $names index $columns {
+            set word [lindex $words $index]
+            if {![string is double -strict $word] || [string match -nocase *nan* $word] || [string match -nocase *inf* $word]} {
+                error "$path line $row: '$word' is not a number"
+            }
+            dict lappend table $name $word
+        }
+    }
+
+    set times [dict get $table [lindex $names 0]]
+    set previous -inf
+    foreach time $times {
+        if {$time < $previous} {
+            error "$path: time runs backwards at $time"
+        }
+        set previous $time
+    }
+    return $table
+}
+
+# EDGES AND WINDOWS
+# Times at which a signal crosses the level, rising or falling, interpolated.
+proc settle::crossings {times values level direction} {
+    set found {}
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set before [lindex $values [expr {$i - 1}]]
+        set after [lindex $values $i]
+        set rising [expr {$before < $level && $after >= $level}]
+        set falling [expr {$before >= $level && $after < $level}]
+        if {($direction eq "rise" && $rising) || ($direction eq "fall" && $falling)} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set t1 [lindex $times $i]
+            lappend found [expr {$t0 + ($t1 - $t0) * ($level - $before) / double($after - $before)}]
+        }
+    }
+    return $found
+}
+
+# Time average over [start, stop], trapezoidal.
+proc settle::mean {times values start stop} {
+    if {$stop <= $start || $start < [lindex $times 0] || $stop > [lindex $times end]} {
+        error "the window $start to $stop lies outside the waveform"
+    }
+    set area 0.0
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t0 [lindex $times [expr {$i - 1}]]
+        set t1 [lindex $times $i]
+        set low [expr {max($t0, $start)}]
+        set high [expr {min($t1, $stop)}]
+        if {$high <= $low} continue
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        set slope [expr {($v1 - $v0) / ($t1 - $t0)}]
+        set a [expr {$v0 + $slope * ($low - $t0)}]
+        set b [expr {$v0 + $slope * ($high - $t0)}]
+        set area [expr {$area + 0.5 * ($a + $b) * ($high - $low)}]
+    }
+    return [expr {$area / ($stop - $start)}]
+}
+
+# The last instant after start at which the signal is outside reference +- band,
+# as a time from start. The signal must end inside the band.
+proc settle::last_exit {times values start reference band} {
+    if {abs([lindex $values end] - $reference) > $band} {
+        error "the signal ends outside the band: [lindex $values end] against $reference +- $band"
+    }
+    set last $start
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 <= $start} continue
+        set v0 [lindex $values [expr {$i - 1}]]
+        set v1 [lindex $values $i]
+        set t0 [lindex $times [expr {$i - 1}]]
+        set outside0 [expr {abs($v0 - $reference) > $band}]
+        set outside1 [expr {abs($v1 - $reference) > $band}]
+        if {$outside0 && !$outside1} {
+            set edge [expr {$v0 > $reference ? $reference + $band : $reference - $band}]
+            set t [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
+            set last [expr {max($last, $t)}]
+        } elseif {$outside1} {
+            set last [expr {max($last, $t1)}]
+        }
+    }
+    return [expr {$last - $start}]
+}
+
+# MEASURES
+proc settle::threshold {values} {
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high - $low < 0.5} {
+        error "EN never swings: it stays between $low and $high V"
+    }
+    return [expr {0.5 * ($low + $high)}]
+}
+
+# Wake: the calibrated value is the mean over the last 0.5 us before EN falls,
+# the band is +-15 mV, and the window after EN's next rise must last 4 us.
+proc settle::wake {path} {
+    set table [read_table $path {time v(en) vdiff}]
+    set times [dict get $table time]
+    set enable [dict get $table v(en)]
+    set output [dict get $table vdiff]
+    set level [threshold $enable]
+
+    set falls [crossings $times $enable $level fall]
+    if {[llength $falls] == 0} {
+        error "EN never falls, so no calibrated value is taken"
+    }
+    set sleep [lindex $falls end]
+    set rises {}
+    foreach rise [crossings $times $enable $level rise] {
+        if {$rise > $sleep} { lappend rises $rise }
+    }
+    if {[llength $rises] == 0} {
+        error "EN never rises after it falls at $sleep s"
+    }
+    set wake [lindex $rises 0]
+    if {[lindex $times end] - $wake < 4e-6} {
+        error "the window after the wake is [expr {([lindex $times end] - $wake) * 1e6}] us, under 4 us"
+    }
+
+    set calibrated [mean $times $output [expr {$sleep - 0.5e-6}] $sleep]
+    set settle [last_exit $times $output $wake $calibrated 0.015]
+    return [list settle_us [expr {$settle * 1e6}] calibrated_mv [expr {$calibrated * 1e3}]]
+}
+
+# Start-up: each final current is the mean over the last 1 us, and time runs
+# from EN's last rise. The bias must come within 2 % and the DAC within 0.5 %.
+proc settle::startup {path} {
+    set table [read_table $path {time v(en) ibias idac}]
+    set times [dict get $table time]
+    set enable [dict get $table v(en)]
+    set level [threshold $enable]
+
+    set rises [crossings $times $enable $level rise]
+    if {[llength $rises] == 0} {
+        error "EN never rises"
+    }
+    set start [lindex $rises end]
+    set result {}
+    foreach {column band name} {ibias 0.02 settle_us idac 0.005 dac_settle_us} {
+        set current [dict get $table $column]
+        set final [mean $times $current [expr {[lindex $times end] - 1e-6}] [lindex $times end]]
+        if {abs($final) < 1e-9} {
+            error "$column ends at [expr {$final * 1e6}] uA, so it never started"
+        }
+        set settle [last_exit $times $current $start $final [expr {$band * abs($final)}]]
+        lappend result $name [expr {$settle * 1e6}]
+    }
+    return $result
+}
+
+# MAIN
+if {[info script] eq $::argv0} {
+    if {[llength $argv] != 2 || [lindex $argv 0] ni {wake startup}} {
+        puts stderr "usage: tclsh settle.tcl wake|startup FILE"
+        exit 2
+    }
+    lassign $argv kind path
+    if {[catch {settle::$kind $path} result]} {
+        puts stderr "settle: $result"
+        exit 1
+    }
+    foreach {name value} $result {
+        puts [format "%s = %.6g" $name $value]
+    }
+}

@@ -1,0 +1,145 @@
+#!/usr/bin/env tclsh
+# Known-answer tests of scripts/settle.tcl on waveforms made here.
+
+source [file join [file dirname [info script]] .. scripts settle.tcl]
+
+set passed 0
+set failed 0
+set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] settle_test_[pid]]
+file mkdir $folder
+
+proc check {name condition detail} {
+    global passed failed
+    if {$condition} {
+        incr passed
+        puts "pass $name"
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc expect_error {name script pattern} {
+    set code [catch {uplevel 1 $script} message]
+    check $name [expr {$code == 1 && [string match -nocase $pattern $message]}] "got code $code: $message"
+}
+
+# Piecewise-linear waveform sampled every step, written as wrdata does.
+proc pwl_at {points t} {
+    set previous [lindex $points 0]
+    foreach point [lrange $points 1 end] {
+        lassign $previous t0 v0
+        lassign $point t1 v1
+        if {$t <= $t1} {
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+        set previous $point
+    }
+    return [lindex $previous 1]
+}
+
+proc write_wave {path names stop step args} {
+    set handle [open $path w]
+    puts $handle [join $names " "]
+    for {set i 0} {$i * $step <= $stop + 1e-15} {incr i} {
+        set t [expr {$i * $step}]
+        set row [list [format %.9e $t]]
+        foreach points $args {
+            lappend row [format %.9e [pwl_at $points $t]]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+
+set enable {{0 0} {1e-6 0} {1.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {9e-6 0} {9.001e-6 1.2} {15e-6 1.2}}
+
+# WAKE: starts in the band, leaves it and returns
+set path [file join $folder wake_return.dat]
+write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable \
+    {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}}
+set result [settle::wake $path]
+set expected [expr {(10.2e-6 + 0.2e-6 * (0.1 - 0.018) / 0.097 - 9.0005e-6) * 1e6}]
+check wake_return [expr {abs([dict get $result settle_us] - $expected) < 0.005}] "settle_us [dict get $result settle_us], expected $expected"
+check wake_calibrated [expr {abs([dict get $result calibrated_mv] - 3.0) < 0.01}] "calibrated_mv [dict get $result calibrated_mv]"
+
+# WAKE: two excursions, the later one decides whatever their sizes
+set path [file join $folder wake_big_first.dat]
+write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable \
+    {{0 0} {9.2e-6 0} {9.3e-6 0.3} {9.4e-6 0} {11.0e-6 0} {11.1e-6 -0.02} {11.3e-6 -0.02} {11.4e-6 0} {15e-6 0}}
+set late [expr {(11.3e-6 + 0.1e-6 * 0.005 / 0.02 - 9.0005e-6) * 1e6}]
+set result [settle::wake $path]
+check wake_big_first [expr {abs([dict get $result settle_us] - $late) < 0.005}] "settle_us [dict get $result settle_us], expected $late"
+
+set path [file join $folder wake_big_last.dat]
+write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable \
+    {{0 0} {9.2e-6 0} {9.3e-6 -0.02} {9.4e-6 0} {11.0e-6 0} {11.1e-6 0.3} {11.3e-6 0.3} {11.4e-6 0} {15e-6 0}}
+set late [expr {(11.3e-6 + 0.1e-6 * (0.3 - 0.015) / 0.3 - 9.0005e-6) * 1e6}]
+set result [settle::wake $path]
+check wake_big_last [expr {abs([dict get $result settle_us] - $late) < 0.005}] "settle_us [dict get $result settle_us], expected $late"
+
+# WAKE: a glitch before the wake does not count
+set path [file join $folder wake_before.dat]
+write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable \
+    {{0 0} {6e-6 0} {6.1e-6 0.5} {8e-6 0.5} {8.1e-6 0} {15e-6 0}}
+set result [settle::wake $path]
+check wake_before [expr {[dict get $result settle_us] == 0}] "settle_us [dict get $result settle_us]"
+
+# WAKE: faults that must stop the measure
+set path [file join $folder wake_ends_out.dat]
+write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable {{0 0} {14e-6 0} {14.5e-6 0.05} {15e-6 0.05}}
+expect_error wake_ends_outside {settle::wake $path} "*ends outside*"
+
+set path [file join $folder wake_short.dat]
+write_wave $path {time v(en) vdiff} 12e-6 1e-9 $enable {{0 0} {12e-6 0}}
+expect_error wake_short_window {settle::wake $path} "*under 4 us*"
+
+set path [file join $folder wake_no_sleep.dat]
+write_wave $path {time v(en) vdiff} 15e-6 1e-9 {{0 0} {1e-6 0} {1.001e-6 1.2} {15e-6 1.2}} {{0 0} {15e-6 0}}
+expect_error wake_no_sleep {settle::wake $path} "*never falls*"
+
+set path [file join $folder wake_garbled.dat]
+write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable {{0 0} {15e-6 0}}
+set handle [open $path]
+set text [read $handle]
+close $handle
+set handle [open $path w]
+puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 garbled\n"]
+close $handle
+expect_error wake_garbled {settle::wake $path} "*not a number*"
+
+set path [file join $folder wake_column.dat]
+write_wave $path {time v(en) v(outp)} 15e-6 1e-9 $enable {{0 0} {15e-6 0}}
+expect_error wake_missing_column {settle::wake $path} "*no column vdiff*"
+
+expect_error wake_missing_file {settle::wake [file join $folder absent.dat]} "*no waveform file*"
+
+# STARTUP: exponential approach, within 2 % after tau ln 50 and 0.5 % after tau ln 200
+set path [file join $folder startup.dat]
+set handle [open $path w]
+puts $handle "time v(en) ibias idac"
+for {set i 0} {$i <= 8000} {incr i} {
+    set t [expr {$i * 1e-9}]
+    set enable_level [expr {$t < 2e-6 ? 0.0 : 1.2}]
+    set bias [expr {$t < 2e-6 ? 0.0 : 10e-6 * (1 - exp(-($t - 2e-6) / 0.2e-6))}]
+    set dac [expr {$t < 2e-6 ? 0.0 : 3e-6 * (1 - exp(-($t - 2e-6) / 0.3e-6))}]
+    puts $handle [format "%.9e %.9e %.9e %.9e" $t $enable_level $bias $dac]
+}
+close $handle
+set result [settle::startup $path]
+set expected [expr {0.2 * log(50)}]
+check startup_settle [expr {abs([dict get $result settle_us] - $expected) < 0.01}] "settle_us [dict get $result settle_us], expected $expected"
+set expected [expr {0.3 * log(200)}]
+check startup_dac_settle [expr {abs([dict get $result dac_settle_us] - $expected) < 0.01}] "dac_settle_us [dict get $result dac_settle_us], expected $expected"
+
+set path [file join $folder startup_dead.dat]
+write_wave $path {time v(en) ibias idac} 8e-6 1e-9 {{0 0} {2e-6 0} {2.001e-6 1.2} {8e-6 1.2}} {{0 0} {8e-6 0}} {{0 0} {2e-6 0} {3e-6 1e-6} {8e-6 1e-6}}
+expect_error startup_never_starts {settle::startup $path} "*never started*"
+
+# MEAN: known answer
+set average [settle::mean {0 1 2} {0 1 2} 0.5 1.5]
+check mean_ramp [expr {abs($average - 1.0) < 1e-12}] "mean of a ramp is $average"
+
+file delete -force $folder
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
