@@ -2,7 +2,7 @@ kunoff calibration from enable to lock
 .include ../spice/kunoff.sp
 .include ../spice/kunoff_core.sp
 .include ../spice/kunoff_dac.sp
-.param vdd=1.2 vos=0.008
+.param vos=0.008
 .option method=gear reltol=1e-4
 
 * SUPPLY

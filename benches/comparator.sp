@@ -1,23 +1,23 @@
 kunoff comparator and control, decisions, timing and supply current
+.include ../build/xschem/kunoff_comparator.spice
+.include ../build/xschem/kunoff_ctrl.spice
 .param vdd=1.2
-.param cm_drop=0.22
-.param low_level=0.40
+.param big=50m small=0.15m saturated=0.40
+.option method=gear reltol=1e-4
 
 * SUPPLIES
 VDDC vddc 0 {vdd}
 VDDK vddk 0 {vdd}
 
 * PADS
-* CLK_PAD rises at 100 ns plus whole periods. EN_PAD rises mid-cycle and falls
-* at 6.53 us, after the last decision window, while CLK_PAD keeps running.
+* CLK_PAD rises at 100 ns plus whole periods and keeps running after EN_PAD
+* falls at 6.53 us.
 VCLK clk_src 0 PULSE(0 {vdd} 100n 1n 1n 49n 100n)
 RCLK clk_src clk_pad 50
 VEN en_src 0 PWL(0 0 230n 0 233n {vdd} 6530n {vdd} 6533n 0)
 REN en_src en_pad 100
 
 XCTRL vddc 0 clk_pad en_pad clk en enb kunoff_ctrl
-
-* load on EN and ENB from the bias, DAC reference and switches
 CEN en 0 250f
 CENB enb 0 250f
 
@@ -26,112 +26,160 @@ CENB enb 0 250f
 GICMP icmp 0 en 0 {10u/vdd}
 
 * INPUTS
-* Decision window k starts at 1 us + k 500 ns on a CLK rise. CMP_EN is high
-* for its last two cycles, so the first strobe is at 350 ns and the second at
-* 450 ns into the window. The differential input alternates in sign, so a
-* strobe in a disabled cycle flips CMP early. Windows 6 and 7 pull both
-* inputs down to low_level.
-VCM cm 0 {vdd-cm_drop}
-VLOW cm_low cm PWL(0 0 4000n 0 4001n {low_level-vdd+cm_drop} 5000n {low_level-vdd+cm_drop} 5001n 0)
-VDP inp_src cm_low PWL(0 0.05 1500n 0.05 1501n -0.05 2000n -0.05 2001n 0.5m 2500n 0.5m 2501n -0.5m
-+ 3000n -0.5m 3001n 0.15m 3500n 0.15m 3501n -0.15m 4000n -0.15m 4001n 0.05 4500n 0.05 4501n -0.05
-+ 5000n -0.05 5001n 0.15m 5500n 0.15m 5501n -0.15m)
-VDN inn_src cm_low PWL(0 -0.05 1500n -0.05 1501n 0.05 2000n 0.05 2001n -0.5m 2500n -0.5m 2501n 0.5m
-+ 3000n 0.5m 3001n -0.15m 3500n -0.15m 3501n 0.15m 4000n 0.15m 4001n -0.05 4500n -0.05 4501n 0.05
-+ 5000n 0.05 5001n -0.15m 5500n -0.15m 5501n 0.15m)
-RSP inp_src inp 40k
-RSN inn_src inn 40k
+* Decision window k starts at 1 us + k 500 ns on a CLK rise, and the input
+* steps 1 ns later. The sign alternates from window to window, so a strobe
+* outside CMP_EN shows as an early flip.
+*   k      0, 1       2, 3        4, 5        6, 7        8, 9
+*   cm     vdd-0.22   vdd-0.30    vdd-0.15    saturated   vdd-0.22
+*   diff   +-big      +-small     +-small     +-big       +-small
+VCM cm 0 PWL(0 {vdd-0.22} 2000n {vdd-0.22} 2001n {vdd-0.30} 3000n {vdd-0.30} 3001n {vdd-0.15}
++ 4000n {vdd-0.15} 4001n {saturated} 5000n {saturated} 5001n {vdd-0.22})
+VHP inp_src cm PWL(0 {big/2} 1500n {big/2} 1501n {-big/2} 2000n {-big/2} 2001n {small/2}
++ 2500n {small/2} 2501n {-small/2} 3000n {-small/2} 3001n {small/2} 3500n {small/2} 3501n {-small/2}
++ 4000n {-small/2} 4001n {big/2} 4500n {big/2} 4501n {-big/2} 5000n {-big/2} 5001n {small/2}
++ 5500n {small/2} 5501n {-small/2})
+VHN cm inn_src PWL(0 {big/2} 1500n {big/2} 1501n {-big/2} 2000n {-big/2} 2001n {small/2}
++ 2500n {small/2} 2501n {-small/2} 3000n {-small/2} 3001n {small/2} 3500n {small/2} 3501n {-small/2}
++ 4000n {-small/2} 4001n {big/2} 4500n {big/2} 4501n {-big/2} 5000n {-big/2} 5001n {small/2}
++ 5500n {small/2} 5501n {-small/2})
+
+* stage2 output impedance and load
+RSP inp_src inp 25k
+RSN inn_src inn 25k
 CSP inp 0 1p
 CSN inn 0 1p
 
-VCE cmp_en 0 PWL(0 0
-+ 1302n 0 1302.5n {vdd} 1502n {vdd} 1502.5n 0 1802n 0 1802.5n {vdd} 2002n {vdd} 2002.5n 0
-+ 2302n 0 2302.5n {vdd} 2502n {vdd} 2502.5n 0 2802n 0 2802.5n {vdd} 3002n {vdd} 3002.5n 0
-+ 3302n 0 3302.5n {vdd} 3502n {vdd} 3502.5n 0 3802n 0 3802.5n {vdd} 4002n {vdd} 4002.5n 0
-+ 4302n 0 4302.5n {vdd} 4502n {vdd} 4502.5n 0 4802n 0 4802.5n {vdd} 5002n {vdd} 5002.5n 0
-+ 5302n 0 5302.5n {vdd} 5502n {vdd} 5502.5n 0 5802n 0 5802.5n {vdd} 6002n {vdd} 6002.5n 0)
+* CMP_EN is high for the last two cycles of each window, as from the search
+* logic, so the strobes fall at 350 ns and 450 ns into the window.
+VCE cmp_en 0 PULSE(0 {vdd} 1302n 0.5n 0.5n 199.5n 500n)
 
 XCMP vddk 0 inp inn clk cmp_en en icmp cmp kunoff_comparator
 CCMP cmp 0 10f
 
-.option method=gear reltol=1e-4
-.save v(vddk) v(clk) v(cmp) v(inp) v(inn) v(xcmp.outp) v(xcmp.outn) i(vddk) i(vddc)
+.save v(vddk) v(clk) v(cmp) v(inp) v(inn) v(en) v(xcmp.outp) v(xcmp.outn) i(vddk) i(vddc)
 .tran 0.1n 8.5u
 
 .control
 run
 meas tran supply find v(vddk) at=10n
 let half = supply / 2
-compose window_start values 1000n 1500n 2000n 2500n 3000n 3500n 4000n 4500n 5000n 5500n
 compose expected values 1 0 1 0 1 0 1 0 1 0
+let window = 1u + 500n * vector(10)
+let failures = 0
 
-* DECISION CHECKS
-* CMP must be valid 10 ns after each fall, hold through the next rise and
-* the latch reset, and stay put through the disabled cycles of the next window.
-compose check_offset values 360.5n 405n 449n 460.5n 505n 549n 649n 749n 849n
-let errors = 0
+* DECISIONS
+* CMP is read just before the CLK rise that follows each strobe, and again
+* 300 ns into the next window, before its first strobe.
+compose check_at values 399n 499n 800n
+let wrong = 0
 let k = 0
-while k < 10
+while k lt 10
   let j = 0
-  while j < 9
-    let t_check = window_start[k] + check_offset[j]
+  while j lt 3
+    let t_check = window[k] + check_at[j]
     meas tran cmp_now find v(cmp) at=$&t_check
-    let decision = cmp_now > half
-    if decision ne expected[k]
-      let errors = errors + 1
-      echo "wrong decision in window $&k at $&t_check s"
+    let decision = cmp_now gt half
+    let expect = expected[k]
+    if decision ne expect
+      let wrong = wrong + 1
+      echo "wrong decision: window $&k, t = $&t_check s, cmp = $&cmp_now V"
     end
     let j = j + 1
   end
   let k = k + 1
 end
+meas tran cmp_asleep find v(cmp) at=8400n
+let decision = cmp_asleep gt half
+let expect = expected[9]
+if decision ne expect
+  let wrong = wrong + 1
+  echo "wrong decision: CMP not held while asleep, cmp = $&cmp_asleep V"
+end
+echo "decisions = 31 wrong = $&wrong"
 
-* DECISION DELAY
-* Every first strobe of a window flips CMP, since the input sign alternates.
-let delay_max = 0
+* VALID TIME
+* From the comparator's CLK falling at the first strobe to CMP at mid-supply,
+* in every window whose decision flips CMP.
+let valid_max = 0
 let k = 1
-while k < 10
-  let t_from = window_start[k] + 340n
-  meas tran delay_now trig v(clk) val=$&half fall=1 td=$&t_from targ v(cmp) val=$&half cross=1 td=$&t_from
-  if delay_now > delay_max
-    let delay_max = delay_now
+while k lt 10
+  let t_from = window[k] + 340n
+  let valid_now = -1
+  meas tran valid_now trig v(clk) val=$&half fall=1 td=$&t_from targ v(cmp) val=$&half cross=1 td=$&t_from
+  if valid_now lt 0
+    let failures = failures + 1
+    echo "ERROR: no CMP edge after the strobe in window $&k"
+  else
+    if valid_now gt valid_max
+      let valid_max = valid_now
+    end
   end
   let k = k + 1
 end
 
-* PREAMP GAIN
-* Taken at +-1 mV (windows 2 and 3) just before the first strobe.
-meas tran vod_pos find v(xcmp.outp,xcmp.outn) at=2349n
-meas tran vod_neg find v(xcmp.outp,xcmp.outn) at=2849n
-meas tran vid_pos find v(inp,inn) at=2349n
-meas tran vid_neg find v(inp,inn) at=2849n
+* PREAMP
+* Output just before the first strobe of windows 8 and 9 (+-small at vdd-0.22),
+* and its common mode there and with both inputs at the saturated level.
+let vid = v(inp) - v(inn)
+let vod = v(xcmp.outp) - v(xcmp.outn)
+let voc = (v(xcmp.outp) + v(xcmp.outn)) / 2
+meas tran vod_pos find vod at=5349n
+meas tran vod_neg find vod at=5849n
+meas tran vid_pos find vid at=5349n
+meas tran vid_neg find vid at=5849n
+meas tran voc_normal find voc at=5349n
+meas tran voc_saturated find voc at=4349n
 let gain = (vod_pos - vod_neg) / (vid_pos - vid_neg)
 
 * KICKBACK
-* Differential disturbance at the inputs over the two strobes of window 9
-meas tran kick_pp pp v(inp,inn) from=5845n to=5960n
+* Peak-to-peak at each input through both strobes and the reset between them,
+* with the sources settled (windows 8 and 9).
+let kick_max = 0
+let kick_diff = 0
+let k = 8
+while k lt 10
+  let t_from = window[k] + 345n
+  let t_to = window[k] + 499n
+  meas tran kick_p pp v(inp) from=$&t_from to=$&t_to
+  meas tran kick_n pp v(inn) from=$&t_from to=$&t_to
+  meas tran kick_d pp vid from=$&t_from to=$&t_to
+  if kick_p gt kick_max
+    let kick_max = kick_p
+  end
+  if kick_d gt kick_diff
+    let kick_diff = kick_d
+  end
+  if kick_n gt kick_max
+    let kick_max = kick_n
+  end
+  let k = k + 1
+end
 
 * SUPPLY CURRENT
-* Awake, over the two strobing cycles of window 4. Asleep, with CLK_PAD running.
-meas tran idd_cmp avg i(vddk) from=3302n to=3502n
-meas tran idd_ctrl avg i(vddc) from=3302n to=3502n
+* Awake over windows 8 and 9, asleep from 1 us after EN falls with CLK_PAD running.
+meas tran idd_cmp avg i(vddk) from=5000n to=6000n
+meas tran idd_ctrl avg i(vddc) from=5000n to=6000n
 meas tran sleep_cmp avg i(vddk) from=7500n to=8500n
 meas tran sleep_ctrl avg i(vddc) from=7500n to=8500n
 meas tran clk_asleep max v(clk) from=7000n to=8500n
 
-echo "errors = $&errors"
-let delay_ns = delay_max * 1e9
-echo "delay_ns = $&delay_ns"
-echo "gain = $&gain"
-let kickback_mv = kick_pp * 1e3
-echo "kickback_mv = $&kickback_mv"
+* RESULTS
+let failures = failures + wrong
+let cmp_valid_ns = valid_max * 1e9
+let kickback_mv = kick_max * 1e3
+let kickback_diff_mv = kick_diff * 1e3
 let idd_cmp_ua = -idd_cmp * 1e6
 let idd_ctrl_ua = -idd_ctrl * 1e6
+let idd_ua = idd_cmp_ua + idd_ctrl_ua
 let idd_sleep_ua = -(sleep_cmp + sleep_ctrl) * 1e6
-let clk_asleep_v = clk_asleep
-echo "idd_cmp_ua = $&idd_cmp_ua"
-echo "idd_ctrl_ua = $&idd_ctrl_ua"
+echo "wrong_decisions = $&wrong"
+echo "cmp_valid_ns = $&cmp_valid_ns"
+echo "preamp_gain = $&gain"
+echo "preamp_cm_v = $&voc_normal saturated $&voc_saturated"
+echo "kickback_mv = $&kickback_mv differential $&kickback_diff_mv"
+echo "idd_ua = $&idd_ua comparator $&idd_cmp_ua ctrl $&idd_ctrl_ua"
 echo "idd_sleep_ua = $&idd_sleep_ua"
-echo "clk_asleep_v = $&clk_asleep_v"
+echo "clk_asleep_v = $&clk_asleep"
+echo "failures = $&failures"
 .endc
 .end

@@ -1,7 +1,7 @@
 kunoff held code after a temperature step
 .include ../spice/kunoff_core.sp
 .include ../spice/kunoff_dac.sp
-.param vdd=1.2 vos=0.008
+.param vos=0.008
 .option method=gear reltol=1e-4
 
 * SUPPLY AND CONTROL

@@ -1,7 +1,6 @@
 kunoff supply current asleep with the clock running
 .include ../spice/kunoff_core.sp
 .include ../spice/kunoff_dac.sp
-.param vdd=1.2
 .option method=gear reltol=1e-4
 
 * SUPPLY

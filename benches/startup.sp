@@ -1,6 +1,5 @@
 kunoff bias start-up after a slow supply ramp and after EN
 .include ../spice/kunoff_dac.sp
-.param vdd=1.2
 .option method=gear reltol=1e-4
 
 * SUPPLY AND CONTROL

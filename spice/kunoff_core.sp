@@ -19,10 +19,10 @@ xdac VDD VSS en enb idac MSB14 MSB13 MSB12 MSB11 MSB10 MSB9 MSB8 MSB7 MSB6 MSB5 
 xcomparator VDD VSS OUTP OUTN clk CMP_EN en icmp CMP kunoff_comparator
 
 * WIRE LOADS
-* Estimates for the routes between blocks: the DAC outputs run past 37 cells,
+* Estimates for the routes between blocks. The DAC carries its own output routes,
 * and the bias lines reach every block.
-xwire_s1p s1p VSS cparasitic C=30f
-xwire_s1n s1n VSS cparasitic C=30f
+xwire_s1p s1p VSS cparasitic C=10f
+xwire_s1n s1n VSS cparasitic C=10f
 xwire_outp OUTP VSS cparasitic C=20f
 xwire_outn OUTN VSS cparasitic C=20f
 xwire_vbn vbn VSS cparasitic C=20f
