@@ -33,8 +33,11 @@ xstage1 vdd 0 inp inn s1p s1n vbn vbp kunoff_stage1
 xstage2 vdd 0 s1p s1n outp outn vbn vbp kunoff_stage2
 
 * DAC STAND-IN AND LOADS
-idac_p vdd s1p dc 1.4u pwl(0 0 0.5u 0 0.6u 1.4u)
-idac_n vdd s1n dc 1.4u pwl(0 0 0.5u 0 0.6u 1.4u)
+* The stand-in has a supply of its own, so vsupply sees the bias and the stages
+* alone.
+vdac_supply vdd_dac 0 {vdd}
+idac_p vdd_dac s1p dc 1.4u pwl(0 0 0.5u 0 0.6u 1.4u)
+idac_n vdd_dac s1n dc 1.4u pwl(0 0 0.5u 0 0.6u 1.4u)
 cdac_p s1p 0 60f
 cdac_n s1n 0 60f
 cload_p outp 0 1p
@@ -84,8 +87,7 @@ let idac_settle_us = (idac_in - 0.5u) * 1e6
 print idd_sleep_ua icmp_settle_us idac_settle_us
 
 * IDAC OVER GM1
-* Idac from the sink and gm1 from the operating point of the INP device,
-* at 17, 27 and 37 C for the slope and at -40 and 85 C for the span.
+* Idac from the sink over gm of the INP device from .op, slope from 17 to 37 C.
 option temp=17
 op
 set idac_17 = "$&i(vidac)" gm_17 = "$&@n.xstage1.xminp.nsg13_lv_nmos[gm]"
