@@ -1,7 +1,6 @@
 kunoff comparator and control, decisions, timing and supply current
 .include ../build/xschem/kunoff_comparator.spice
 .include ../build/xschem/kunoff_ctrl.spice
-.param vdd=1.2
 .param big=50m small=0.15m saturated=0.40
 .option method=gear reltol=1e-4
 

@@ -91,13 +91,13 @@ C {lab_pin.sym} 1260 560 0 0 {name=l49 lab=enb}
 C {lab_pin.sym} 1300 560 0 1 {name=l50 lab=VSS}
 T {parks the NMOS cascodes} 1220 610 0 0 0.2 0.2 {}
 T {PREAMP} -60 740 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 860 0 0 {name=MN1 l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 860 0 0 {name=MN1 l=2u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l51 lab=ftn}
 C {lab_pin.sym} 20 890 0 1 {name=l52 lab=tailn}
 C {lab_pin.sym} -20 860 0 0 {name=l53 lab=INP}
 C {lab_pin.sym} 20 860 0 1 {name=l54 lab=VSS}
-T {W L sized for 1.2 mV pair sigma} -60 910 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 320 860 0 0 {name=MN2 l=2u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {48 um2 each, 0.8 mV pair sigma} -60 910 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 320 860 0 0 {name=MN2 l=2u w=24u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 830 0 1 {name=l55 lab=ftp}
 C {lab_pin.sym} 340 890 0 1 {name=l56 lab=tailn}
 C {lab_pin.sym} 300 860 0 0 {name=l57 lab=INN}
@@ -119,12 +119,12 @@ C {lab_pin.sym} 1300 830 0 1 {name=l67 lab=tailp}
 C {lab_pin.sym} 1300 890 0 1 {name=l68 lab=fbp}
 C {lab_pin.sym} 1260 860 0 0 {name=l69 lab=INN}
 C {lab_pin.sym} 1300 860 0 1 {name=l70 lab=VDD}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 860 0 0 {name=MP3 l=2u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 860 0 0 {name=MP3 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 830 0 1 {name=l71 lab=VDD}
 C {lab_pin.sym} 1620 890 0 1 {name=l72 lab=tailp}
 C {lab_pin.sym} 1580 860 0 0 {name=l73 lab=ICMP}
 C {lab_pin.sym} 1620 860 0 1 {name=l74 lab=VDD}
-T {PMOS tail, 2 units} 1540 910 0 0 0.2 0.2 {}
+T {PMOS tail, 1 unit, below the fold sinks} 1540 910 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1120 0 0 {name=MP4 l=2u w=14u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1090 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 20 1150 0 1 {name=l76 lab=ftp}
@@ -147,13 +147,13 @@ C {lab_pin.sym} 980 1090 0 1 {name=l87 lab=ftn}
 C {lab_pin.sym} 980 1150 0 1 {name=l88 lab=outn}
 C {lab_pin.sym} 940 1120 0 0 {name=l89 lab=vcp}
 C {lab_pin.sym} 980 1120 0 1 {name=l90 lab=VDD}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1120 0 0 {name=MN4 l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1280 1120 0 0 {name=MN4 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1300 1090 0 1 {name=l91 lab=fbp}
 C {lab_pin.sym} 1300 1150 0 1 {name=l92 lab=VSS}
 C {lab_pin.sym} 1260 1120 0 0 {name=l93 lab=vbn}
 C {lab_pin.sym} 1300 1120 0 1 {name=l94 lab=VSS}
-T {fold sink, 3 units} 1220 1170 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1120 0 0 {name=MN5 l=2u w=3u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {fold sink, 2 units, low for offset} 1220 1170 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1120 0 0 {name=MN5 l=2u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1090 0 1 {name=l95 lab=fbn}
 C {lab_pin.sym} 1620 1150 0 1 {name=l96 lab=VSS}
 C {lab_pin.sym} 1580 1120 0 0 {name=l97 lab=vbn}
@@ -169,11 +169,11 @@ C {lab_pin.sym} 340 1350 0 1 {name=l103 lab=outn}
 C {lab_pin.sym} 340 1410 0 1 {name=l104 lab=fbn}
 C {lab_pin.sym} 300 1380 0 0 {name=l105 lab=vcn}
 C {lab_pin.sym} 340 1380 0 1 {name=l106 lab=VSS}
-C {sg13g2_pr/rppd.sym} 640 1380 0 0 {name=R1 w=0.5e-6 l=185u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 1380 0 0 {name=R1 w=0.5e-6 l=130u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1350 0 1 {name=l107 lab=outp}
 C {lab_pin.sym} 640 1410 0 1 {name=l108 lab=VSS}
-T {load sets gain and output level} 580 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 960 1380 0 0 {name=R2 w=0.5e-6 l=185u model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {67k, gain 9 and 0.4 V output level} 580 1430 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 960 1380 0 0 {name=R2 w=0.5e-6 l=130u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1350 0 1 {name=l109 lab=outn}
 C {lab_pin.sym} 960 1410 0 1 {name=l110 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 1280 1380 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
