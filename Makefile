@@ -31,6 +31,8 @@ $(COSIM): $(RTL)
 	rm -rf $(BUILD)/verilator && mkdir -p $(BUILD)/verilator
 	cd $(BUILD)/verilator && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	@test -f $@ || { echo "vlnggen failed, see $(BUILD)/verilator/vlnggen.log"; exit 1; }
+	@grep -A1 'lines,29,0' $(BUILD)/verilator/*_obj_dir/outputs.h | grep -q 'status,16,0' \
+	  || { echo "vlnggen put the output vectors in another order than spice/kunoff.sp expects"; exit 1; }
 
 lint:
 	verilator --lint-only -Wall $(RTL)

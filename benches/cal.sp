@@ -9,24 +9,24 @@ kunoff calibration from enable to lock
 vsupply vdd 0 {vdd}
 
 * INPUT
-* 0.75 V common mode and the offset, 1 kOhm a side. The .noise run sees the dc
-* values (no offset), the transient sees the offset and a seeded noise source
-* whose size the control block takes from that .noise run.
+* 0.75 V common mode and the offset, 1 kOhm a side, and a seeded noise source
+* whose size the control block takes from a .noise run. Its steps sit 3 ns off
+* the clock edges, because a noise step on a clock breakpoint stalls the time step.
 vcommon common 0 0.75
-voffset offset common dc 0 pwl(0 {vos/2})
-vnoise_in sense offset dc 0
+voffset offset common {vos/2}
+vnoise_in sense offset dc 0 ac 1
 bnoise noisy sense v=v(unit_noise)*v(noise_scale)
-vunit_noise unit_noise 0 dc 0 trrandom(2 10n 0 1 0)
+vunit_noise unit_noise 0 dc 0 trrandom(2 10n 3n 1 0)
 vnoise_scale noise_scale 0 dc 0
 rsource_p noisy inp 1k
-vreturn common_n common dc 0 pwl(0 {-vos/2})
+vreturn common_n common {-vos/2}
 rsource_n common_n inn 1k
 
 * CLOCK AND CONTROL
 * EN is high for the .noise operating point and rises at 1 us in the transient.
 vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clk 50
-ven en 0 dc {vdd} pulse(0 {vdd} 1u 1n 1n 1 2)
+ven en 0 dc 0 pulse(0 {vdd} 1u 1n 1n 1 2)
 vreset rst_n 0 dc 0 pulse(0 {vdd} 0.5u 1n 1n 1 2)
 vcal cal 0 0
 vavg avg 0 {vdd}
@@ -37,23 +37,51 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 .control
-save v(outp) v(outn) v(lock) v(en) v(vdd) i(vsupply) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
-* noise density at 1 MHz, referred to the input, at mid-scale with no offset
+* NOISE POINT
+* The search block's outputs are low at an operating point, so the DAC sits at
+* code 0 there. The .noise point takes the input offset that code 0 cancels,
+* found by bisection, so that the chain runs at its normal gain.
+set vos_half = "$&@voffset[dc]"
+set supply = "$&@vsupply[dc]"
+alter ven dc = $supply
+alter vreturn dc = 0
+set low = -0.03
+set high = 0.03
+repeat 12
+  let trial = ($low + $high) / 2
+  set trial = "$&trial"
+  alter voffset dc = $trial
+  op
+  if v(outp) gt v(outn)
+    set high = $trial
+  else
+    set low = $trial
+  end
+end
+let balance_mv = (v(outp) - v(outn)) * 1e3
+echo "noise point: input offset $trial V, output $&balance_mv mV"
+
+* density at 1 MHz referred to the input, for 10 ns samples
 noise v(outp,outn) vnoise_in dec 10 100k 10meg
-setplot noise1
+setplot previous
 let noise_density = inoise_spectrum[10]
 let noise_sigma = noise_density / sqrt(2 * 10n)
 print noise_density noise_sigma
-set noise_value = $&noise_sigma
+set noise_value = "$&noise_sigma"
+alter voffset dc = $vos_half
+alter vreturn dc = -$vos_half
+alter ven dc = 0
 alter vnoise_scale = $noise_value
+save v(outp) v(outn) v(lock) v(en) v(vdd) i(vsupply) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 tran 1n 13u
 let half = v(vdd)[0] / 2
 meas tran enabled when v(en)=$&half rise=1
 meas tran locked when v(lock)=$&half rise=1
 let lock_window = locked + 1u
-meas tran vout avg v(outp,outn) from=locked to=lock_window
+let vdiff = v(outp) - v(outn)
+meas tran vout avg vdiff from=locked to=lock_window
 meas tran idd avg i(vsupply) from=enabled to=locked
 let code_now = 1024*(v(code10) gt half) + 512*(v(code9) gt half) + 256*(v(code8) gt half) + 128*(v(code7) gt half) + 64*(v(code6) gt half) + 32*(v(code5) gt half) + 16*(v(code4) gt half) + 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + 1*(v(code0) gt half)
 meas tran code find code_now at=12.9u

@@ -63,63 +63,72 @@ cload_n outn 0 1p
 .control
 * A binary search on the operating point stands in for the SAR at the corner's
 * own temperature. The held code is then run 10 C warmer and 10 C colder.
+* Each op opens a new plot, so the search state lives in variables.
 op
-let calibration_temp = v(temperature)
-let high = v(vdd)
-let code = 0
-let weight = 1024
-let pass = 0
-while pass < 12
-  let trial = code + weight
+set calibration_temp = "$&v(temperature)"
+set high = "$&v(vdd)"
+set code = 0
+set weight = 1024
+repeat 12
+  let trial = $code + $weight
   let lines = floor(trial / 128)
   let fine = floor((trial - 128 * lines) / 8)
   let low = trial - 128 * lines - 8 * fine
   let k = 0
   while k < 15
     set index = $&k
-    let level = high * (lines gt k)
+    let level = $high * (lines gt k)
     alter vmsb$index = $&level
-    let level = high * (fine gt k)
+    let level = $high * (fine gt k)
     alter vmid$index = $&level
     let k = k + 1
   end
-  let level = high * (floor(low / 4) gt 0)
+  let level = $high * (floor(low / 4) gt 0)
   alter vlsb2 = $&level
-  let level = high * ((floor(low / 2) - 2 * floor(low / 4)) gt 0)
+  let level = $high * ((floor(low / 2) - 2 * floor(low / 4)) gt 0)
   alter vlsb1 = $&level
-  let level = high * ((low - 2 * floor(low / 2)) gt 0)
+  let level = $high * ((low - 2 * floor(low / 2)) gt 0)
   alter vlsb0 = $&level
+  set trial = "$&trial"
   op
-  if (weight ge 1) and (v(outp) - v(outn) gt 0)
-    let code = trial
+  if v(outp) gt v(outn)
+    set code = $trial
   end
-  let weight = floor(weight / 2)
-  let pass = pass + 1
+  let weight = floor($weight / 2)
+  set weight = "$&weight"
 end
 
 * the last pass ran the held code itself
 let held_mv = (v(outp) - v(outn)) * 1e3
-let drift_mv = 0
-let warm = calibration_temp + 10
-let cold = calibration_temp - 10
+set held_mv = "$&held_mv"
+let warm = $calibration_temp + 10
+let cold = $calibration_temp - 10
+set warm = "$&warm"
+set cold = "$&cold"
+set drift_mv = 0
 
 * steps that leave -40 to 85 C are skipped
-if warm le 85
-  option temp = $&warm
+if $warm le 85
+  option temp = $warm
   op
   let warm_mv = (v(outp) - v(outn)) * 1e3
-  let drift_mv = abs(warm_mv - held_mv)
+  let step_mv = abs(warm_mv - $held_mv)
+  set drift_mv = "$&step_mv"
   print warm_mv
 end
-if cold ge -40
-  option temp = $&cold
+if $cold ge -40
+  option temp = $cold
   op
   let cold_mv = (v(outp) - v(outn)) * 1e3
-  if abs(cold_mv - held_mv) gt drift_mv
-    let drift_mv = abs(cold_mv - held_mv)
+  let step_mv = abs(cold_mv - $held_mv)
+  if step_mv gt $drift_mv
+    set drift_mv = "$&step_mv"
   end
   print cold_mv
 end
+let drift_mv = $drift_mv
+let held_mv = $held_mv
+let code = $code
 print code held_mv drift_mv
 .endc
 .end

@@ -9,17 +9,17 @@ kunoff wake with the held code
 vsupply vdd 0 {vdd}
 
 * INPUT
-* 0.75 V common mode and the offset, 1 kOhm a side. The .noise run sees the dc
-* values (no offset), the transient sees the offset and a seeded noise source
-* whose size the control block takes from that .noise run.
+* 0.75 V common mode and the offset, 1 kOhm a side, and a seeded noise source
+* whose size the control block takes from a .noise run. Its steps sit 3 ns off
+* the clock edges, because a noise step on a clock breakpoint stalls the time step.
 vcommon common 0 0.75
-voffset offset common dc 0 pwl(0 {vos/2})
-vnoise_in sense offset dc 0
+voffset offset common {vos/2}
+vnoise_in sense offset dc 0 ac 1
 bnoise noisy sense v=v(unit_noise)*v(noise_scale)
-vunit_noise unit_noise 0 dc 0 trrandom(2 10n 0 1 0)
+vunit_noise unit_noise 0 dc 0 trrandom(2 10n 3n 1 0)
 vnoise_scale noise_scale 0 dc 0
 rsource_p noisy inp 1k
-vreturn common_n common dc 0 pwl(0 {-vos/2})
+vreturn common_n common {-vos/2}
 rsource_n common_n inn 1k
 
 * CLOCK AND CONTROL
@@ -27,7 +27,7 @@ rsource_n common_n inn 1k
 * for the calibration, falls at 11 us for 4 us of sleep, and rises again with CAL low.
 vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clk 50
-ven en 0 dc {vdd} pwl(0 0 1u 0 1.001u {vdd} 11u {vdd} 11.001u 0 15u 0 15.001u {vdd})
+ven en 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 11u {vdd} 11.001u 0 15u 0 15.001u {vdd})
 vreset rst_n 0 dc 0 pulse(0 {vdd} 0.5u 1n 1n 1 2)
 vcal cal 0 0
 vavg avg 0 {vdd}
@@ -38,16 +38,43 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 .control
-save v(outp) v(outn) v(lock) v(en) v(vdd)
 
-* noise density at 1 MHz, referred to the input, at mid-scale with no offset
+* NOISE POINT
+* The search block's outputs are low at an operating point, so the DAC sits at
+* code 0 there. The .noise point takes the input offset that code 0 cancels,
+* found by bisection, so that the chain runs at its normal gain.
+set vos_half = "$&@voffset[dc]"
+set supply = "$&@vsupply[dc]"
+alter ven dc = $supply
+alter vreturn dc = 0
+set low = -0.03
+set high = 0.03
+repeat 12
+  let trial = ($low + $high) / 2
+  set trial = "$&trial"
+  alter voffset dc = $trial
+  op
+  if v(outp) gt v(outn)
+    set high = $trial
+  else
+    set low = $trial
+  end
+end
+let balance_mv = (v(outp) - v(outn)) * 1e3
+echo "noise point: input offset $trial V, output $&balance_mv mV"
+
+* density at 1 MHz referred to the input, for 10 ns samples
 noise v(outp,outn) vnoise_in dec 10 100k 10meg
-setplot noise1
+setplot previous
 let noise_density = inoise_spectrum[10]
 let noise_sigma = noise_density / sqrt(2 * 10n)
 print noise_density noise_sigma
-set noise_value = $&noise_sigma
+set noise_value = "$&noise_sigma"
+alter voffset dc = $vos_half
+alter vreturn dc = -$vos_half
+alter ven dc = 0
 alter vnoise_scale = $noise_value
+save v(outp) v(outn) v(lock) v(en) v(vdd)
 
 tran 1n 20u
 let half = v(vdd)[0] / 2
