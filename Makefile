@@ -1,8 +1,9 @@
 BUILD   := build
 CELLS   := kunoff_bias kunoff_stage1 kunoff_stage2 kunoff_dac_ref kunoff_dac_msb \
            kunoff_dac_mid kunoff_dac_unit kunoff_comparator kunoff_ctrl
-BENCHES := cal wake ac sleep startup noise
+BENCHES := cal wake ac sleep startup noise drift
 CORNER  ?= typ
+SAMPLES ?= 0
 CONFIG  := signoff/kunoff.toml
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -42,8 +43,9 @@ test: lint all
 	tclsh tests/test_settle.tcl
 
 # BENCHES, ONE CORNER
+# Mismatch samples are left out unless SAMPLES is given.
 $(BENCHES): all
-	signoff sim $(CONFIG) $@ --corner $(CORNER)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
 
 signoff: all
 	signoff run $(CONFIG)

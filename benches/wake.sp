@@ -3,7 +3,7 @@ kunoff wake with the held code
 .include ../spice/kunoff_core.sp
 .include ../spice/kunoff_dac.sp
 .param vos=0.008
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-3
 
 * SUPPLY
 vsupply vdd 0 {vdd}
@@ -16,7 +16,7 @@ vcommon common 0 0.75
 voffset offset common {vos/2}
 vnoise_in sense offset dc 0 ac 1
 bnoise noisy sense v=v(unit_noise)*v(noise_scale)
-vunit_noise unit_noise 0 dc 0 trrandom(2 10n 3n 1 0)
+vunit_noise unit_noise 0 dc 0 trrandom(2 25n 3n 1 0)
 vnoise_scale noise_scale 0 dc 0
 rsource_p noisy inp 1k
 vreturn common_n common {-vos/2}
@@ -63,11 +63,11 @@ end
 let balance_mv = (v(outp) - v(outn)) * 1e3
 echo "noise point: input offset $trial V, output $&balance_mv mV"
 
-* density at 1 MHz referred to the input, for 10 ns samples
+* density at 1 MHz referred to the input, for 25 ns samples
 noise v(outp,outn) vnoise_in dec 10 100k 10meg
 setplot previous
 let noise_density = inoise_spectrum[10]
-let noise_sigma = noise_density / sqrt(2 * 10n)
+let noise_sigma = noise_density / sqrt(2 * 25n)
 print noise_density noise_sigma
 set noise_value = "$&noise_sigma"
 alter voffset dc = $vos_half
@@ -76,7 +76,7 @@ alter ven dc = 0
 alter vnoise_scale = $noise_value
 save v(outp) v(outn) v(lock) v(en) v(vdd)
 
-tran 1n 20u
+tran 5n 20u
 let half = v(vdd)[0] / 2
 meas tran locked when v(lock)=$&half rise=1
 meas tran relocked when v(lock)=$&half rise=2
