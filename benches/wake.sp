@@ -12,12 +12,16 @@ vsupply vdd 0 {vdd}
 * 0.75 V common mode and the offset, 1 kOhm a side, and a seeded noise source
 * whose size the control block takes from a .noise run. Its steps sit 3 ns off
 * the clock edges, because a noise step on a clock breakpoint stalls the time step.
+* The noise stops at 10 us, after the search has locked. The chain puts some 5 mV
+* rms of it on the output, which the 15 mV band of the wake measure would read as
+* settling, so the calibrated value and the wake see the held code's own output.
 vcommon common 0 0.75
 voffset offset common {vos/2}
 vnoise_in sense offset dc 0 ac 1
-bnoise noisy sense v=v(unit_noise)*v(noise_scale)
+bnoise noisy sense v=v(unit_noise)*v(noise_scale)*v(noise_gate)
 vunit_noise unit_noise 0 dc 0 trrandom(2 25n 3n 1 0)
 vnoise_scale noise_scale 0 dc 0
+vnoise_gate noise_gate 0 dc 1 pwl(0 1 10u 1 10.001u 0)
 rsource_p noisy inp 1k
 vreturn common_n common {-vos/2}
 rsource_n common_n inn 1k
