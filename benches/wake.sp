@@ -46,26 +46,19 @@ cload_n outn 0 1p
 * NOISE POINT
 * The search block's outputs are low at an operating point, so the DAC sits at
 * code 0 there. The .noise point takes the input offset that code 0 cancels,
-* found by bisection, so that the chain runs at its normal gain.
+* found on a dc sweep, so that the chain runs at its normal gain.
 set vos_half = "$&@voffset[dc]"
 set supply = "$&@vsupply[dc]"
 alter ven dc = $supply
 alter vreturn dc = 0
-set low = -0.03
-set high = 0.03
-repeat 12
-  let trial = ($low + $high) / 2
-  set trial = "$&trial"
-  alter voffset dc = $trial
-  op
-  if v(outp) gt v(outn)
-    set high = $trial
-  else
-    set low = $trial
-  end
-end
+dc voffset -30m 30m 0.5m
+let vdiff_dc = v(outp) - v(outn)
+meas dc balance when vdiff_dc=0
+set balance = "$&balance"
+alter voffset dc = $balance
+op
 let balance_mv = (v(outp) - v(outn)) * 1e3
-echo "noise point: input offset $trial V, output $&balance_mv mV"
+echo "noise point: input offset $balance V, output $&balance_mv mV"
 
 * density at 1 MHz referred to the input, for 25 ns samples
 noise v(outp,outn) vnoise_in dec 10 100k 10meg

@@ -21,7 +21,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - The chain's noise (about 2.4 mV rms at the comparator) was left out of the residual budget, and a noiseless transient cannot show it. A code locked at the fourth reversal came to 17.9 mV at 3 sigma.
      - serious
      - AVG is high in every bench, so the 16-decision mean is locked. The cal and wake benches add a seeded input source whose density is taken from a ``.noise`` run of the same circuit at the same corner.
-     - ``cal_residual`` and ``cal_corners``, with ``output_mv`` of the noise bench beside them. ``model_sweep`` with noise: not yet.
+     - ``cal_residual`` and ``cal_corners``, with ``output_mv`` of the noise bench beside them. The cal bench keeps its noise source on to the end of the residual window. The wake bench stops it at 10 us, after the lock, so that the 15 mV band of its measure judges settling and not noise. ``model_sweep`` with noise: not yet.
    * - R3
      - The input-referred DAC range and LSB grow with temperature, up to 2.7 mV an LSB at the fast corner in strong inversion, which broke the residual budget there.
      - serious
@@ -66,7 +66,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - The DAC current followed a PTAT bias while gm1 stays flat, so a held correction of 8 mV moved by 0.33 %/K, about 2.7 mV/K at the output, and a wake 6 C away from the calibration missed 15 mV with LOCK high.
      - serious
      - The bias feeds the DAC reference a temperature-flat current over rppd (PTAT plus VGS/R), so Idac/gm1 stays flat.
-     - A wake run on a code calibrated at another temperature: not yet.
+     - ``held_code_drift`` (drift bench, held to 15 mV): an operating-point search locks the code at +8 mV at the corner's temperature, and the same code is run 10 C warmer and 10 C colder. A wake transient on a code calibrated at another temperature: not yet.
    * - S2
      - The binding residual row asks for the extracted comparator in the channel, but only the comparator alone was to be run after layout, so 5 mV of layout offset would pass unseen.
      - serious
@@ -76,9 +76,9 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - EN's asynchronous clear reached the state and code flops directly, so an EN fall at the edge that ends a search could store a mix of old and new code bits as a locked code.
      - serious
      - EN low clears the first synchroniser pair and masks LOCK at once, and the state logic and the clock gate see EN only through a second clocked pair.
-     - The logic bench: not yet.
+     - An Icarus run of an EN fall at the edge that ends a search, once outside CI and not kept. The logic bench: not yet.
    * - S4
      - With only EN's synchroniser clocked in sleep, a CAL that fell while asleep was still seen high at the wake, and a held-code wake started a new search.
      - minor
      - CAL's synchroniser is clocked through sleep together with EN's.
-     - This sequence in the logic bench: not yet.
+     - An Icarus run of this sequence (CAL lowered in sleep, the held code kept and LOCK back without a search), once outside CI and not kept. The logic bench: not yet.

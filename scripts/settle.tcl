@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# Settling after an enable edge, read from an ngspice wrdata file written with
-# wr_singlescale and wr_vecnames.
-#
-#   tclsh scripts/settle.tcl wake FILE     wake with the held code
-#   tclsh scripts/settle.tcl startup FILE  bias current after EN
 
 namespace eval settle {}
 

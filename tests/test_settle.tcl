@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Known-answer tests of scripts/settle.tcl on waveforms made here.
 
 source [file join [file dirname [info script]] .. scripts settle.tcl]
 
