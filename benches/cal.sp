@@ -70,7 +70,7 @@ alter voffset dc = $vos_half
 alter vreturn dc = -$vos_half
 alter ven dc = 0
 alter vnoise_scale = $noise_value
-save v(outp) v(outn) v(lock) v(en) v(vdd) v(timer) i(vsupply) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+save v(outp) v(outn) v(lock) v(ovr) v(en) v(vdd) v(timer) i(vsupply) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
 * The run stops 1 us after LOCK, or at 13 us without it.
 let stop_level = 0.9 * $supply
@@ -89,9 +89,11 @@ meas tran vout avg vdiff from=locked to=lock_window
 meas tran idd avg i(vsupply) from=enabled to=locked
 let code_now = 1024*(v(code10) gt half) + 512*(v(code9) gt half) + 256*(v(code8) gt half) + 128*(v(code7) gt half) + 64*(v(code6) gt half) + 32*(v(code5) gt half) + 16*(v(code4) gt half) + 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + 1*(v(code0) gt half)
 meas tran code find code_now at=$&lock_window
+meas tran ovr_level find v(ovr) at=$&lock_window
+let ovr = ovr_level gt half
 let residual_mv = abs(vout) * 1e3
 let lock_us = (locked - enabled) * 1e6
 let idd_ua = abs(idd) * 1e6
-print residual_mv lock_us idd_ua code
+print residual_mv lock_us idd_ua code ovr
 .endc
 .end

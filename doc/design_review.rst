@@ -46,7 +46,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - With an offset beyond the DAC range the SAR ends at a rail, no reversal comes, and LOCK never rises.
      - minor
      - The code is clamped at 0 and 2047, and two decisions in a row beyond a rail lock there with OVR.
-     - The logic bench and the model at +-20 mV: not yet.
+     - A cal run at +20 mV (typ, schematic), once outside CI: code 2047, OVR high and LOCK 5.25 us after EN. The logic bench and the model at +-20 mV: not yet.
    * - R8
      - A 60 ns EN low pulse between two clock rises resets the analog blocks while the synchroniser misses it, so LOCK stays high over a dead channel.
      - minor
@@ -70,8 +70,8 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - S2
      - The binding residual row asks for the extracted comparator in the channel, but only the comparator alone was to be run after layout, so 5 mV of layout offset would pass unseen.
      - serious
-     - The comparator's analog configuration will run the whole cal bench with its extracted netlist at both offsets, every corner and five samples, held to 15 mV, and ``cal_residual`` stays pending until then.
-     - Not yet.
+     - The comparator's analog configuration will run the whole cal bench with its extracted netlist in kunoff at both offsets, every corner and five samples, held to 15 mV.
+     - Not yet. Until then ``cal_residual`` is met on the schematic only, and ``comparator_analog`` stands in ``signoff/pending``.
    * - S3
      - EN's asynchronous clear reached the state and code flops directly, so an EN fall at the edge that ends a search could store a mix of old and new code bits as a locked code.
      - serious
