@@ -39,3 +39,7 @@ Failures met while designing, each with its cause and its fix. Figures are from 
 - The first wake run read 4.4 us against 2 us (typ, +8 mV), although the output was back at its held value within 0.3 us. The seeded input noise puts about 5 mV rms on the output, and its peaks left the 15 mV band long after the wake. The wake bench now stops its noise source at 10 us, after the lock, and reads 0.25 us (typ) and 0.45 us (slow, -8 mV).
 - Six of the thirty mismatch runs of the cal bench at the fast corner gave no value. The run stopped when LOCK passed 0.6 V, below the 0.66 V at which the measure reads LOCK's edge at 1.32 V. The stop level is now 90 % of the supply.
 - A cal run took 3 min 44 s at the typical corner. The run now stops 1 us after LOCK, the time step is limited to 5 ns instead of 1 ns, the noise source steps every 25 ns instead of 10 ns, and reltol is 1e-3. A run takes about 1.5 min at each corner, and the residual moved by 0.06 mV against reltol 1e-4 on the same deck.
+
+## Open
+
+- After a held-code wake, LOCK rises 2.45 us after EN (wake bench, typ and slow), against the 2.0 us that the plan gave it. The four clocks of the EN synchronisers come on top of WAKE_HELD's 20. The output itself is back within 15 mV after 0.25 us (typ) and 0.45 us (slow), and no row of the specification holds LOCK's time, so WAKE_HELD stays at 20 until the logic bench can check a shorter count.
