@@ -1,7 +1,7 @@
 BUILD   := build
 CELLS   := kunoff_bias kunoff_stage1 kunoff_stage2 kunoff_dac_ref kunoff_dac_msb \
            kunoff_dac_mid kunoff_dac_unit kunoff_comparator kunoff_ctrl
-BENCHES := cal wake ac sleep startup noise drift
+BENCHES := cal wake ac sleep startup noise drift dac stages comparator
 CORNER  ?= typ
 SAMPLES ?= 0
 CONFIG  := signoff/kunoff.toml

@@ -1,6 +1,6 @@
 # kunoff
 
-kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give about 39 dB. After EN rises, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. The channel is ready with the offset cancelled within 10 us, where an analog servo would take milliseconds. The search block keeps the code through sleep, so a later wake with CAL low needs no new search and the output is back within 15 mV in under 2 us.
+kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give 37.9 to 39.5 dB over the corners (schematic, from the run under Results). After EN rises, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. The channel is ready with the offset cancelled within 10 us, where an analog servo would take milliseconds. The search block keeps the code through sleep, so a later wake with CAL low needs no new search and the output is back within 15 mV in under 2 us.
 
 Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -40 to 85 C. The search block is synthesisable SystemVerilog and runs in ngspice through d_cosim and Verilator.
 
@@ -26,7 +26,7 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 ## Results
 
-All figures come from the schematic (xschem netlists with estimated wire loads) in ngspice 45, none from a layout or a model. They were made by the `signoff run signoff/kunoff.toml` of `.ci/run` on a fresh clone of commit fcea4e4, and the table is that run's `spec/table.md`. Later commits changed documents only. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, and every other row is nominal. The comparator in these runs is its schematic, so the residual row is not yet the specification's binding figure, which needs the extracted comparator.
+All figures come from the schematic (xschem netlists with estimated wire loads) in ngspice 45, none from a layout or a model. They were made by the `signoff run signoff/kunoff.toml` of `.ci/run` on a fresh clone, at commit fcea4e4 and again at the commit that holds this table, which gave the same figures. The table is that run's `spec/table.md`. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, and every other row is nominal. The comparator in these runs is its schematic, so the residual row is not yet the specification's binding figure, which needs the extracted comparator.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -52,7 +52,7 @@ All figures come from the schematic (xschem netlists with estimated wire loads) 
 | Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 26.723 | uV | fast | 21.545 | 26.723 | met on the schematic (stretch) |
 | Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 0.99531 | mV | typ vos=0.008 | 0.60087 | 0.99531 | met on the schematic |
 
-At -8 mV and +8 mV the nominal runs lock codes 504 and 1543 at the typical corner. A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, run once outside CI with `signoff sim`).
+In the same run, the nominal cal runs at the typical corner lock codes 504 (-8 mV) and 1543 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, run once outside CI with `signoff sim`).
 
 `signoff/pending` lists every row that fails above, and every part of the specification that is not built yet, each with its reason.
 
@@ -80,7 +80,7 @@ Other targets are `make netlists`, `make cosim`, `make lint`, and one target for
 
 EN starts the bias, the stages, the DAC and the comparator. A search starts at EN's rise when CAL is high or when no code has been locked since reset, and at CAL's rise while EN is high. After WAKE_CYCLES clocks for the bias and the DAC gate line, the SAR decides bits 10 to 0 at three clocks a bit, then single-LSB steps at two clocks a step run until the decision reverses. With AVG high, 16 further single-LSB decisions follow, one a clock, and their rounded mean is locked. LOCK then rises. A code that runs into 0 or 2047 locks there with OVR.
 
-EN low turns off the analog blocks and the clock receiver and clears the EN synchroniser at once, so LOCK falls and a search in progress is aborted. The code is held. At the next EN rise with CAL low and a locked code, the held code drives the DAC at once and LOCK rises WAKE_HELD clocks later. In the wake bench the output is back within 15 mV after 0.25 us (typ) to 0.45 us (slow), and LOCK rises 2.45 us after EN, because the EN synchronisers add four clocks to WAKE_HELD's 20.
+EN low turns off the analog blocks and the clock receiver and clears the EN synchroniser at once, so LOCK falls and a search in progress is aborted. The code is held. At the next EN rise with CAL low and a locked code, the held code drives the DAC at once and LOCK rises WAKE_HELD clocks later. In the wake bench (schematic, the run under Results) the output is back within 15 mV after 0.25 us (typ) to 0.45 us (slow), and LOCK rises 2.45 us after EN, because the EN synchronisers add four clocks to WAKE_HELD's 20.
 
 | Port | Direction | Description |
 |---|---|---|
@@ -103,7 +103,7 @@ EN low turns off the analog blocks and the clock receiver and clears the EN sync
 
 ## Bench run times
 
-Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the same `.ci/run`, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples.
+Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit fcea4e4, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples.
 
 | Bench | typ | slow | fast | Runs at each corner |
 |---|---|---|---|---|
@@ -125,7 +125,7 @@ The block benches, which no row uses yet, were timed once each at the typical co
 | `spice/` | hand-written levels above them: kunoff_dac, kunoff_core, kunoff (with the search block in d_cosim) |
 | `rtl/kunoff_search.sv` | the search block |
 | `sim/` | the d_cosim wrapper and a behavioural stand-in of the kit's clock gate, for simulation only |
-| `benches/` | ngspice decks |
+| `benches/` | ngspice decks, and `noisy_input.inc`, the seeded noisy input and its `.noise` sizing shared by cal and wake |
 | `scripts/settle.tcl` | the wake and start-up settling measures |
 | `tests/` | known-answer tests of the settling measures |
 | `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
