@@ -33,16 +33,16 @@ cload_n outn 0 1p
 .control
 save v(outp) v(outn) v(lock) v(en) v(vdd)
 
+* The settling, the relock time and the lead of LOCK over the settling are
+* measured by scripts/settle.tcl on wake.dat.
 tran 5n 20u
 let half = v(vdd)[0] / 2
 meas tran locked when v(lock)=$&half rise=1
-meas tran relocked when v(lock)=$&half rise=2
 let lock_us = (locked - 1u) * 1e6
-let relock_us = (relocked - 15u) * 1e6
-print lock_us relock_us
+print lock_us
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(en) vdiff
+wrdata wake.dat v(en) v(lock) vdiff
 .endc
 .end

@@ -1,7 +1,7 @@
 // Offset search of the kunoff channel: SAR, linear steps and a 16-decision mean, with the code held through sleep.
 module kunoff_search #(
   parameter int WAKE_CYCLES = 11,  // gated clocks for the bias and DAC gate line after the synchroniser
-  parameter int WAKE_HELD   = 20   // gated clocks from a held-code wake to LOCK
+  parameter int WAKE_HELD   = 12   // gated clocks from a held-code wake to LOCK, after five of synchroniser and gate
 ) (
   input  logic        CLK,
   input  logic        RST_N,

@@ -119,24 +119,43 @@ proc settle::last_exit {times values start reference band} {
     return [expr {$last - $start}]
 }
 
+# Value at time t, interpolated.
+proc settle::value_at {times values t} {
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 >= $t} {
+            set t0 [lindex $times [expr {$i - 1}]]
+            set v0 [lindex $values [expr {$i - 1}]]
+            set v1 [lindex $values $i]
+            if {$t1 == $t0} { return $v1 }
+            return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+        }
+    }
+    error "the time $t lies outside the waveform"
+}
+
 # MEASURES
-proc settle::threshold {values} {
+proc settle::threshold {name values} {
     set low [tcl::mathfunc::min {*}$values]
     set high [tcl::mathfunc::max {*}$values]
     if {$high - $low < 0.5} {
-        error "EN never swings: it stays between $low and $high V"
+        error "$name never swings: it stays between $low and $high V"
     }
     return [expr {0.5 * ($low + $high)}]
 }
 
 # Wake: the calibrated value is the mean over the last 0.5 us before EN falls,
 # the band is +-15 mV, and the window after EN's next rise must last 4 us.
+# LOCK must be low at the wake, and its first rise after it gives the relock
+# time and the lead of LOCK over the settling (negative when LOCK comes first).
 proc settle::wake {path} {
-    set table [read_table $path {time v(en) vdiff}]
+    set table [read_table $path {time v(en) v(lock) vdiff}]
     set times [dict get $table time]
     set enable [dict get $table v(en)]
+    set lock [dict get $table v(lock)]
     set output [dict get $table vdiff]
-    set level [threshold $enable]
+    set level [threshold EN $enable]
+    set lock_level [threshold LOCK $lock]
 
     set falls [crossings $times $enable $level fall]
     if {[llength $falls] == 0} {
@@ -157,7 +176,23 @@ proc settle::wake {path} {
 
     set calibrated [mean $times $output [expr {$sleep - 0.5e-6}] $sleep]
     set settle [last_exit $times $output $wake $calibrated 0.015]
-    return [list settle_us [expr {$settle * 1e6}] calibrated_mv [expr {$calibrated * 1e3}]]
+
+    if {[value_at $times $lock $wake] >= $lock_level} {
+        error "LOCK is already high when EN rises at $wake s"
+    }
+    set relock {}
+    foreach rise [crossings $times $lock $lock_level rise] {
+        if {$rise > $wake} {
+            set relock [expr {$rise - $wake}]
+            break
+        }
+    }
+    if {$relock eq {}} {
+        error "LOCK never rises after the wake at $wake s"
+    }
+
+    return [list settle_us [expr {$settle * 1e6}] calibrated_mv [expr {$calibrated * 1e3}] \
+        relock_us [expr {$relock * 1e6}] lock_lead_us [expr {($relock - $settle) * 1e6}]]
 }
 
 # Start-up: each final current is the mean over the last 1 us, and time runs
@@ -166,7 +201,7 @@ proc settle::startup {path} {
     set table [read_table $path {time v(en) ibias idac}]
     set times [dict get $table time]
     set enable [dict get $table v(en)]
-    set level [threshold $enable]
+    set level [threshold EN $enable]
 
     set rises [crossings $times $enable $level rise]
     if {[llength $rises] == 0} {

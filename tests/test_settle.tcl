@@ -52,26 +52,42 @@ proc write_wave {path names stop step args} {
 }
 
 set enable {{0 0} {1e-6 0} {1.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {9e-6 0} {9.001e-6 1.2} {15e-6 1.2}}
+set lock {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {10.65e-6 0} {10.651e-6 1.2} {15e-6 1.2}}
 
 # WAKE: starts in the band, leaves it and returns
 set path [file join $folder wake_return.dat]
-write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable \
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock \
     {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}}
 set result [settle::wake $path]
 set expected [expr {(10.2e-6 + 0.2e-6 * (0.1 - 0.018) / 0.097 - 9.0005e-6) * 1e6}]
 check wake_return [expr {abs([dict get $result settle_us] - $expected) < 0.005}] "settle_us [dict get $result settle_us], expected $expected"
 check wake_calibrated [expr {abs([dict get $result calibrated_mv] - 3.0) < 0.01}] "calibrated_mv [dict get $result calibrated_mv]"
 
+# WAKE: LOCK after the settling, then LOCK before it
+set relock [expr {(10.6505e-6 - 9.0005e-6) * 1e6}]
+check wake_relock [expr {abs([dict get $result relock_us] - $relock) < 0.005}] "relock_us [dict get $result relock_us], expected $relock"
+check wake_lock_late [expr {abs([dict get $result lock_lead_us] - ($relock - $expected)) < 0.005}] \
+    "lock_lead_us [dict get $result lock_lead_us], expected [expr {$relock - $expected}]"
+
+set path [file join $folder wake_lock_early.dat]
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable \
+    {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {9.8e-6 0} {9.801e-6 1.2} {15e-6 1.2}} \
+    {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}}
+set result [settle::wake $path]
+set relock [expr {(9.8005e-6 - 9.0005e-6) * 1e6}]
+check wake_lock_early [expr {abs([dict get $result lock_lead_us] - ($relock - $expected)) < 0.005}] \
+    "lock_lead_us [dict get $result lock_lead_us], expected [expr {$relock - $expected}]"
+
 # WAKE: two excursions, the later one decides whatever their sizes
 set path [file join $folder wake_big_first.dat]
-write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable \
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock \
     {{0 0} {9.2e-6 0} {9.3e-6 0.3} {9.4e-6 0} {11.0e-6 0} {11.1e-6 -0.02} {11.3e-6 -0.02} {11.4e-6 0} {15e-6 0}}
 set late [expr {(11.3e-6 + 0.1e-6 * 0.005 / 0.02 - 9.0005e-6) * 1e6}]
 set result [settle::wake $path]
 check wake_big_first [expr {abs([dict get $result settle_us] - $late) < 0.005}] "settle_us [dict get $result settle_us], expected $late"
 
 set path [file join $folder wake_big_last.dat]
-write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable \
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock \
     {{0 0} {9.2e-6 0} {9.3e-6 -0.02} {9.4e-6 0} {11.0e-6 0} {11.1e-6 0.3} {11.3e-6 0.3} {11.4e-6 0} {15e-6 0}}
 set late [expr {(11.3e-6 + 0.1e-6 * (0.3 - 0.015) / 0.3 - 9.0005e-6) * 1e6}]
 set result [settle::wake $path]
@@ -79,36 +95,58 @@ check wake_big_last [expr {abs([dict get $result settle_us] - $late) < 0.005}] "
 
 # WAKE: a glitch before the wake does not count
 set path [file join $folder wake_before.dat]
-write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable \
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock \
     {{0 0} {6e-6 0} {6.1e-6 0.5} {8e-6 0.5} {8.1e-6 0} {15e-6 0}}
 set result [settle::wake $path]
 check wake_before [expr {[dict get $result settle_us] == 0}] "settle_us [dict get $result settle_us]"
 
 # WAKE: faults that must stop the measure
 set path [file join $folder wake_ends_out.dat]
-write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable {{0 0} {14e-6 0} {14.5e-6 0.05} {15e-6 0.05}}
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock {{0 0} {14e-6 0} {14.5e-6 0.05} {15e-6 0.05}}
 expect_error wake_ends_outside {settle::wake $path} "*ends outside*"
 
 set path [file join $folder wake_short.dat]
-write_wave $path {time v(en) vdiff} 12e-6 1e-9 $enable {{0 0} {12e-6 0}}
+write_wave $path {time v(en) v(lock) vdiff} 12e-6 1e-9 $enable $lock {{0 0} {12e-6 0}}
 expect_error wake_short_window {settle::wake $path} "*under 4 us*"
 
 set path [file join $folder wake_no_sleep.dat]
-write_wave $path {time v(en) vdiff} 15e-6 1e-9 {{0 0} {1e-6 0} {1.001e-6 1.2} {15e-6 1.2}} {{0 0} {15e-6 0}}
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 {{0 0} {1e-6 0} {1.001e-6 1.2} {15e-6 1.2}} $lock {{0 0} {15e-6 0}}
 expect_error wake_no_sleep {settle::wake $path} "*never falls*"
 
 set path [file join $folder wake_garbled.dat]
-write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable {{0 0} {15e-6 0}}
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}}
 set handle [open $path]
 set text [read $handle]
 close $handle
 set handle [open $path w]
-puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 garbled\n"]
+puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 garbled\n"]
 close $handle
 expect_error wake_garbled {settle::wake $path} "*not a number*"
 
+set path [file join $folder wake_lock_garbled.dat]
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}}
+set handle [open $path]
+set text [read $handle]
+close $handle
+set handle [open $path w]
+puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 nan \\4\n"]
+close $handle
+expect_error wake_lock_garbled {settle::wake $path} "*not a number*"
+
+set path [file join $folder wake_lock_held.dat]
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable {{0 0} {3e-6 0} {3.001e-6 1.2} {15e-6 1.2}} {{0 0} {15e-6 0}}
+expect_error wake_lock_held {settle::wake $path} "*already high*"
+
+set path [file join $folder wake_no_relock.dat]
+write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {15e-6 0}} {{0 0} {15e-6 0}}
+expect_error wake_no_relock {settle::wake $path} "*never rises after the wake*"
+
+set path [file join $folder wake_no_lock.dat]
+write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable {{0 0} {15e-6 0}}
+expect_error wake_missing_lock {settle::wake $path} "*no column v(lock)*"
+
 set path [file join $folder wake_column.dat]
-write_wave $path {time v(en) v(outp)} 15e-6 1e-9 $enable {{0 0} {15e-6 0}}
+write_wave $path {time v(en) v(lock) v(outp)} 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}}
 expect_error wake_missing_column {settle::wake $path} "*no column vdiff*"
 
 expect_error wake_missing_file {settle::wake [file join $folder absent.dat]} "*no waveform file*"
