@@ -9,8 +9,9 @@ kunoff calibration from enable to lock
 vsupply vdd 0 {vdd}
 
 * INPUT
-* The noise runs to the end.
-vnoise_gate noise_gate 0 1
+* The noise runs through the search and stops as LOCK rises, so that the residual
+* window averages the held code's own output and not the noise of the window.
+bnoise_gate noise_gate 0 v = max(0, 1 - v(lock) / {vdd})
 .include noisy_input.inc
 
 * CLOCK AND CONTROL
@@ -22,8 +23,15 @@ vreset rst_n 0 dc 0 pulse(0 {vdd} 0.5u 1n 1n 1 2)
 vcal cal 0 0
 vavg avg 0 {vdd}
 
+* STROBE STEPS
+* Breakpoints every 0.25 ns over the first 1.5 ns of each falling CLK edge, where
+* the comparator strobes. The step otherwise grows to 0.4 ns into the receiver and
+* latch switching, and a run could stop there with "timestep too small". The
+* source drives nothing.
+vstrobe_steps strobe_steps 0 pwl(0 0 100n 0 100.25n 0 100.5n 0 100.75n 0 101n 0 101.25n 0 101.5n 0 200n 0) r=100n
+
 * RUN TIMER
-* Counts 1 V a microsecond, for the stop 1 us after LOCK.
+* Counts 1 V a microsecond, for the stop after the residual window.
 vtimer timer 0 pwl(0 0 20u 20)
 
 * CHANNEL
@@ -34,21 +42,24 @@ cload_n outn 0 1p
 .control
 save v(outp) v(outn) v(lock) v(ovr) v(en) v(vdd) v(timer) i(vsupply) v(code10) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 
-* The run stops 1 us after LOCK, or at 13 us without it.
+* The residual is the mean output from 0.5 us to 1.5 us after LOCK, once the
+* step to the locked code has settled. The run stops just after that window, or
+* at 13 us without LOCK.
 let stop_level = 0.9 * @vsupply[dc]
 stop when v(lock) > $&stop_level
 tran 5n 13u
 let half = v(vdd)[0] / 2
 meas tran enabled when v(en)=$&half rise=1
 meas tran locked when v(lock)=$&half rise=1
-let stop_at = (locked + 1.02u) * 1e6
+let stop_at = (locked + 1.52u) * 1e6
 delete all
 stop when v(timer) > $&stop_at
 resume
-let lock_window = locked + 1u
+let window_start = locked + 0.5u
+let lock_window = locked + 1.5u
 let vdiff = v(outp) - v(outn)
-meas tran vout avg vdiff from=locked to=lock_window
-meas tran idd avg i(vsupply) from=enabled to=locked
+meas tran vout avg vdiff from=$&window_start to=$&lock_window
+meas tran idd avg i(vsupply) from=$&enabled to=$&locked
 let code_now = 1024*(v(code10) gt half) + 512*(v(code9) gt half) + 256*(v(code8) gt half) + 128*(v(code7) gt half) + 64*(v(code6) gt half) + 32*(v(code5) gt half) + 16*(v(code4) gt half) + 8*(v(code3) gt half) + 4*(v(code2) gt half) + 2*(v(code1) gt half) + 1*(v(code0) gt half)
 meas tran code find code_now at=$&lock_window
 meas tran ovr_level find v(ovr) at=$&lock_window
