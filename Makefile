@@ -4,6 +4,7 @@ CELLS   := kunoff_bias kunoff_stage1 kunoff_stage2 kunoff_dac_ref kunoff_dac_msb
 BENCHES := cal wake ac sleep startup noise drift dac stages comparator
 CORNER  ?= typ
 SAMPLES ?= 0
+JOBS    ?= 1
 CONFIG  := signoff/kunoff.toml
 
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
@@ -11,7 +12,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM    := $(BUILD)/verilator/kunoff_search_cosim.so
 RTL      := sim/kunoff_search_cosim.v rtl/kunoff_search.sv sim/sg13g2_slgcp_1.v
 
-.PHONY: all netlists cosim lint test signoff $(BENCHES) clean
+.PHONY: all netlists cosim lint test signoff $(BENCHES) cal-offsets cal-mismatch clean
 
 all: netlists cosim
 
@@ -45,7 +46,25 @@ test: lint all
 # BENCHES, ONE CORNER
 # Mismatch samples are left out unless SAMPLES is given.
 $(BENCHES): all
-	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES)
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
+
+# LONG RUNS
+# Outside CI. Each leaves its table (spec/table.md, spec/values.csv) in its own
+# folder under build/.
+OFFSETS          := -0.012,-0.009,-0.006,-0.003,0,0.003,0.006,0.009,0.012
+MISMATCH_CORNERS ?= typ,slow,fast
+MISMATCH_SAMPLES ?= 30
+MISMATCH_SEED    ?= 1000
+
+# Cal at typ over the DAC range, nominal and five CI samples at each offset.
+cal-offsets: all
+	signoff sim $(CONFIG) cal --corner typ --samples 5 --at vos=$(OFFSETS) \
+	  -j $(JOBS) --out $(BUILD)/cal_offsets
+
+# Cal at +-8 mV with a draw of samples other than the five that CI runs.
+cal-mismatch: all
+	signoff sim $(CONFIG) cal --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
+	  --seed $(MISMATCH_SEED) --at vos=0.008,-0.008 -j $(JOBS) --out $(BUILD)/cal_mismatch
 
 signoff: all
 	signoff run $(CONFIG)
