@@ -1,28 +1,48 @@
-kunoff comparator and control, decisions, timing and supply current
+kunoff comparator with its bias and control, decisions, timing and supply current
 .include ../build/xschem/kunoff_comparator.spice
 .include ../build/xschem/kunoff_ctrl.spice
+.include ../build/xschem/kunoff_bias.spice
+.include ../build/xschem/kunoff_dac_ref.spice
 .param big=50m small=0.15m saturated=0.40
 .option method=gear reltol=1e-4
 
+* STANDARD-CELL STAGE
+* Device sizes of the kit's sg13g2_buf_1. One drives CMP_EN as the search
+* block's flop output would, and one is the search block's input on CMP.
+.subckt cell_buffer a y vdd vss
+xn0 mid a vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1
+xp0 mid a vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
+xn1 y mid vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
+xp1 y mid vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
+.ends cell_buffer
+
 * SUPPLIES
-VDDC vddc 0 {vdd}
 VDDK vddk 0 {vdd}
+VDDC vddc 0 {vdd}
+VDDB vddb 0 {vdd}
 
 * PADS
 * CLK_PAD rises at 100 ns plus whole periods and keeps running after EN_PAD
-* falls at 6.53 us.
+* falls at 6.03 us.
 VCLK clk_src 0 PULSE(0 {vdd} 100n 1n 1n 49n 100n)
 RCLK clk_src clk_pad 50
-VEN en_src 0 PWL(0 0 230n 0 233n {vdd} 6530n {vdd} 6533n 0)
+VEN en_src 0 PWL(0 0 230n 0 233n {vdd} 6030n {vdd} 6033n 0)
 REN en_src en_pad 100
 
 XCTRL vddc 0 clk_pad en_pad clk en enb kunoff_ctrl
-CEN en 0 250f
-CENB enb 0 250f
+XWIRE_CLK clk 0 cparasitic C=15f
+XWIRE_EN en 0 cparasitic C=30f
+XWIRE_ENB enb 0 cparasitic C=30f
 
-* BIAS STAND-IN
-* The 10 uA sink follows EN, because the bias cell stops sinking while asleep.
-GICMP icmp 0 en 0 {10u/vdd}
+* BIAS
+* The DAC reference takes the IDAC line as in the channel. VBN and VBP carry
+* their route loads only.
+XBIAS vddb 0 en enb vbn vbp idac icmp kunoff_bias
+XREF vddb 0 en enb idac dac_gate kunoff_dac_ref
+XWIRE_VBN vbn 0 cparasitic C=20f
+XWIRE_VBP vbp 0 cparasitic C=20f
+XWIRE_IDAC idac 0 cparasitic C=10f
+XWIRE_ICMP icmp 0 cparasitic C=10f
 
 * INPUTS
 * Decision window k starts at 1 us + k 500 ns on a CLK rise, and the input
@@ -50,13 +70,17 @@ CSN inn 0 1p
 
 * CMP_EN is high for the last two cycles of each window, as from the search
 * logic, so the strobes fall at 350 ns and 450 ns into the window.
-VCE cmp_en 0 PULSE(0 {vdd} 1302n 0.5n 0.5n 199.5n 500n)
+VCE cmp_en_src 0 PULSE(0 {vdd} 1302n 0.5n 0.5n 199.5n 500n)
+XCE_DRIVE cmp_en_src cmp_en vddc 0 cell_buffer
 
 XCMP vddk 0 inp inn clk cmp_en en icmp cmp kunoff_comparator
-CCMP cmp 0 10f
+XCMP_LOAD cmp cmp_load vddc 0 cell_buffer
 
-.save v(vddk) v(clk) v(cmp) v(inp) v(inn) v(en) v(xcmp.outp) v(xcmp.outn) i(vddk) i(vddc)
-.tran 0.1n 8.5u
+.save v(vddk) v(clk) v(cmp) v(inp) v(inn) v(xcmp.outp) v(xcmp.outn) i(vddk) i(vddc) i(vddb)
+
+* The step is left to the truncation error, with a 2 ns ceiling between the
+* edges. The clock's own breakpoints start every strobe and reset on short steps.
+.tran 1n 7.5u 0 2n
 
 .control
 run
@@ -76,23 +100,35 @@ while k lt 10
   let j = 0
   while j lt 3
     let t_check = window[k] + check_at[j]
+    let cmp_now = -1
     meas tran cmp_now find v(cmp) at=$&t_check
     let decision = cmp_now gt half
     let expect = expected[k]
-    if decision ne expect
+    if cmp_now lt -0.5
       let wrong = wrong + 1
-      echo "wrong decision: window $&k, t = $&t_check s, cmp = $&cmp_now V"
+      echo "ERROR: no CMP value at t = $&t_check s"
+    else
+      if decision ne expect
+        let wrong = wrong + 1
+        echo "wrong decision: window $&k, t = $&t_check s, cmp = $&cmp_now V"
+      end
     end
     let j = j + 1
   end
   let k = k + 1
 end
-meas tran cmp_asleep find v(cmp) at=8400n
+let cmp_asleep = -1
+meas tran cmp_asleep find v(cmp) at=7400n
 let decision = cmp_asleep gt half
 let expect = expected[9]
-if decision ne expect
+if cmp_asleep lt -0.5
   let wrong = wrong + 1
-  echo "wrong decision: CMP not held while asleep, cmp = $&cmp_asleep V"
+  echo "ERROR: no CMP value while asleep"
+else
+  if decision ne expect
+    let wrong = wrong + 1
+    echo "wrong decision: CMP not held while asleep, cmp = $&cmp_asleep V"
+  end
 end
 echo "decisions = 31 wrong = $&wrong"
 
@@ -156,11 +192,14 @@ end
 
 * SUPPLY CURRENT
 * Awake over windows 8 and 9, asleep from 1 us after EN falls with CLK_PAD running.
+* The control supply also feeds the two standard-cell stages.
 meas tran idd_cmp avg i(vddk) from=5000n to=6000n
 meas tran idd_ctrl avg i(vddc) from=5000n to=6000n
-meas tran sleep_cmp avg i(vddk) from=7500n to=8500n
-meas tran sleep_ctrl avg i(vddc) from=7500n to=8500n
-meas tran clk_asleep max v(clk) from=7000n to=8500n
+meas tran idd_bias avg i(vddb) from=5000n to=6000n
+meas tran sleep_cmp avg i(vddk) from=7000n to=7500n
+meas tran sleep_ctrl avg i(vddc) from=7000n to=7500n
+meas tran sleep_bias avg i(vddb) from=7000n to=7500n
+meas tran clk_asleep max v(clk) from=6500n to=7500n
 
 * RESULTS
 let failures = failures + wrong
@@ -169,15 +208,19 @@ let kickback_mv = kick_max * 1e3
 let kickback_diff_mv = kick_diff * 1e3
 let idd_cmp_ua = -idd_cmp * 1e6
 let idd_ctrl_ua = -idd_ctrl * 1e6
+let idd_bias_ua = -idd_bias * 1e6
 let idd_ua = idd_cmp_ua + idd_ctrl_ua
 let idd_sleep_ua = -(sleep_cmp + sleep_ctrl) * 1e6
+let idd_bias_sleep_ua = -sleep_bias * 1e6
 echo "wrong_decisions = $&wrong"
 echo "cmp_valid_ns = $&cmp_valid_ns"
 echo "preamp_gain = $&gain"
 echo "preamp_cm_v = $&voc_normal saturated $&voc_saturated"
 echo "kickback_mv = $&kickback_mv differential $&kickback_diff_mv"
 echo "idd_ua = $&idd_ua comparator $&idd_cmp_ua ctrl $&idd_ctrl_ua"
+echo "idd_bias_ua = $&idd_bias_ua"
 echo "idd_sleep_ua = $&idd_sleep_ua"
+echo "idd_bias_sleep_ua = $&idd_bias_sleep_ua"
 echo "clk_asleep_v = $&clk_asleep"
 echo "failures = $&failures"
 .endc
