@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. "Not yet" marks a cover whose part comes later, and each of those stands in ``signoff/pending``.
+The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing. "Not yet" marks a cover whose part comes later, and each of those stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - The chain's noise (about 2.4 mV rms at the comparator) was left out of the residual budget, and a noiseless transient cannot show it. A code locked at the fourth reversal came to 17.9 mV at 3 sigma.
      - serious
      - AVG is high in every bench, so the 16-decision mean is locked. The cal and wake benches add a seeded input source whose density is taken from a ``.noise`` run of the same circuit at the same corner.
-     - ``cal_residual`` and ``cal_corners``, with ``output_mv`` of the noise bench beside them. The cal bench keeps its noise source on to the end of the residual window. The wake bench stops it at 10 us, after the lock, so that the 15 mV band of its measure judges settling and not noise. ``model_sweep`` with noise: not yet.
+     - ``cal_residual`` and ``cal_corners``, with ``output_mv`` of the noise bench beside them. The cal bench stops its noise source as LOCK rises and averages the output from 0.5 us to 1.5 us after it. The wake bench stops it at 10 us, after the lock, so that the 15 mV band of its measure judges settling and not noise. ``model_sweep`` with noise: not yet.
    * - R3
      - The input-referred DAC range and LSB grow with temperature, up to 2.7 mV an LSB at the fast corner in strong inversion, which broke the residual budget there.
      - serious
@@ -82,3 +82,23 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - minor
      - CAL's synchroniser is clocked through sleep together with EN's.
      - An Icarus run of this sequence (CAL lowered in sleep, the held code kept and LOCK back without a search), once outside CI and not kept. The logic bench: not yet.
+   * - K2
+     - A cal run at typ, +10.5 mV input offset, mismatch sample 3 stopped with "timestep too small" 0.3 ns into a strobe edge and gave no figure.
+     - serious
+     - The cal and wake benches place breakpoints every 0.25 ns over the first 1.5 ns of each falling CLK edge, so the step does not reach 0.4 ns into the receiver and latch switching. No tolerance is changed.
+     - ``make cal-offsets``, once outside CI, recorded in ``doc/design_notes.md``.
+   * - K3
+     - The residual averaged the output over the 1 us after LOCK with the input noise on, so it carried about 1.6 mV rms of that noise.
+     - serious
+     - The cal bench stops its noise source as LOCK rises and takes the residual from 0.5 us to 1.5 us after LOCK.
+     - ``cal_residual``, ``cal_typical`` and ``cal_corners``.
+   * - K4
+     - After a held-code wake LOCK rose 2.45 us after EN at every corner, past the 2 us of the wake row, while the output had settled after 0.45 us at worst.
+     - minor
+     - WAKE_HELD is 12, so LOCK rises 1.65 us after EN.
+     - ``wake_relock`` (at most 2 us) and ``wake_lock_lead`` (at least 0.5 us after the settling), and ``tests/test_settle.tcl`` for the measure.
+   * - K6
+     - The comparator bench fed ICMP from an ideal current source and loaded CMP with a plain capacitor, so the drawn comparator's row would not see the bias.
+     - minor
+     - The bench takes ICMP from kunoff_bias through kunoff_ctrl's EN, drives CMP_EN through a standard-cell buffer and loads CMP with a standard-cell input.
+     - ``comparator_decisions`` in the comparator's analog configuration.

@@ -41,6 +41,39 @@ Failures met while designing, each with its cause and its fix. Figures are from 
 - Six of the thirty mismatch runs of the cal bench at the fast corner gave no value. The run stopped when LOCK passed 0.6 V, below the 0.66 V at which the measure reads LOCK's edge at 1.32 V. The stop level is now 90 % of the supply.
 - A cal run took 3 min 44 s at the typical corner. The run now stops 1 us after LOCK, the time step is limited to 5 ns instead of 1 ns, the noise source steps every 25 ns instead of 10 ns, and reltol is 1e-3. A run takes about 1.5 min at each corner, and the residual moved by 0.06 mV against reltol 1e-4 on the same deck.
 
-## Open
+## Channel benches and wake timing
 
-- After a held-code wake, LOCK rises 2.45 us after EN (wake bench, typ and slow), against the 2.0 us that the plan gave it. The four clocks of the EN synchronisers come on top of WAKE_HELD's 20. The output itself is back within 15 mV after 0.25 us (typ) and 0.45 us (slow), and no row of the specification holds LOCK's time, so WAKE_HELD stays at 20 until the logic bench can check a shorter count.
+Runs in this section are `signoff sim` runs on the schematic at the typical corner, named by their folder under `build/`.
+
+- A cal run at +10.5 mV input offset, mismatch sample 3, stopped with "timestep too small" at 4.3003 us, 0.3 ns into a falling CLK edge where the comparator strobes (`run_k2`). After the clock's breakpoint the step grew from 0.1 to 0.2 and then 0.4 ns, which reaches into the switching of the CLK receiver and the start of the latch's regeneration. Newton failed on that step and on every shorter retry down to the minimum step, and ngspice named no node. The stop stayed at the same instant with KLU in place of Sparse, a 1 TOhm shunt on every node, 100 Newton iterations a step, 1 ns bridge edges, other thresholds and delays in the ADC bridge, and the bridge's CMP input lifted by 1 mV, so neither the linear solver nor a bridge causes it. The cal and wake benches now place breakpoints every 0.25 ns over the first 1.5 ns of each falling CLK edge (`vstrobe_steps`, which drives nothing), so the steps through a strobe stay short. The same six runs then all complete (`run_k2_fixed`, sample 3 at code 1666 and 3.91 mV), the nominal run locks the same code as before (1704), and a run takes 82 s to 93 s against 75 s to 80 s, with the longer residual window below included and three runs sharing three cores.
+- Three tolerance changes also carried that run past 4.3003 us and were not kept. reltol 1e-4 doubles the run time. abstol 1e-10 kept the same steps up to the stop and then passed, but we could not tie the stop to any current that the deck needs to 1 pA, so it would have hidden the fault for every run. trtol 7 (`set xtrtol=7`, because ngspice sets trtol to 1 when XSPICE devices are present) took 30 % fewer time points, but it crossed a CLK rise in one 0.5 ns step and put a 0.3 ns pulse of 1.03 V on CMP during the latch reset. The search block took it for a decision and locked 8 LSB off (nominal, +10.5 mV: code 1712 and 10.1 mV, against 1704 and 0.65 mV with trtol 1). trtol stays at 1.
+- The residual was the mean output over the 1 us after LOCK with the input noise still on, so it carried some 1.6 mV rms of that noise and could hide part of an offset. The cal bench now gates its own noise source with LOCK (a behavioural source ahead of the 1 kOhm source resistors, outside the channel) and takes the residual as the mean output from 0.5 us to 1.5 us after LOCK, once the step to the locked code has settled. The run stops 1.52 us after LOCK. At +10.5 mV (nominal, code 1704) the residual reads 0.65 mV, where the old window read 2.02 mV on the same code (`run_k2_fixed`, `run_k2`).
+- After a held-code wake LOCK rose 2.45 us after EN, because the EN synchronisers and the clock gate add five clocks to WAKE_HELD's 20, while the output was back within 15 mV after 0.45 us at worst. WAKE_HELD is now 12, so LOCK rises 1.65 us after EN, or up to 0.1 us later with EN's phase to CLK. The wake bench reads `relock_us` 1.65 us and `lock_lead_us` 1.40 us over a settling of 0.25 us at +8 mV and -8 mV (`run_wake_typ2`, with the strobe breakpoints, 140 s a run). At the slow corner, where the settling is longest, it reads 1.65 us, 1.20 us and 0.45 us (`run_wake_slow`, 141 s a run). The rows `wake_relock` (at most 2 us) and `wake_lock_lead` (at least 0.5 us) hold both at every corner. The lead of 0.5 us lets the settling grow to about twice its worst value before LOCK would come first. Both figures come from `scripts/settle.tcl`, which fails when LOCK is already high at the wake or never rises after it.
+- The comparator bench fed ICMP from an ideal voltage-controlled current source, drove CMP_EN from an ideal source and loaded CMP with 10 fF. It now takes ICMP from kunoff_bias, enabled through kunoff_ctrl from the same EN as the comparator, with the DAC reference on the bias's IDAC line and route loads on VBN and VBP. CMP_EN comes through a buffer with the device sizes of the kit's sg13g2_buf_1, and CMP drives a second one as the search block's input. The run ends at 7.5 us instead of 8.5 us, saves only the nodes that its measures read, and leaves the step to the truncation error under a 2 ns ceiling instead of 0.1 ns. It takes 20 s (`run_cmp_typ`) against 82 s for the same deck with the 0.1 ns step, which gave the same figures (failures 0, CMP valid 0.936 ns, kickback 0.91 mV, preamp gain 8.91), and against about 2.2 min for the previous bench. With the expected decisions inverted the same deck counts 31 failures, and with CMP_EN held low 24 (15 wrong decisions and 9 strobes without a CMP edge), run by hand on the deck of `run_cmp_typ`.
+
+### Calibration over the DAC range
+
+`make cal-offsets JOBS=3` at commit 48ffdd3 ran the cal bench at nine input offsets from -12 mV to +12 mV, nominal and with the five mismatch samples that CI uses. Every one of the 54 runs gave its figures, and none locked at a rail. A run took 79 s to 112 s with three runs sharing three cores.
+
+| Offset (mV) | Nominal code | Nominal residual (mV) | Sample codes | Sample residuals (mV) | Slowest lock (us) |
+|---|---|---|---|---|---|
+| -12 | 247 | 1.13 | 136 to 304 | 0.50 to 4.30 | 8.25 |
+| -9 | 439 | 0.26 | 351 to 481 | 0.56 to 5.60 | 7.25 |
+| -6 | 632 | 1.87 | 561 to 676 | 0.12 to 7.18 | 7.25 |
+| -3 | 829 | 1.02 | 771 to 876 | 0.46 to 6.47 | 7.25 |
+| 0 | 1024 | 0.63 | 973 to 1076 | 0.80 to 3.15 | 7.25 |
+| +3 | 1220 | 1.67 | 1168 to 1276 | 0.10 to 5.87 | 7.05 |
+| +6 | 1408 | 7.57 | 1368 to 1475 | 0.29 to 4.97 | 8.25 |
+| +9 | 1608 | 0.26 | 1561 to 1674 | 0.12 to 4.71 | 7.25 |
+| +12 | 1800 | 1.13 | 1737 to 1872 | 0.09 to 3.73 | 7.25 |
+
+The worst nominal residual, 7.57 mV at +6 mV, is some 5.6 LSB at the output (1.34 mV an LSB at typ, from the 64.7 codes a millivolt of input offset in this run and the 38.8 dB of the ac bench). With the noise of the window gone, the residual shows what the 16-decision mean leaves, and here that is above the 3.0 mV that the budget gives the locked code.
+
+### Mismatch run
+
+`make cal-mismatch` runs the cal bench at +8 mV and -8 mV at every corner with 30 samples of another draw than CI's (`--seed 1000`, which gives the sample seeds 10000001 and up, where CI uses 1 to 5), nominal runs included, and leaves its table in `build/cal_mismatch/spec/table.md`. That is 186 runs of about 1.5 min, some 4.7 CPU-hours. It has not been run whole. signoff takes no single sample, so the target was tried at commit cd609ae with two samples at typ (`make cal-mismatch MISMATCH_CORNERS=typ MISMATCH_SAMPLES=2 JOBS=1`, about 90 s a run on one core).
+
+| Offset | Nominal code | Nominal residual (mV) | Sample 10000001 (mV) | Sample 10000002 (mV) |
+|---|---|---|---|---|
+| +8 mV | 1543 | 0.18 | 1.05 | 2.64 |
+| -8 mV | 504 | 0.18 | 1.01 | 2.39 |
