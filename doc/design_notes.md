@@ -45,11 +45,11 @@ Failures met while designing, each with its cause and its fix. Figures are from 
 
 Runs in this section are `signoff sim` runs on the schematic at the typical corner, named by their folder under `build/`.
 
-- A cal run at +10.5 mV input offset, mismatch sample 3, stopped with "timestep too small" at 4.3003 us, 0.3 ns into a falling CLK edge where the comparator strobes (`run_k2`). After the clock's breakpoint the step grew from 0.1 to 0.2 and then 0.4 ns, which reaches into the switching of the CLK receiver and the start of the latch's regeneration. Newton failed on that step and on every shorter retry down to the minimum step, and ngspice named no node. The stop stayed at the same instant with KLU in place of Sparse, a 1 TOhm shunt on every node, 100 Newton iterations a step, 1 ns bridge edges, other thresholds and delays in the ADC bridge, and the bridge's CMP input lifted by 1 mV, so neither the linear solver nor a bridge causes it. The cal and wake benches now place breakpoints every 0.25 ns over the first 1.5 ns of each falling CLK edge (`vstrobe_steps`, which drives nothing), so the steps through a strobe stay short. The same six runs then all complete (`run_k2_fixed`, sample 3 at code 1666 and 3.91 mV), the nominal run locks the same code as before (1704), and a run takes 82 s to 93 s against 75 s to 80 s, with the longer residual window below included and three runs sharing three cores.
+- A cal run at +10.5 mV input offset, mismatch sample 3, stopped with "timestep too small" at 4.3003 us, 0.3 ns into a falling CLK edge where the comparator strobes (`run_k2`). After the clock's breakpoint the step grew from 0.1 to 0.2 and then 0.4 ns, which reaches into the switching of the CLK receiver and the start of the latch's regeneration. Newton failed on that step and on every shorter retry down to the minimum step, and ngspice named no node. The stop stayed at the same instant with KLU in place of Sparse, a 1 TOhm shunt on every node, 100 Newton iterations a step, 1 ns bridge edges, other thresholds and delays in the ADC bridge, and the bridge's CMP input lifted by 1 mV, so neither the linear solver nor a bridge causes it. The cal and wake benches now place breakpoints every 0.25 ns over the first 1.5 ns of each falling CLK edge (`vstrobe_steps`, which drives nothing), so the steps through a strobe stay short. The same six runs then all complete (`run_k2_fixed`, sample 3 at code 1666 and 3.91 mV), the nominal run locks the same code as before (1704), and a run takes 82 s to 93 s against 75 s to 80 s, with the longer residual window below included and three runs sharing three cores. At the slow corner the twelve runs of ±8 mV, nominal and with CI's five samples, took 86 s to 113 s each with two sharing two cores, against the 3 min budget, and all gave figures (worst residual 6.19 mV, `run_cal_slow`).
 - Three tolerance changes also carried that run past 4.3003 us and were not kept. reltol 1e-4 doubles the run time. abstol 1e-10 kept the same steps up to the stop and then passed, but we could not tie the stop to any current that the deck needs to 1 pA, so it would have hidden the fault for every run. trtol 7 (`set xtrtol=7`, because ngspice sets trtol to 1 when XSPICE devices are present) took 30 % fewer time points, but it crossed a CLK rise in one 0.5 ns step and put a 0.3 ns pulse of 1.03 V on CMP during the latch reset. The search block took it for a decision and locked 8 LSB off (nominal, +10.5 mV: code 1712 and 10.1 mV, against 1704 and 0.65 mV with trtol 1). trtol stays at 1.
 - The residual was the mean output over the 1 us after LOCK with the input noise still on, so it carried some 1.6 mV rms of that noise and could hide part of an offset. The cal bench now gates its own noise source with LOCK (a behavioural source ahead of the 1 kOhm source resistors, outside the channel) and takes the residual as the mean output from 0.5 us to 1.5 us after LOCK, once the step to the locked code has settled. The run stops 1.52 us after LOCK. At +10.5 mV (nominal, code 1704) the residual reads 0.65 mV, where the old window read 2.02 mV on the same code (`run_k2_fixed`, `run_k2`).
 - After a held-code wake LOCK rose 2.45 us after EN, because the EN synchronisers and the clock gate add five clocks to WAKE_HELD's 20, while the output was back within 15 mV after 0.45 us at worst. WAKE_HELD is now 12, so LOCK rises 1.65 us after EN, or up to 0.1 us later with EN's phase to CLK. The wake bench reads `relock_us` 1.65 us and `lock_lead_us` 1.40 us over a settling of 0.25 us at +8 mV and -8 mV (`run_wake_typ2`, with the strobe breakpoints, 140 s a run). At the slow corner, where the settling is longest, it reads 1.65 us, 1.20 us and 0.45 us (`run_wake_slow`, 141 s a run). The rows `wake_relock` (at most 2 us) and `wake_lock_lead` (at least 0.5 us) hold both at every corner. The lead of 0.5 us lets the settling grow to about twice its worst value before LOCK would come first. Both figures come from `scripts/settle.tcl`, which fails when LOCK is already high at the wake or never rises after it.
-- The comparator bench fed ICMP from an ideal voltage-controlled current source, drove CMP_EN from an ideal source and loaded CMP with 10 fF. It now takes ICMP from kunoff_bias, enabled through kunoff_ctrl from the same EN as the comparator, with the DAC reference on the bias's IDAC line and route loads on VBN and VBP. CMP_EN comes through a buffer with the device sizes of the kit's sg13g2_buf_1, and CMP drives a second one as the search block's input. The run ends at 7.5 us instead of 8.5 us, saves only the nodes that its measures read, and leaves the step to the truncation error under a 2 ns ceiling instead of 0.1 ns. It takes 20 s (`run_cmp_typ`) against 82 s for the same deck with the 0.1 ns step, which gave the same figures (failures 0, CMP valid 0.936 ns, kickback 0.91 mV, preamp gain 8.91), and against about 2.2 min for the previous bench. With the expected decisions inverted the same deck counts 31 failures, and with CMP_EN held low 24 (15 wrong decisions and 9 strobes without a CMP edge), run by hand on the deck of `run_cmp_typ`.
+- The comparator bench fed ICMP from an ideal voltage-controlled current source, drove CMP_EN from an ideal source and loaded CMP with 10 fF. It now takes ICMP from kunoff_bias, enabled through kunoff_ctrl from the same EN as the comparator, with the DAC reference on the bias's IDAC line and route loads on VBN and VBP. CMP_EN comes through a buffer with the device sizes of the kit's sg13g2_buf_1, and CMP drives a second one as the search block's input. The run ends at 7.5 us instead of 8.5 us, saves only the nodes that its measures read, and leaves the step to the truncation error under a 2 ns ceiling instead of 0.1 ns. It takes 20 s (`run_cmp_typ`) against 82 s for the same deck with the 0.1 ns step, which gave the same figures (failures 0, CMP valid 0.936 ns, kickback 0.91 mV, preamp gain 8.91), and against about 2.2 min for the previous bench. At the slow and fast corners it reads 0 failures with CMP valid after 1.77 ns and 0.72 ns, in 24 s and about 34 s (`run_cmp_corners`). With the expected decisions inverted the same deck counts 31 failures, and with CMP_EN held low 24 (15 wrong decisions and 9 strobes without a CMP edge), run by hand on the deck of `run_cmp_typ`.
 
 ### Calibration over the DAC range
 
