@@ -11,7 +11,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM    := $(BUILD)/verilator/kunoff_search_cosim.so
 RTL      := sim/kunoff_search_cosim.v rtl/kunoff_search.sv sim/sg13g2_slgcp_1.v
 
-.PHONY: all netlists cosim lint test signoff $(BENCHES) clean
+.PHONY: all netlists cosim lint test signoff crossings $(BENCHES) clean
 
 all: netlists cosim
 
@@ -49,6 +49,10 @@ $(BENCHES): all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# Every block bench at the crossings of supply, temperature and process
+crossings: all
+	signoff run signoff/crossings.toml
 
 clean:
 	rm -rf $(BUILD)

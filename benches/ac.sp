@@ -10,7 +10,7 @@ vclock clk_pad 0 0
 vcmp_en cmp_en 0 0
 
 * INPUT
-vcommon common 0 0.75
+vcommon common 0 0.50
 vin_p drive_p common dc 0 ac 0.5
 vin_n drive_n common dc 0 ac 0.5 180
 rsource_p drive_p inp 1k

@@ -12,7 +12,7 @@ vcmp_en cmp_en 0 0
 btemperature temperature 0 v=temper
 
 * INPUT
-vcommon common 0 0.75
+vcommon common 0 0.50
 voffset_p drive_p common {vos/2}
 voffset_n drive_n common {-vos/2}
 rsource_p drive_p inp 1k

@@ -11,7 +11,7 @@ vcmp_en cmp_en 0 0
 
 * INPUT
 * The 1 kOhm sources are part of the input-referred figure.
-vcommon common 0 0.75
+vcommon common 0 0.50
 vin drive_p common dc 0 ac 1
 rsource_p drive_p inp 1k
 rsource_n common inn 1k

@@ -1,9 +1,9 @@
 * INPUT
-* 0.75 V common mode and the offset, 1 kOhm a side, and a seeded noise source
+* 0.50 V common mode and the offset, 1 kOhm a side, and a seeded noise source
 * whose size the control block below takes from a .noise run. Its steps sit 3 ns
 * off the clock edges, because a noise step on a clock breakpoint stalls the time
 * step. The deck sets noise_gate to 1 where the noise is to run.
-vcommon common 0 0.75
+vcommon common 0 0.50
 voffset offset common {vos/2}
 vnoise_in sense offset dc 0 ac 1
 bnoise noisy sense v=v(unit_noise)*v(noise_scale)*v(noise_gate)

@@ -15,7 +15,7 @@ ven en_pad 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
 vcmp_en cmp_en 0 0
 
 * INPUT
-vcommon common 0 0.75
+vcommon common 0 0.50
 rsource_p common inp 1k
 rsource_n common inn 1k
 

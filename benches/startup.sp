@@ -25,7 +25,7 @@ vsense_b dac_b s1n 0
 xcomparator vdd 0 outp outn clk cmp_en en_int icmp cmp kunoff_comparator
 
 * INPUT AND LOADS
-vcommon common 0 0.75
+vcommon common 0 0.50
 rsource_p common inp 1k
 rsource_n common inn 1k
 cload_p outp 0 1p
