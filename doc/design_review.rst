@@ -82,3 +82,28 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - minor
      - CAL's synchroniser is clocked through sleep together with EN's.
      - An Icarus run of this sequence (CAL lowered in sleep, the held code kept and LOCK back without a search), once outside CI and not kept. The logic bench: not yet.
+   * - K1
+     - At 1.08 V and 85 C the gain fell to 32.1 dB (ff), 35.8 dB (tt) and 36.7 dB (ss), because stage1's pair had 0.11 V to 0.18 V from drain to tail. The three sign-off corners pair hot with high supply and never showed it.
+     - serious
+     - The headroom budget holds at 1.08 V hot and cold, with a pair floor of 0.30 V. The input common mode is 0.50 V, and stage1's loads are 400 um so that the cold drop stays over 0.25 V.
+     - ``gain`` and ``gain_centred`` of ``signoff/crossings.toml`` at nine crossings, and the headroom items counted by the stages bench (``stages_block``). ``gain_centred`` is not met (see the design notes).
+   * - H1
+     - A flatter stage1 drop made through VBP moves stage2's drop by about -1.5 times as much, since stage2's bleeds share VBP, and pins stage2's outputs near VDD hot.
+     - serious
+     - Stage1's drop and bleed stay as they were, and the pair's margin comes from the input common mode.
+     - The stage2 drop items of ``stages_block`` at every crossing.
+   * - H2
+     - A pair floor of 0.15 V does not hold the gain (0.18 V gave 36.7 dB at ss, 1.08 V, 85 C).
+     - serious
+     - The floor is 0.30 V at every corner and crossing.
+     - ``stages_block``.
+   * - H3
+     - A hot stage1 drop of 0.30 V leaves the DAC cells 0.02 V over saturation.
+     - minor
+     - The hot drop stays at 0.33 V or more, and the stages bench checks the DAC cells and the stage1 bleeds for 0.05 V over saturation.
+     - ``stages_block``.
+   * - K6
+     - The block benches stood ideal sources in for the bias and for the DAC and comparator diodes, which hides what the bias does over corners.
+     - minor
+     - The stages and dac benches run the channel (kunoff_core) on kunoff_bias, with each block loaded by the next. Currents are read from the devices, so no ammeter sits between blocks.
+     - ``stages_block`` and ``dac_block`` of ``signoff/crossings.toml``.

@@ -13,6 +13,30 @@ Failures met while designing, each with its cause and its fix. Figures are from 
 - Stage2 was short of gain because of its pair's output resistance. Its pair is L = 1 um, with a larger load.
 - The DAC current followed the PTAT bias while gm1 stays flat, so a held correction moved with temperature. The bias now feeds the DAC reference a temperature-flat current, half PTAT and half VGS over an rppd resistor. Idac/gm1 moves by -0.22 % at -40 C and +0.17 % at 85 C against 27 C (`benches/stages.sp`, typ), and a held code at +8 mV moves the output by 1.0 mV for a 10 C step (drift bench, typ).
 
+## Gain stages at the crossings
+
+The figures below come from the schematic, from `signoff sim` of the ac and stages benches at the three corners of `signoff/kunoff.toml` and the nine corners of `signoff/crossings.toml`.
+
+- At ff, 1.08 V and 85 C the gain was 32.1 dB, and 35.8 dB (tt) and 36.7 dB (ss) at the same supply and temperature. Stage1's outputs sat 0.43 V under VDD, below the 0.75 V input common mode, so the pair had 0.11 V from drain to tail. The input common mode is now 0.50 V in every bench that drives INP and INN. The pair keeps at least 0.31 V at every corner and crossing, and the tail at least 0.21 V (ss, 1.08 V, -40 C, passives at bcs).
+- We kept stage1's drop and its VBP bleed rather than flattening the drop, because stage2's bleeds share VBP at 2.5 times the width and would take stage2's drop out of the comparator's window.
+- With the common mode at 0.55 V, stage1's drop fell to 0.24 V cold (ss, 1.32 V, -40 C), under the 0.25 V floor, since the stacked tail copies less current at a lower drain voltage. The loads are now 400 um (about 104 kOhm) against 365 um, and the drop reads 0.254 V cold to 0.434 V hot. The pair then needed the lower 0.50 V common mode to keep 0.30 V at ff, 1.08 V, 85 C.
+- The gain then ran from 37.3 dB hot at 1.08 V to 41.3 dB at ss, 1.32 V, -40 C. The bias is constant-gm, so the stage currents are PTAT and about double from the cold to the hot crossings. The pair's output conductance follows its current (an Early voltage near 1.9 V at L = 4 um, set by DIBL), while gm and the load conductance stay flat. It is 18 % of stage1's output conductance at ss, 1.32 V, -40 C and 34 % at ff, 1.08 V, 85 C. The supply adds about 1.2 dB through the pair's drain voltage.
+
+### Gain within 38.5 to 41.5 dB
+
+The project's own row `gain_centred` holds the gain 1.5 dB inside the specification's limits at every crossing. Three attempts were made, none of which met it.
+
+1. Stage1's pair went from 40 um / 2 um to 80 um / 4 um. Its output conductance fell by only 17 %, and the gain ran from 37.92 to 41.56 dB (common mode 0.55 V, 365 um loads). With the common mode at 0.50 V, 68 um / 4 um and 400 um loads the range is 38.28 dB (ff, 1.08 V, 85 C) to 41.95 dB (ss, 1.32 V, -40 C), with 40.23 dB at typ. This is the design as it stands.
+2. Stage2's bleeds went from 26 um / 1 um to 52 um / 2 um for more output resistance. Against their L = 1 um diode they copied more current, stage2's drop fell to 0.13 V at ff, 1.08 V, 85 C with the bleeds in triode, and the gain there fell to 36.0 dB. Rejected.
+3. Stage2's pair went from 12 um / 1 um to 24 um / 1 um, so that its gm tracks the bias. Stage2's spread fell by 0.1 dB only, the range moved to 38.91 to 42.57 dB, and the bandwidth at the slow corner fell to 2.40 MHz. Rejected.
+
+A lower common mode helps little: 0.50 V against 0.55 V raised the hot crossings at 1.08 V by 0.14 dB. The spread is about 2.5 dB over temperature and 1.2 dB over supply, against the 3 dB that the row allows. Meeting it needs stage currents that rise faster than PTAT, or a flatter Early voltage, and that is not done.
+
+### Benches
+
+- The stages bench drew 49 uA asleep. Its transient started from an operating point with EN low, which left the comparator's latches at mid-supply. The transient now starts awake, sleeps from 0.3 us and wakes at 2.5 us, and reads 0.015 uA asleep (typ).
+- In the dac bench's `foreach`, `$cell.xmsa` was read as one variable name, so every switch current summed to zero. The name is now written `{$cell}.xmsa`. The bench still stopped with an error there, as a run with no current steps must.
+
 ## Offset DAC
 
 - The first unit cell stacked 8 fingers in series and charged their midpoints from 1.4 nA, which gave a 4.4 LSB error at the 127 to 128 step. The unit cell is now one 0.15 um / 16 um finger that feeds 7 equal legs, one to the switches and six dumped to VSS, and the step reads 0.95 LSB (typ).
