@@ -11,9 +11,12 @@ NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM    := $(BUILD)/verilator/kunoff_search_cosim.so
 RTL      := sim/kunoff_search_cosim.v rtl/kunoff_search.sv sim/sg13g2_slgcp_1.v
 
-.PHONY: all netlists cosim lint test signoff $(BENCHES) clean
+LAYOUT   := $(BUILD)/layout/kunoff_comparator.gds
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-all: netlists cosim
+.PHONY: all netlists cosim layout picture lint test signoff $(BENCHES) clean
+
+all: netlists cosim layout
 
 # NETLISTS
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/.
@@ -34,6 +37,22 @@ $(COSIM): $(RTL)
 	@test -f $@ || { echo "vlnggen failed, see $(BUILD)/verilator/vlnggen.log"; exit 1; }
 	@grep -A1 'lines,29,0' $(BUILD)/verilator/*_obj_dir/outputs.h | grep -q 'status,16,0' \
 	  || { echo "vlnggen put the output vectors in another order than spice/kunoff.sp expects"; exit 1; }
+
+# COMPARATOR LAYOUT
+# Magic draws the cell and writes its GDS, then KLayout adds the rppd EXTBlock
+# that Magic leaves out.
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/kunoff_comparator.tcl layout/extblock.py
+	@mkdir -p $(BUILD)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kunoff_comparator.tcl > $(BUILD)/layout.log 2>&1 \
+	  || { tail -n 3 $(BUILD)/layout.log; exit 1; }
+	klayout -b -r layout/extblock.py -rd gds=$@ >> $(BUILD)/layout.log 2>&1 \
+	  || { rm -f $@; tail -n 3 $(BUILD)/layout.log; exit 1; }
+
+# Not part of all: the picture in doc/ is committed.
+picture: $(LAYOUT)
+	klayout -b -r layout/plot.py
 
 lint:
 	verilator --lint-only -Wall $(RTL)

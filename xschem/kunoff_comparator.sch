@@ -56,10 +56,6 @@ C {lab_pin.sym} 340 290 0 1 {name=l26 lab=vcp}
 C {lab_pin.sym} 300 260 0 0 {name=l27 lab=vcp}
 C {lab_pin.sym} 340 260 0 1 {name=l28 lab=VDD}
 T {long L drops vcp below the folds} 260 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 640 260 0 0 {name=C1 model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 640 230 0 1 {name=l29 lab=ICMP}
-C {lab_pin.sym} 640 290 0 1 {name=l30 lab=VSS}
-T {line from the bias cell} 580 310 0 0 0.2 0.2 {}
 T {POWER-DOWN} -60 440 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 560 0 0 {name=MD0P l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 530 0 1 {name=l31 lab=VDD}
@@ -176,13 +172,6 @@ T {67k, gain 9 and 0.4 V output level} 580 1430 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 960 1380 0 0 {name=R2 w=0.5e-6 l=130u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 960 1350 0 1 {name=l109 lab=outn}
 C {lab_pin.sym} 960 1410 0 1 {name=l110 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1280 1380 0 0 {name=C2 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1280 1350 0 1 {name=l111 lab=outp}
-C {lab_pin.sym} 1280 1410 0 1 {name=l112 lab=VSS}
-T {wire to the latch} 1220 1430 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1600 1380 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1600 1350 0 1 {name=l113 lab=outn}
-C {lab_pin.sym} 1600 1410 0 1 {name=l114 lab=VSS}
 T {STROBE GATE} -60 1560 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1680 0 0 {name=MS0P l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1650 0 1 {name=l115 lab=VDD}
@@ -227,10 +216,6 @@ C {lab_pin.sym} 340 1910 0 1 {name=l143 lab=s_mid2}
 C {lab_pin.sym} 340 1970 0 1 {name=l144 lab=VSS}
 C {lab_pin.sym} 300 1940 0 0 {name=l145 lab=EN}
 C {lab_pin.sym} 340 1940 0 1 {name=l146 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 1940 0 0 {name=C4 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 1910 0 1 {name=l147 lab=strobeb}
-C {lab_pin.sym} 640 1970 0 1 {name=l148 lab=VSS}
-T {tail and reset gates} 580 1990 0 0 0.2 0.2 {}
 T {STRONGARM LATCH} -60 2120 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2240 0 0 {name=ML0 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2210 0 1 {name=l149 lab=VDD}
@@ -366,7 +351,3 @@ C {lab_pin.sym} 340 3290 0 1 {name=l245 lab=CMP}
 C {lab_pin.sym} 340 3350 0 1 {name=l246 lab=VSS}
 C {lab_pin.sym} 300 3320 0 0 {name=l247 lab=holdn}
 C {lab_pin.sym} 340 3320 0 1 {name=l248 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 640 3320 0 0 {name=C5 model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 640 3290 0 1 {name=l249 lab=CMP}
-C {lab_pin.sym} 640 3350 0 1 {name=l250 lab=VSS}
-T {wire to the logic} 580 3370 0 0 0.2 0.2 {}
