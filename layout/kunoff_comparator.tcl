@@ -495,7 +495,6 @@ foreach row $rows {
     set count [llength [lindex $tracks($index,gate) 0]]
     set y [expr {$y + ($count - 1) * $pitch + $clear}]
 }
-set rows_top $y
 
 # WIRES
 proc spine_reach {net y} {
@@ -505,9 +504,10 @@ proc spine_reach {net y} {
     set reach($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
 }
 
-# Draws the tracks of a channel and returns the height of each net's track
+# Draws the tracks of a channel, and returns the height of each net's track and
+# the height to which its stubs run
 proc draw_tracks {channel y0 step} {
-    global tracks spines mirrors
+    global tracks spines mirrors twin
     lassign $tracks($channel) rows extent
     set track_y {}
     set k 0
@@ -532,7 +532,6 @@ proc draw_tracks {channel y0 step} {
     # Stubs of twins that cross all run to the farther of the two tracks, so
     # their lengths match.
     set stub_y $track_y
-    global twin
     dict for {net y} $track_y {
         if {![dict exists $twin $net]} continue
         set other [dict get $twin $net]
@@ -589,7 +588,6 @@ for {set index 1} {$index <= [llength $rows]} {incr index} {
 # LOADS
 set tap_y [lindex $tap(1) 1]
 foreach load {R1 R2} net {outp outn} {
-    lassign [dict get $load_pads ${load}A] x low high
     foreach {from to end} {A B low B C high C D low} {
         lassign [dict get $load_pads $load$from] x1 low high
         lassign [dict get $load_pads $load$to] x2
@@ -608,8 +606,8 @@ foreach load {R1 R2} net {outp outn} {
     via via1 $x $tap_y
 }
 
-# A spine ends at its last track. A port spine that ended at the top edge ran
-# beside the latch outputs and kicked the inputs at each decision.
+# A spine ends at its last track. Run on to the top edge, a port spine would lie
+# beside the latch outputs and kick the inputs at each decision.
 foreach {net x} [concat $spines $mirrors] {
     if {![info exists reach($net)]} continue
     lassign $reach($net) low high
