@@ -41,7 +41,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - At the comparator's input common mode the PMOS pair carries almost none of its current, so gain and offset planned on both pairs were wrong, and the folded branch moved the output common mode with corner.
      - serious
      - Gain, offset and current rest on the NMOS pair, the folded branches carry fixed currents of their own, and the PMOS pair only serves during saturated steps.
-     - ``cal_corners``, and ``benches/comparator.sp``. The comparator's own analog configuration: not yet.
+     - ``cal_corners``, and ``comparator_decisions`` of ``signoff/kunoff_comparator.toml``, which runs ``benches/comparator.sp`` on the extracted layout at every corner.
    * - R7
      - With an offset beyond the DAC range the SAR ends at a rail, no reversal comes, and LOCK never rises.
      - minor
