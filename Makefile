@@ -68,6 +68,7 @@ $(BENCHES): all
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/kunoff_comparator.toml
 
 clean:
 	rm -rf $(BUILD)
