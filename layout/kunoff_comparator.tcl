@@ -265,7 +265,8 @@ set rows [list \
     }] \
 ]
 
-# Twin nets, left one first, and the places of their spines
+# Twin nets, left one first, and the distance of their spines from the axis (0
+# for none)
 set twins {
     outp outn 1.0  la lb 1.5  xa xb 2.0  lab lbb 2.5  ftp ftn 3.0  fbp fbn 3.5
     INP INN 4.0  holdn holdp 4.5  h3_mid h2_mid 0
