@@ -2,6 +2,7 @@ kunoff calibration from enable to lock
 .include ../spice/kunoff.sp
 .include ../spice/kunoff_core.sp
 .include ../spice/kunoff_dac.sp
+.include ../spice/kunoff_buffer.sp
 .param vos=0.008
 .option method=gear reltol=1e-3
 
@@ -23,12 +24,13 @@ vreset rst_n 0 dc 0 pulse(0 {vdd} 0.5u 1n 1n 1 2)
 vcal cal 0 0
 vavg avg 0 {vdd}
 
-* STROBE STEPS
-* Breakpoints every 0.25 ns over the first 1.5 ns of each falling CLK edge, where
-* the comparator strobes. The step otherwise grows to 0.4 ns into the receiver and
-* latch switching, and a run could stop there with "timestep too small". The
-* source drives nothing.
-vstrobe_steps strobe_steps 0 pwl(0 0 100n 0 100.25n 0 100.5n 0 100.75n 0 101n 0 101.25n 0 101.5n 0 200n 0) r=100n
+* EDGE STEPS
+* Breakpoints every 0.25 ns over the first 1.5 ns of each CLK edge, where the
+* comparator strobes and resets and the search block's lines switch. The step
+* otherwise grows to 0.4 ns into the receiver and latch switching, and a run could
+* stop there with "timestep too small". The source drives nothing.
+vedge_steps edge_steps 0 pwl(0 0 50n 0 50.25n 0 50.5n 0 50.75n 0 51n 0 51.25n 0 51.5n 0 100n 0 100.25n 0
++ 100.5n 0 100.75n 0 101n 0 101.25n 0 101.5n 0 150n 0) r=50n
 
 * RUN TIMER
 * Counts 1 V a microsecond, for the stop after the residual window.

@@ -3,18 +3,9 @@ kunoff comparator with its bias and control, decisions, timing and supply curren
 .include ../build/xschem/kunoff_ctrl.spice
 .include ../build/xschem/kunoff_bias.spice
 .include ../build/xschem/kunoff_dac_ref.spice
+.include ../spice/kunoff_buffer.sp
 .param big=50m small=0.15m saturated=0.40
 .option method=gear reltol=1e-4
-
-* STANDARD-CELL STAGE
-* Device sizes of the kit's sg13g2_buf_1. One drives CMP_EN as the search
-* block's flop output would, and one is the search block's input on CMP.
-.subckt cell_buffer a y vdd vss
-xn0 mid a vss vss sg13_lv_nmos w=0.55u l=0.13u ng=1
-xp0 mid a vdd vdd sg13_lv_pmos w=0.84u l=0.13u ng=1
-xn1 y mid vss vss sg13_lv_nmos w=0.74u l=0.13u ng=1
-xp1 y mid vdd vdd sg13_lv_pmos w=1.12u l=0.13u ng=1
-.ends cell_buffer
 
 * SUPPLIES
 VDDK vddk 0 {vdd}
@@ -71,10 +62,10 @@ CSN inn 0 1p
 * CMP_EN is high for the last two cycles of each window, as from the search
 * logic, so the strobes fall at 350 ns and 450 ns into the window.
 VCE cmp_en_src 0 PULSE(0 {vdd} 1302n 0.5n 0.5n 199.5n 500n)
-XCE_DRIVE cmp_en_src cmp_en vddc 0 cell_buffer
+XCE_DRIVE cmp_en_src cmp_en vddc 0 kunoff_buffer
 
 XCMP vddk 0 inp inn clk cmp_en en icmp cmp kunoff_comparator
-XCMP_LOAD cmp cmp_load vddc 0 cell_buffer
+XCMP_LOAD cmp cmp_load vddc 0 kunoff_buffer
 
 .save v(vddk) v(clk) v(cmp) v(inp) v(inn) v(xcmp.outp) v(xcmp.outn) i(vddk) i(vddc) i(vddb)
 

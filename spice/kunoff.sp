@@ -6,10 +6,13 @@ xcore VDD VSS INP INN OUTP OUTN CLK EN msb14 msb13 msb12 msb11 msb10 msb9 msb8 m
 + msb3 msb2 msb1 msb0 mid14 mid13 mid12 mid11 mid10 mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1
 + mid0 lsb2 lsb1 lsb0 cmp_en cmp kunoff_core
 
+* SEARCH BLOCK INPUT
+xcmp_input cmp cmp_in VDD VSS kunoff_buffer
+
 * SEARCH BLOCK
 * The search runs in Verilator through d_cosim. Its CLK comes from the pad and not
 * from kunoff_ctrl, because the EN synchroniser stays clocked while the channel sleeps.
-acapture [CLK RST_N EN CAL AVG cmp] [d_clk d_rst_n d_en d_cal d_avg d_cmp] logic_input
+acapture [CLK RST_N EN CAL AVG cmp_in] [d_clk d_rst_n d_en d_cal d_avg d_cmp] logic_input
 asearch [d_clk d_rst_n d_en d_cal d_avg d_cmp] [d_msb14 d_msb13 d_msb12 d_msb11 d_msb10 d_msb9
 + d_msb8 d_msb7 d_msb6 d_msb5 d_msb4 d_msb3 d_msb2 d_msb1 d_msb0 d_mid14 d_mid13 d_mid12 d_mid11
 + d_mid10 d_mid9 d_mid8 d_mid7 d_mid6 d_mid5 d_mid4 d_mid3 d_mid2 d_mid1 d_mid0 d_lsb2 d_lsb1 d_lsb0

@@ -30,6 +30,19 @@ C {lab_pin.sym} 340 470 0 1 {name=l10 lab=OUTB}
 C {lab_pin.sym} 300 440 0 0 {name=l11 lab=d_n}
 C {lab_pin.sym} 340 440 0 1 {name=l12 lab=VDD}
 T {on while D is high} 260 490 0 0 0.2 0.2 {}
+T {CHARGE CANCELLING DUMMIES} 580 320 0 0 0.5 0.5 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 440 0 0 {name=MDA l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 660 410 0 1 {name=l29 lab=OUTA}
+C {lab_pin.sym} 660 470 0 1 {name=l30 lab=OUTA}
+C {lab_pin.sym} 620 440 0 0 {name=l31 lab=d_n}
+C {lab_pin.sym} 660 440 0 1 {name=l32 lab=VDD}
+T {half of MSA, takes back its gate charge} 580 490 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 440 0 0 {name=MDB l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 980 410 0 1 {name=l33 lab=OUTB}
+C {lab_pin.sym} 980 470 0 1 {name=l34 lab=OUTB}
+C {lab_pin.sym} 940 440 0 0 {name=l35 lab=d_p}
+C {lab_pin.sym} 980 440 0 1 {name=l36 lab=VDD}
+T {half of MSB, takes back its gate charge} 900 490 0 0 0.2 0.2 {}
 T {LINE RECEIVER} -60 760 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 880 0 0 {name=MI0P l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 850 0 1 {name=l13 lab=VDD}
