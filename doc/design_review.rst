@@ -66,12 +66,12 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - The DAC current followed a PTAT bias while gm1 stays flat, so a held correction of 8 mV moved by 0.33 %/K, about 2.7 mV/K at the output, and a wake 6 C away from the calibration missed 15 mV with LOCK high.
      - serious
      - The bias feeds the DAC reference a temperature-flat current over rppd (PTAT plus VGS/R), so Idac/gm1 stays flat.
-     - ``held_code_drift`` (drift bench, held to 15 mV): an operating-point search locks the code at +8 mV at the corner's temperature, and the same code is run 10 C warmer and 10 C colder. A wake transient on a code calibrated at another temperature: not yet.
+     - ``held_code_drift`` (drift bench, held to 15 mV): an operating-point search locks the code at +8 mV at the corner's temperature, and the same code is run 10 C warmer and 10 C colder. ``benches/wake_drift.sp``, which calibrates and then wakes a held code 10 C away in one deck, run once at typ (0.41 us, recorded in ``doc/design_notes.md``).
    * - S2
      - The binding residual row asks for the extracted comparator in the channel, but only the comparator alone was to be run after layout, so 5 mV of layout offset would pass unseen.
      - serious
-     - The comparator's analog configuration will run the whole cal bench with its extracted netlist in kunoff at both offsets, every corner and five samples, held to 15 mV.
-     - Not yet. Until then ``cal_residual`` is met on the schematic only, and ``comparator_analog`` stands in ``signoff/pending``.
+     - The comparator is drawn, and its layout key in ``signoff/kunoff.toml`` makes every bench of the channel simulate its extracted netlist, so the whole cal bench runs it in kunoff at both offsets, every corner and five samples, held to 15 mV.
+     - ``cal_residual`` on the extracted comparator, and ``comparator_decisions`` of ``signoff/kunoff_comparator.toml`` on the comparator alone.
    * - S3
      - EN's asynchronous clear reached the state and code flops directly, so an EN fall at the edge that ends a search could store a mix of old and new code bits as a locked code.
      - serious

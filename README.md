@@ -1,8 +1,10 @@
 # kunoff
 
-kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give 37.9 to 39.5 dB over the corners (schematic, from the run under Results). After EN rises, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. The channel is ready with the offset cancelled within 10 us, where an analog servo would take milliseconds. The search block keeps the code through sleep, so a later wake with CAL low needs no new search and the output is back within 15 mV in under 2 us.
+kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give about 40 dB (the run under Results gives the figures at each corner and crossing). After EN rises, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. The channel is ready with the offset cancelled within 10 us, where an analog servo would take milliseconds. The search block keeps the code through sleep, so a later wake with CAL low needs no new search and the output is back within 15 mV in under 2 us.
 
-Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -40 to 85 C. The search block is synthesisable SystemVerilog and runs in ngspice through d_cosim and Verilator.
+Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -40 to 85 C. The comparator is drawn in Magic (`layout/kunoff_comparator.tcl`), clean in the kit's KLayout DRC and matched in LVS, and every bench of the channel simulates its extracted netlist. The other blocks are schematics. The search block is synthesisable SystemVerilog and runs in ngspice through d_cosim and Verilator.
+
+![Comparator layout](doc/kunoff_comparator.png)
 
 ## Block diagram
 
@@ -26,20 +28,24 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 ## Results
 
-All figures come from the schematic (xschem netlists with estimated wire loads) in ngspice 45, none from a layout or a model. They were made by the `signoff run signoff/kunoff.toml` of `.ci/run` on a fresh clone, at commit fcea4e4 and again at the commit that holds this table, which gave the same figures. The table is that run's `spec/table.md`. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, and every other row is nominal. The comparator in these runs is its schematic, so the residual row is not yet the specification's binding figure, which needs the extracted comparator.
+The figures below come from the `.ci/run` of commit ba4c8b4 on a fresh clone, in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. None comes from a model. signoff labels every row "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, and every other row is nominal. It is the specification's binding residual figure, on the extracted comparator.
+
+The supply currents are those of the transistor benches and leave out the search block, whose own current comes from the flow's power analysis, which is not built yet.
+
+### The channel, `signoff/kunoff.toml`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 6.089 | mV | fast vos=-0.008 sample 3 | 0.24903 | 6.089 | met on the schematic |
-| Calibration at the typical corner, ±8 mV input offset | at most 15 | 2.8497 | mV | typ vos=-0.008 | 1.981 | 2.8497 | met on the schematic |
-| Calibration at every corner, ±8 mV input offset | at most 15 | 3.5444 | mV | fast vos=0.008 | 0.96704 | 3.5444 | met on the schematic |
-| Enable to a locked code within the residual | at most 10 | 6.8524 | us | slow vos=0.008 | 6.8523 | 6.8524 | met on the schematic |
-| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.45074 | us | slow vos=-0.008 | 0.24958 | 0.45074 | met on the schematic |
-| Channel gain | at least 37, at most 43 | 37.93 | dB | fast | 37.93 | 39.533 | met on the schematic |
-| -3 dB bandwidth into 1 pF | at least 2 | 2.6631 | MHz | slow | 2.6631 | 3.4934 | met on the schematic |
-| Supply current while calibrating | at most 260 | 115.8 | uA | typ vos=0.008 | 115.79 | 115.8 | met on the schematic |
-| Supply current asleep, code held | at most 3 | 0.47437 | uA | fast | 0.0019161 | 0.47437 | met on the schematic |
-| Bias within 2 % of its final current after EN | at most 1 | 0.11626 | us | slow | 0.059086 | 0.11626 | met on the schematic |
+| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 8.4964 | mV | fast vos=-0.008 sample 2 | 0.20913 | 8.4964 | met on the schematic |
+| Calibration at the typical corner, ±8 mV input offset | at most 15 | 1.8452 | mV | typ vos=0.008 | 0.13182 | 1.8452 | met on the schematic |
+| Calibration at every corner, ±8 mV input offset | at most 15 | 3.0187 | mV | fast vos=0.008 | 0.051973 | 3.0187 | met on the schematic |
+| Enable to a locked code within the residual | at most 10 | 7.0523 | us | typ vos=0.008 | 6.8523 | 7.0523 | met on the schematic |
+| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.5024 | us | fast vos=-0.008 | 0.24714 | 0.5024 | met on the schematic |
+| Channel gain | at least 37, at most 43 | 40.71 | dB | slow | 39.516 | 40.71 | met on the schematic |
+| -3 dB bandwidth into 1 pF | at least 2 | 2.4028 | MHz | slow | 2.4028 | 3.1484 | met on the schematic |
+| Supply current while calibrating | at most 260 | 116.29 | uA | typ vos=0.008 | 116.28 | 116.29 | met on the schematic |
+| Supply current asleep, code held | at most 3 | 0.46935 | uA | fast | 0.002327 | 0.46935 | met on the schematic |
+| Bias within 2 % of its final current after EN | at most 1 | 0.11581 | us | slow | 0.06021 | 0.11581 | met on the schematic |
 | Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | typ | 1 | 1 | met on the schematic |
 | Model final code against the transistor run | at most 12 |  | LSB |  |  |  | not measured |
 | Worst residual on the model over input offsets from -8 to +8 mV | at most 15 |  | mV |  |  |  | not measured |
@@ -49,10 +55,37 @@ All figures come from the schematic (xschem netlists with estimated wire loads) 
 | Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
 | Violations left by the router | at most 0 |  |  |  |  |  | not measured |
 | Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 |  | mV |  |  |  | not measured (stretch) |
-| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 26.723 | uV | fast | 21.545 | 26.723 | met on the schematic (stretch) |
-| Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 0.99531 | mV | typ vos=0.008 | 0.60087 | 0.99531 | met on the schematic |
+| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 27.438 | uV | fast | 22.173 | 27.438 | met on the schematic (stretch) |
+| Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 1.1 | mV | typ vos=0.008 | 0.52155 | 1.1 | met on the schematic |
+| LOCK after a wake with the held code, from EN | at most 2 | 1.6524 | us | slow vos=0.008 | 1.6523 | 1.6524 | met on the schematic |
+| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 1.1499 | us | fast vos=-0.008 | 1.1499 | 1.4052 | met on the schematic |
 
-In the same run, the nominal cal runs at the typical corner lock codes 504 (-8 mV) and 1543 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, run once outside CI with `signoff sim`).
+In the same run, the nominal cal runs at the typical corner lock codes 540 (-8 mV) and 1508 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, an earlier design run once outside CI with `signoff sim`).
+
+### The drawn comparator, `signoff/kunoff_comparator.toml`
+
+DRC is clean in the kit's KLayout deck and LVS matches, both as signoff runs them, and the planted layout fault (`tests/faults/latch_cross_couple.patch`) is caught by LVS. The comparator bench takes its ICMP from kunoff_bias and ran at the three corners on the extracted netlist.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Wrong or missing decisions of the drawn comparator alone, small and large inputs over its input common-mode range | at most 0 | 0 |  | typ | 0 | 0 | met |
+
+### The crossings, `signoff/crossings.toml`
+
+The block benches run at nine crossings of the ranges that the three sign-off corners leave out: ff, tt and ss at 1.08 V and 85 C, ff at 1.08 V and -40 C, ss at 1.32 V and -40 C, tt at 1.20 V at -40 C and at 85 C, ss with the passives at bcs (1.08 V, -40 C) and ff with the passives at wcs (1.08 V, 85 C). The centring row is the project's own goal of 1.5 dB to both gain limits, missed at five crossings.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| Channel gain | at least 37, at most 43 | 41.954 | dB | ss_high_cold | 38.28 | 41.954 | met on the schematic |
+| Channel gain within 1.5 dB of the specification's limits | at least 38.5, at most 41.5 | 41.954 | dB | ss_high_cold | 38.28 | 41.954 | missed on the schematic |
+| -3 dB bandwidth into 1 pF | at least 2 | 2.4456 | MHz | ss_high_cold | 2.4456 | 3.1634 | met on the schematic |
+| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 30.207 | uV | ss_low_hot | 20.278 | 30.207 | met on the schematic (stretch) |
+| Supply current asleep, code held | at most 3 | 0.43199 | uA | ff_passives_wcs | 0.0023326 | 0.43199 | met on the schematic |
+| Bias within 2 % of its final current after EN | at most 1 | 0.13856 | us | ss_low_hot | 0.066603 | 0.13856 | met on the schematic |
+| Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | ff_low_hot | 1 | 1 | met on the schematic |
+| Offset DAC in the channel: DNL at the 127/128 and 1023/1024 steps within 2 LSB, gate line within 0.5 % in 1.4 us | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
+| Bias and gain stages in the channel: load drops, tail and pair voltages, bleed and DAC cell saturation within budget | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
+| Comparator decisions, strobe timing and sleep | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
 
 `signoff/pending` lists every row that fails above, and every part of the specification that is not built yet, each with its reason.
 
@@ -70,22 +103,22 @@ and the tests pass with
 make test
 ```
 
-`.ci/run` installs what is missing, builds the netlists and the Verilator library from source, runs `make test`, prints `signoff/pending` and then runs `signoff run signoff/kunoff.toml`.
+`.ci/run` installs what is missing, builds the netlists, the Verilator library and the comparator's layout from source, runs `make test`, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`: `kunoff.toml` (the channel), `kunoff_comparator.toml` (the drawn comparator, kind analog) and `crossings.toml` (the block benches at nine crossings of supply, temperature and process). It fails if any of them fails.
 
-The project needs `signoff`, the sign-off command installed on the machine image. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine image, and Magic and KLayout for the layout. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets are `make netlists`, `make cosim`, `make lint`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, ac, sleep, startup, noise, drift, dac, stages, comparator), with `CORNER=typ|slow|fast` and `SAMPLES=N`.
+Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, ac, sleep, startup, noise, drift, dac, stages, comparator), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. Two long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each) and `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets).
 
 ## Operation
 
 EN starts the bias, the stages, the DAC and the comparator. A search starts at EN's rise when CAL is high or when no code has been locked since reset, and at CAL's rise while EN is high. After WAKE_CYCLES clocks for the bias and the DAC gate line, the SAR decides bits 10 to 0 at three clocks a bit, then single-LSB steps at two clocks a step run until the decision reverses. With AVG high, 16 further single-LSB decisions follow, one a clock, and their rounded mean is locked. LOCK then rises. A code that runs into 0 or 2047 locks there with OVR.
 
-EN low turns off the analog blocks and the clock receiver and clears the EN synchroniser at once, so LOCK falls and a search in progress is aborted. The code is held. At the next EN rise with CAL low and a locked code, the held code drives the DAC at once and LOCK rises WAKE_HELD clocks later. In the wake bench (schematic, the run under Results) the output is back within 15 mV after 0.25 us (typ) to 0.45 us (slow), and LOCK rises 2.45 us after EN, because the EN synchronisers add four clocks to WAKE_HELD's 20.
+EN low turns off the analog blocks and the clock receiver and clears the EN synchroniser at once, so LOCK falls and a search in progress is aborted. The code is held. At the next EN rise with CAL low and a locked code, the held code drives the DAC at once and LOCK rises WAKE_HELD clocks later. LOCK rises about 1.65 us after EN, because the EN synchronisers and the clock gate add five clocks to WAKE_HELD's 12, and the wake bench holds it within 2 us of EN and at least 0.5 us after the output has settled (rows `wake_relock` and `wake_lock_lead`).
 
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
-| INP, INN | input | common mode 0.75 V, offset up to ±8 mV |
+| INP, INN | input | common mode 0.50 V from 1 kOhm a side, offset up to ±8 mV |
 | OUTP, OUTN | output | differential output, 1 pF each |
 | CLK | input | 10 MHz, may run while asleep |
 | RST_N | input | asynchronous reset, code to mid-scale (1024) |
@@ -99,35 +132,36 @@ EN low turns off the analog blocks and the clock receiver and clears the EN sync
 | Parameter | Default | Meaning |
 |---|---|---|
 | WAKE_CYCLES | 11 | clocks from the synchronised EN to the first SAR trial |
-| WAKE_HELD | 20 | clocks from a held-code wake to LOCK |
+| WAKE_HELD | 12 | clocks from a held-code wake to LOCK |
 
 ## Bench run times
 
-Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit fcea4e4, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples.
+Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit ba4c8b4, where signoff ran up to eight runs at a time on this machine while a background run at the lowest priority shared it. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples.
 
 | Bench | typ | slow | fast | Runs at each corner |
 |---|---|---|---|---|
-| ac | 1 s | 1 s | 1 s | 1, 1, 1 |
-| cal | 80 s to 96 s | 75 s | 79 s | 12, 12, 12 |
-| drift | 9 s | 9 s | 8 s | 1, 1, 1 |
-| noise | 2 s | 2 s | 1 s | 1, 1, 1 |
-| sleep | 27 s | 27 s | 28 s | 1, 1, 1 |
-| startup | 48 s | 49 s | 47 s | 1, 1, 1 |
-| wake | 2.3 min | 2.2 min | 2.3 min | 2, 2, 2 |
+| ac | 2 s | 2 s | 2 s | 1, 1, 1 |
+| cal | 113 s to 123 s | 113 s to 137 s | 123 s to 143 s | 12, 12, 12 |
+| drift | 10 s | 12 s | 12 s | 1, 1, 1 |
+| noise | 3 s | 2 s | 3 s | 1, 1, 1 |
+| sleep | 53 s | 40 s | 40 s | 1, 1, 1 |
+| startup | 75 s | 75 s | 71 s | 1, 1, 1 |
+| wake | 3.5 min | 3.5 min | 3.6 min | 2, 2, 2 |
 
-The block benches, which no row uses yet, were timed once each at the typical corner: dac 32 s and stages 3 s with `signoff sim`, comparator 2.2 min with the same deck and corner header run by hand. The whole `signoff run` took 9.3 min of wall-clock time and 68 CPU-minutes, so it needs some 35 minutes on two cores.
+In the same run the crossings' spec check took 4.0 min and the channel's 13.6 min. The comparator bench takes about 2 min on the extracted comparator.
 
 ## Files
 
 | Path | Content |
 |---|---|
 | `xschem/` | leaf cells: bias, stage1, stage2, DAC reference and cells, comparator, clock and enable receivers |
-| `spice/` | hand-written levels above them: kunoff_dac, kunoff_core, kunoff (with the search block in d_cosim) |
+| `layout/` | the comparator's Magic script, the EXTBlock step and the picture script |
+| `spice/` | hand-written levels above them: kunoff_dac, kunoff_core, kunoff (with the search block in d_cosim), and kunoff_buffer, the standard-cell stage at the search block's CMP input |
 | `rtl/kunoff_search.sv` | the search block |
 | `sim/` | the d_cosim wrapper and a behavioural stand-in of the kit's clock gate, for simulation only |
 | `benches/` | ngspice decks, and `noisy_input.inc`, the seeded noisy input and its `.noise` sizing shared by cal and wake |
 | `scripts/settle.tcl` | the wake and start-up settling measures |
-| `tests/` | known-answer tests of the settling measures |
-| `signoff/` | the sign-off configuration, the copy of the locked limits and the pending list |
+| `tests/` | known-answer tests of the settling measures, and the planted faults under `tests/faults/` |
+| `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
 | `doc/design_review.rst` | faults found in the plan, their fixes and what covers them |
 | `doc/design_notes.md` | design failures met, with cause and fix |

@@ -129,6 +129,17 @@ Runs in this section are `signoff sim` runs on the schematic at the typical corn
 
 The worst nominal residual, 7.57 mV at +6 mV, is some 5.6 LSB at the output (1.34 mV an LSB at typ, from the 64.7 codes a millivolt of input offset in this run and the 38.8 dB of the ac bench). With the noise of the window gone, the residual shows what the 16-decision mean leaves, and here that is above the 3.0 mV that the budget gives the locked code.
 
+### Trapped codes at DAC carries
+
+The +6 mV run above locked code 1408, 5.6 LSB from the 1413 that a noiseless run of the same deck finds. We wrote the code and the output at every clock (schematic, typ, commit 5f85b5f, the deck of that run with a data file added). In the 16-decision mean the code alternated between 1407 and 1408 on every clock, and the output at each strobe swung from -5 mV to +20 mV, while the settled output is +7.6 mV at 1408 and +8.9 mV at 1407. Both codes should have stepped up.
+
+- Cause: 1407 to 1408 is a major carry, where one 128-unit cell steers one way and 22 smaller cells the other. Every cell has the same minimum switches, so each switching cell puts its switches' gate charge into the stage1 outputs whatever its weight. A carry then injects the charge of some 21 cells at once, and the chain has not recovered 50 ns later at the strobe. The decisions at a carry follow the glitch and not the offset, so the code is trapped there.
+- Fix: every DAC cell has a half-size dummy switch on each output, gated by the opposite phase, which takes back the charge of the switch beside it. The same noisy run then walked through 1408 and locked 1411, and the noiseless run alternated 1412 to 1414 with no glitch at the 1415/1416 carry. With the dummies in the schematic, a cal run at typ, +6 mV, nominal locks 1388 with 2.72 mV (`signoff sim signoff/kunoff.toml cal --corner typ --samples 0 --at vos=0.006`, commit ba4c8b4, extracted comparator), and the dac bench reads a DNL of -0.08 LSB at 127/128 and -0.02 LSB at 1023/1024 with the gate line settled in 0.28 us.
+
+### Edge steps
+
+The noisy +6 mV run with the dummies stopped with "timestep too small" at 6.8503 us, 0.3 ns into a rising CLK edge, where the latch resets and the search block's lines switch. The breakpoints of the falling edges did not cover it. The channel benches now place the same 0.25 ns breakpoints through the first 1.5 ns of both CLK edges (`vedge_steps`), and the same run then completed. The cause inside the solver is still not known: the stop names no node, so the breakpoints are a workaround and any change can meet another such point. `make cal-offsets` has not been rerun since.
+
 ### Mismatch run
 
 `make cal-mismatch` runs the cal bench at +8 mV and -8 mV at every corner with 30 samples of another draw than CI's (`--seed 1000`, which gives the sample seeds 10000001 and up, where CI uses 1 to 5), nominal runs included, and leaves its table in `build/cal_mismatch/spec/table.md`. That is 186 runs of about 1.5 min, some 4.7 CPU-hours. It has not been run whole. signoff takes no single sample, so the target was tried at commit cd609ae with two samples at typ (`make cal-mismatch MISMATCH_CORNERS=typ MISMATCH_SAMPLES=2 JOBS=1`, about 90 s a run on one core).
@@ -137,3 +148,9 @@ The worst nominal residual, 7.57 mV at +6 mV, is some 5.6 LSB at the output (1.3
 |---|---|---|---|---|
 | +8 mV | 1543 | 0.18 | 1.05 | 2.64 |
 | -8 mV | 504 | 0.18 | 1.01 | 2.39 |
+
+The whole run has not been made yet, so `cal_mismatch` stands in `signoff/pending`.
+
+### Wake at another temperature
+
+`benches/wake_drift.sp` calibrates at the corner's temperature, carries the locked code to a second channel on static lines and wakes that channel 10 C away in a second transient of the same deck (10 C colder where warmer would leave the range). At typ (27 C, woken at 37 C, +8 mV, nominal, commit ba4c8b4's design less the DAC dummies) it locked 1508 with -1.84 mV, and the warm wake settled within 15 mV of that value after 0.41 us and ended 0.89 mV from it (`signoff sim signoff/kunoff.toml wake_drift --corner typ`). No row holds it, and the slow and fast corners were not run.
