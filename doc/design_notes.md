@@ -149,7 +149,15 @@ The noisy +6 mV run with the dummies stopped with "timestep too small" at 6.8503
 | +8 mV | 1543 | 0.18 | 1.05 | 2.64 |
 | -8 mV | 504 | 0.18 | 1.01 | 2.39 |
 
-The whole run has not been made yet, so `cal_mismatch` stands in `signoff/pending`.
+The run was started once at commit ba4c8b4 (`make cal-mismatch JOBS=8`, extracted comparator and the schematics of the rest) and did not finish within the time it had. The samples that had given figures by then, at +8 mV and -8 mV together:
+
+| Corner | Samples with figures | Worst residual (mV) | Mean (mV) | Sigma (mV) |
+|---|---|---|---|---|
+| typ | 60 of 60 | 4.85 (+8 mV, sample 10000022) | 1.52 | 1.42 |
+| slow | 60 of 60 | 6.42 (+8 mV, sample 10000022) | 2.43 | 1.60 |
+| fast | 8 of 60 | 7.06 (+8 mV, sample 10000001) | 2.22 | 2.02 |
+
+No sample was over 15 mV, and no run that finished failed to give its figures. The fast corner and the nominal runs were not completed, so `cal_mismatch` stands in `signoff/pending`.
 
 ### Wake at another temperature
 
