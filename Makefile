@@ -15,7 +15,8 @@ RTL      := sim/kunoff_search_cosim.v rtl/kunoff_search.sv sim/sg13g2_slgcp_1.v
 LAYOUT   := $(BUILD)/layout/kunoff_comparator.gds
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout picture lint test signoff crossings $(BENCHES) cal-offsets cal-mismatch clean
+.PHONY: all netlists cosim layout picture lint test signoff crossings $(BENCHES) cal-offsets cal-mismatch \
+        datasheet plots clean
 
 all: netlists cosim layout
 
@@ -61,6 +62,7 @@ lint:
 # TESTS
 test: lint all
 	tclsh tests/test_settle.tcl
+	tclsh tests/test_datasheet.tcl
 
 # BENCHES, ONE CORNER
 # Mismatch samples are left out unless SAMPLES is given.
@@ -93,6 +95,23 @@ signoff: all
 # Every block bench at the crossings of supply, temperature and process
 crossings: all
 	signoff run signoff/crossings.toml
+
+# DATASHEET
+# From the spec/values.csv of the last sign-off runs (make signoff) and of make
+# cal-mismatch. DATASHEET_RUN names that run in the text. The plots are made
+# from runs of their own, and both are committed under doc/.
+DATASHEET_RUN   ?= the sign-off runs in $(BUILD)/signoff
+MISMATCH_VALUES ?= $(BUILD)/cal_mismatch/spec/values.csv
+
+datasheet:
+	tclsh scripts/datasheet.tcl -run "$(DATASHEET_RUN)" \
+	  -channel $(BUILD)/signoff/kunoff/spec/values.csv \
+	  -comparator $(BUILD)/signoff/kunoff_comparator/spec/values.csv \
+	  -crossings $(BUILD)/signoff/crossings/spec/values.csv \
+	  -mismatch $(MISMATCH_VALUES) -out doc/datasheet.md
+
+plots: all
+	JOBS=$(JOBS) tclsh scripts/plots.tcl
 
 clean:
 	rm -rf $(BUILD)

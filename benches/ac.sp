@@ -66,5 +66,6 @@ let corner_level = gain_db - 3
 meas ac bandwidth when gain=corner_level fall=1
 let bw_mhz = bandwidth / 1e6
 print gain_db bw_mhz
+wrdata ac_gain.dat gain
 .endc
 .end

@@ -70,5 +70,6 @@ let residual_mv = abs(vout) * 1e3
 let lock_us = (locked - enabled) * 1e6
 let idd_ua = abs(idd) * 1e6
 print residual_mv lock_us idd_ua code ovr
+wrdata cal_trace.dat vdiff code_now
 .endc
 .end

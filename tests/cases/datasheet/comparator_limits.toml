@@ -1,0 +1,5 @@
+[[spec]]
+name = "comparator_decisions"
+figure = "comparator.failures"
+max = 0
+about = "Decisions"

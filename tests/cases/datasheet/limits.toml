@@ -1,0 +1,44 @@
+[[spec]]
+name = "cal_residual"
+figure = "cal.residual_mv"
+max = 15
+unit = "mV"
+about = "Residual"
+samples = 2
+
+[[spec]]
+name = "cal_lock_time"
+figure = "cal.lock_us"
+max = 10
+unit = "us"
+about = "Lock time"
+
+[[spec]]
+name = "wake_time"
+figure = "wake.settle_us"
+max = 2
+unit = "us"
+about = "Wake"
+
+[[spec]]
+name = "wake_relock"
+figure = "wake.relock_us"
+max = 2
+unit = "us"
+about = "Relock"
+
+[[spec]]
+name = "gain"
+figure = "ac.gain_db"
+min = 37
+max = 43
+unit = "dB"
+about = "Gain"
+
+[[spec]]
+name = "supply_calibrating"
+figure = "cal.idd_ua"
+max = 260
+unit = "uA"
+about = "Current"
+corners = ["typ"]
