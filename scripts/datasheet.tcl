@@ -134,14 +134,14 @@ proc limit_text {row} {
 proc source_of {row} {
   set bench [lindex [split [dict get $row figure] .] 0]
   switch -- $bench {
-    cal - wake - drift - wake_drift - ac - sleep - startup - noise { return "transistors" }
-    model  { return "model against transistors" }
+    cal - wake - drift - wake_drift - ac - sleep - startup - noise { return "schematics, extracted comparator" }
+    model  { return "model against the transistors" }
     sweep - ripple { return "model" }
     logic  { return "RTL around the model" }
     reset  { return "RTL and gates, Icarus" }
     flow   { return "routed layout, OpenSTA" }
     comparator { return "extracted comparator" }
-    default { return "transistors" }
+    default { fail "no source known for the figure [dict get $row figure]" }
   }
 }
 

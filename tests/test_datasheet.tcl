@@ -68,13 +68,13 @@ proc row_of {text about} {
 lassign [run] code message text
 check "clean run" [expr {$code == 0}] $message
 check "residual by corner, mismatch worst and sigma" \
-    [expr {[row_of $text Residual] eq "| Residual | at most 15 | 4.5 | 6.25 | 7.75 | 7.75 | 2.363 | mV | transistors |"}] \
+    [expr {[row_of $text Residual] eq "| Residual | at most 15 | 4.5 | 6.25 | 7.75 | 7.75 | 2.363 | mV | schematics, extracted comparator |"}] \
     [row_of $text Residual]
 check "worst lock time in either order" \
-    [expr {[row_of $text "Lock time"] eq "| Lock time | at most 10 | 7.125 | 7.5 | 6.625 |  |  | us | transistors |"}] \
+    [expr {[row_of $text "Lock time"] eq "| Lock time | at most 10 | 7.125 | 7.5 | 6.625 |  |  | us | schematics, extracted comparator |"}] \
     [row_of $text "Lock time"]
 check "row at one corner" \
-    [expr {[row_of $text Current] eq "| Current | at most 260 | 116.5 | not run | not run |  |  | uA | transistors |"}] \
+    [expr {[row_of $text Current] eq "| Current | at most 260 | 116.5 | not run | not run |  |  | uA | schematics, extracted comparator |"}] \
     [row_of $text Current]
 check "crossing under a min" \
     [expr {[row_of $text Bandwidth] eq "| Bandwidth | at least 2 | 2.25 | ff_low_cold | 2.25 | 3.5 | MHz |"}] \
