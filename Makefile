@@ -94,5 +94,18 @@ signoff: all
 crossings: all
 	signoff run signoff/crossings.toml
 
+# SEARCH BLOCK FLOW
+# The stock OpenROAD flow on kunoff_search with its slack and power figures,
+# as signoff runs it (needs FLOW_HOME).
+.PHONY: flow test-flow
+
+flow:
+	signoff sim $(CONFIG) flow --out $(BUILD)/flow
+
+test: test-flow
+
+test-flow:
+	tclsh tests/test_flow.tcl
+
 clean:
 	rm -rf $(BUILD)

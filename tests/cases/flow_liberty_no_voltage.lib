@@ -1,0 +1,3 @@
+library (nokit_typ) {
+  nom_temperature : 25.0;
+}

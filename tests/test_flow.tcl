@@ -1,0 +1,80 @@
+#!/usr/bin/env tclsh
+
+source [file join [file dirname [info script]] .. scripts flow_reports.tcl]
+
+set cases [file join [file dirname [info script]] cases]
+set passed 0
+set failed 0
+
+proc check {name condition detail} {
+    global passed failed
+    if {$condition} {
+        incr passed
+        puts "pass $name"
+    } else {
+        incr failed
+        puts "FAIL $name: $detail"
+    }
+}
+
+proc expect_value {name script expected tolerance} {
+    if {[catch {uplevel 1 $script} value]} {
+        check $name 0 "error: $value"
+        return
+    }
+    check $name [expr {abs($value - $expected) <= $tolerance}] "got $value, expected $expected"
+}
+
+proc expect_error {name script pattern} {
+    set code [catch {uplevel 1 $script} message]
+    check $name [expr {$code == 1 && [string match -nocase $pattern $message]}] "got code $code: $message"
+}
+
+proc case {name} {
+    global cases
+    return [file join $cases $name]
+}
+
+# SLACK
+expect_value slack_hold_worse {worst_slack [case flow_slack_hold_worse.rpt]} 0.3049 1e-9
+expect_value slack_setup_worse {worst_slack [case flow_slack_setup_worse.rpt]} -0.25 1e-9
+expect_value slack_corners_slow_first \
+    {worst_slack [case flow_slack_hold_worse.rpt] [case flow_slack_fast.rpt]} 0.0983 1e-9
+expect_value slack_corners_fast_first \
+    {worst_slack [case flow_slack_fast.rpt] [case flow_slack_hold_worse.rpt]} 0.0983 1e-9
+expect_value slack_negative_first \
+    {worst_slack [case flow_slack_setup_worse.rpt] [case flow_slack_fast.rpt]} -0.25 1e-9
+expect_value slack_negative_last \
+    {worst_slack [case flow_slack_fast.rpt] [case flow_slack_setup_worse.rpt]} -0.25 1e-9
+expect_error slack_missing {worst_slack [case flow_slack_absent.rpt]} "missing report*"
+expect_error slack_no_hold {worst_slack [case flow_slack_no_hold.rpt]} "no worst slack min*"
+expect_error slack_garbled {worst_slack [case flow_slack_garbled.rpt]} "not a number*"
+expect_error slack_error_line {worst_slack [case flow_slack_error_line.rpt]} "unparsed line*"
+expect_error slack_unconstrained {worst_slack [case flow_slack_unconstrained.rpt]} "no constrained path*"
+expect_error slack_none {worst_slack} "no timing report*"
+
+# ROUTER VIOLATIONS
+expect_value route_clean {route_violations [case flow_route_clean.txt]} 0 0
+expect_value route_three_left {route_violations [case flow_route_three_left.txt]} 3 0
+expect_error route_missing {route_violations [case flow_route_absent.txt]} "missing report*"
+expect_error route_incomplete {route_violations [case flow_route_incomplete.txt]} "*did not complete*"
+expect_error route_garbled {route_violations [case flow_route_garbled.txt]} "unparsed violation count*"
+
+# POWER AND CURRENT
+expect_value power_total {total_power [case flow_power_cal.rpt]} 6.052737e-05 1e-12
+expect_value liberty_volts {liberty_voltage [case flow_liberty_typ.lib]} 1.2 1e-12
+expect_value current_cal \
+    {supply_current_ua [case flow_power_cal.rpt] [case flow_liberty_typ.lib]} 50.4395 1e-3
+expect_error power_missing {total_power [case flow_power_absent.rpt]} "missing report*"
+expect_error power_no_total {total_power [case flow_power_no_total.rpt]} "no total power*"
+expect_error power_garbled {total_power [case flow_power_garbled.rpt]} "unparsed line*"
+expect_error liberty_no_voltage {liberty_voltage [case flow_liberty_no_voltage.lib]} "no nom_voltage*"
+
+# ACTIVITY
+expect_value activity_full {unannotated_pins [case flow_activity_cal.txt]} 0 0
+expect_value activity_partial {unannotated_pins [case flow_activity_partial.txt]} 5 0
+expect_error activity_missing {unannotated_pins [case flow_activity_absent.txt]} "missing report*"
+expect_error activity_garbled {unannotated_pins [case flow_activity_garbled.txt]} "unparsed line*"
+
+puts "$passed passed, $failed failed"
+exit [expr {$failed > 0}]
