@@ -162,3 +162,22 @@ No sample was over 15 mV, and no run that finished failed to give its figures. T
 ### Wake at another temperature
 
 `benches/wake_drift.sp` calibrates at the corner's temperature, carries the locked code to a second channel on static lines and wakes that channel 10 C away in a second transient of the same deck (10 C colder where warmer would leave the range). At typ (27 C, woken at 37 C, +8 mV, nominal, commit ba4c8b4's design less the DAC dummies) it locked 1508 with -1.84 mV, and the warm wake settled within 15 mV of that value after 0.41 us and ended 0.89 mV from it (`signoff sim signoff/kunoff.toml wake_drift --corner typ`). No row holds it, and the slow and fast corners were not run.
+
+## Search block layout flow
+
+`scripts/flow.tcl` (the `flow` bench) runs the kit's stock OpenROAD flow on `rtl/kunoff_search.sv` with `flow/config.mk`, in its own run folder. It then times the routed block in OpenROAD, one Liberty corner a session, with OpenRCX parasitics from the flow's rules (scaled by 1.11 at the slow corner and 0.89 at the fast corner) and the 5 % derates of `flow/kunoff_search.sdc`. The power comes from the same sessions with the switching of the routed netlist in Icarus (`flow/kunoff_search_activity.v`), once from EN to LOCK of a calibration and once over 2 us asleep with CLK at 10 MHz. The figures below are from the routed layout with its extracted parasitics, in `signoff sim signoff/kunoff.toml flow --out build/run_flow_sim` at commit dbcc802, which took about 5 min on three cores.
+
+| Figure | Value | Liberty corner | Worst path |
+|---|---|---|---|
+| slack_slow_ns | 0.353 ns | slow (1.08 V, 125 C) | hold, cal_sync to valid |
+| slack_fast_ns | 0.126 ns | fast (1.32 V, -40 C) | hold, cal_sync to valid |
+| route_violations | 0 | | |
+| idd_cal_ua | 38.95 uA | typ (1.20 V, 25 C) | |
+| idd_sleep_ua | 5.09 uA | fast | |
+| idd_sleep_hot_ua | 4.39 uA | slow | |
+
+The worst setup slack is 7.68 ns (slow), on the 10 ns bound of AVG into the search registers. Paths clocked from CMP's fall keep about 42 ns. With the transistor figures of the channel (116.29 uA calibrating at typ, 0.469 uA asleep at fast, schematic with the extracted comparator), the IP draws 155.2 uA calibrating against 260 uA and 5.56 uA asleep against 3 uA.
+
+- With the stock clock tree the search block drew 12.4 uA asleep (fast Liberty, first layout, `build/sim_try`). The tree builder balanced the latency of the branch ahead of the clock gate against the gated branch with five delay buffers and a register subtree, all of sg13g2_buf_8, and put a dummy load on it. All of these toggle at 10 MHz asleep. The tree is now built from sg13g2_buf_2 with `-no_insertion_delay` and `-dont_use_dummy_load`, so the ungated branch holds three buffers, and hold repair covers the skew of 0.29 ns between the two branches with data-path buffers. The sleep figure fell to 5.09 uA, and the calibrating current from 50.4 to 38.95 uA (`build/run_flow2`).
+- The 5.09 uA still misses the sleep budget. The seven flops on the ungated clock (en_meta, en_sync, en_hold, awake and the three CAL flops) take 4.5 uW of the 6.7 uW at 1.32 V, although only the first pair needs CLK while asleep. In a trial copy of the RTL under `build/rtl_trial`, en_hold, awake and the CAL synchroniser were clocked from the gated clock, and the gate was also opened by en_sync (gate_open = en_sync | awake | state != SLEEP). The block then drew 2.24 uA asleep (2.09 uA at the slow Liberty corner), 2.71 uA in all, with the same lock at 7.85 us and code 1543 in the activity bench and slack of 0.399 ns (slow) and 0.137 ns (fast). The state logic still first acts at the fifth clock after EN, and CAL is sampled at the wake before it is read. The change is not made in `rtl/kunoff_search.sv`, and `kunoff:goals:idd_asleep_ip_ua` stands in `signoff/pending`.
+- AVG has no synchroniser and is read in the linear phase, so a change of AVG while EN is high could leave a search register metastable. The SDC gives it the same 10 ns bound as the asynchronous inputs and no hold check. Either AVG must be held while EN is high, as every bench does, or it needs a synchroniser of its own.
