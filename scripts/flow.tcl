@@ -1,11 +1,3 @@
-# Runs the kit's stock OpenROAD flow on kunoff_search in a run folder of its
-# own, times the routed block at the slow and fast Liberty corners, and takes
-# its supply current calibrating and asleep from gate-level activity.
-#
-#   tclsh scripts/flow.tcl [RUN_FOLDER]     (default $SIGNOFF_DIR)
-#
-# Needs FLOW_HOME (ORFS), and openroad, yosys, iverilog, vvp and make on PATH.
-
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts flow_reports.tcl]
 source [file join $root scripts flow_cells.tcl]

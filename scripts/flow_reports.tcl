@@ -1,6 +1,3 @@
-# Readers of the reports that scripts/flow.tcl leaves. Each raises an error on
-# a missing file or on a line that it cannot place.
-
 proc read_lines {path} {
   if {![file readable $path]} {
     error "missing report $path"

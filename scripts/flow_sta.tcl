@@ -1,5 +1,3 @@
-# One Liberty corner of the routed search block in OpenROAD: parasitics from
-# OpenRCX, then either the worst setup and hold slack or, with a VCD, the power.
 foreach name {ODB LIB SDC RULES RC_SCALE OUT} {
   if {![info exists ::env(KUNOFF_$name)]} {
     error "KUNOFF_$name is not set"
