@@ -25,10 +25,14 @@ module kunoff_search #(
     SLEEP, SETTLE, SAR, LINEAR, AVERAGE, LOCKED, HOLD
   } state_t;
 
+  state_t state;
+  logic   gate_open, gclk;
+
   // ENABLE SYNCHRONISER
   // EN low clears the first pair at once, which masks LOCK without a clock.
   // The state logic sees EN only through the second pair, so an EN edge never
-  // lands inside the setup window of the code or state flops.
+  // lands inside the setup window of the code or state flops. Only the first
+  // pair runs on the free clock while asleep.
   logic en_clear_n;
   logic en_meta, en_sync;
   logic en_hold, awake;
@@ -45,7 +49,7 @@ module kunoff_search #(
     end
   end
 
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) begin
       en_hold <= 1'b0;
       awake   <= 1'b0;
@@ -56,10 +60,12 @@ module kunoff_search #(
   end
 
   // CAL SYNCHRONISER
-  // Clocked through sleep too, so a CAL that fell while asleep is seen low at the wake.
+  // Behind the clock gate, which opens two clocks before the state logic acts,
+  // so CAL is sampled afresh at every wake and a CAL that fell while asleep is
+  // seen low.
   logic cal_meta, cal_sync, cal_last;
 
-  always_ff @(posedge CLK or negedge RST_N) begin
+  always_ff @(posedge gclk or negedge RST_N) begin
     if (!RST_N) begin
       cal_meta <= 1'b0;
       cal_sync <= 1'b0;
@@ -72,10 +78,10 @@ module kunoff_search #(
   end
 
   // CLOCK GATE
-  state_t state;
-  logic   gate_open, gclk;
-
-  assign gate_open = awake | (state != SLEEP);
+  // Opens as soon as the first EN pair is high. A free-running flop costs about
+  // 0.5 uA asleep at 10 MHz (fast Liberty corner), and seven of them left the
+  // whole IP over its 3 uA asleep.
+  assign gate_open = en_sync | awake | (state != SLEEP);
 
   sg13g2_slgcp_1 clock_gate (
     .GCLK (gclk),
