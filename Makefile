@@ -96,3 +96,15 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# SEARCH BLOCK
+# Icarus benches of kunoff_search at the typical corner, and their measures' tests.
+.PHONY: test-search reset logic
+
+test: test-search
+
+test-search:
+	tclsh tests/test_reset_trace.tcl
+
+reset:
+	signoff sim $(CONFIG) reset --corner typ

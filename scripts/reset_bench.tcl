@@ -1,0 +1,47 @@
+#!/usr/bin/env tclsh
+# Reset test of kunoff_search in Icarus, on the RTL and on a netlist that this
+# run synthesises, both with the kit's cell models. Prints unknown_outputs for
+# each, the count of output bits that were X or Z after RST_N first fell.
+#
+#   SIGNOFF_DIR=build/reset tclsh scripts/reset_bench.tcl [RTL]
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here icarus.tcl]
+source [file join $here unknown_outputs.tcl]
+
+set root [file dirname $here]
+set rtl [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root rtl kunoff_search.sv]}]]
+set bench [file join $root benches kunoff_reset_tb.sv]
+
+if {[catch {
+    set folder [run_folder]
+    foreach path [list $rtl $bench] {
+        if {![file readable $path]} {
+            error "no $path"
+        }
+    }
+    set models [icarus_cell_models $folder]
+    set netlist [synthesise $rtl $folder]
+
+    set results {}
+    foreach {view design} [list rtl $rtl gates $netlist] {
+        set trace [file join $folder reset_$view.trace]
+        file delete $trace
+        set binary [icarus_compile $folder reset_$view [concat $models [list $design $bench]]]
+        icarus_run $folder reset_$view $binary [list +trace=$trace]
+        lappend results $view [unknown_outputs $trace]
+    }
+} message]} {
+    puts stderr "reset bench: $message"
+    exit 1
+}
+
+foreach {view bits} $results {
+    if {[llength $bits] > 0} {
+        puts "$view: unknown bits [join $bits { }]"
+    }
+    puts "$view: [llength $bits] output bits unknown"
+}
+foreach {view bits} $results {
+    puts "unknown_outputs = [llength $bits]"
+}

@@ -1,0 +1,23 @@
+`timescale 1ns/10ps
+`celldefine
+module cell_a (Q, CLK, D);
+	output Q;
+	input CLK, D;
+	reg notifier;
+	wire delayed_D, delayed_CLK;
+	ihp_dff (Q, notifier, delayed_CLK, delayed_D);
+	specify
+		ifnone (posedge CLK => (Q : D)) = (0.0,0.0);
+		$setuphold (posedge CLK, posedge D, 0.0, 0.0, notifier,,, delayed_CLK, delayed_D);
+	endspecify
+endmodule
+`endcelldefine
+
+module cell_b (Y, A);
+	output Y;
+	input A;
+	not (Y, A);
+	specify
+		(A => Y) = (0.0,0.0);
+	endspecify
+endmodule
