@@ -253,7 +253,10 @@ module kunoff_search #(
   end
 
   // OUTPUTS
-  assign LOCK   = lock_q & en_sync;
+  // After a short EN low pulse en_sync is back two clocks before lock_q is
+  // cleared, so LOCK is also masked by the later synchroniser stages. Between
+  // the edges where each of them changes, one of the four stays low.
+  assign LOCK   = lock_q & en_sync & en_hold & awake;
   assign OVR    = ovr_q & LOCK;
   assign CMP_EN = cmp_en_q;
   assign CODE   = code;
