@@ -105,6 +105,10 @@ test: test-search
 
 test-search:
 	tclsh tests/test_reset_trace.tcl
+	tclsh tests/test_logic_results.tcl
 
 reset:
 	signoff sim $(CONFIG) reset --corner typ
+
+logic: netlists layout
+	signoff sim $(CONFIG) logic --corner typ

@@ -1,0 +1,60 @@
+#!/usr/bin/env tclsh
+# Logic bench: kunoff_search inside the real-number model of the channel, in
+# Icarus, with the model's parameters from block runs made in this run folder.
+# The cases run once without noise and the calibrations once more with the
+# model's seeded noise. Prints every failed case and failures, their count.
+#
+#   tclsh scripts/logic_bench.tcl      (from signoff, which sets SIGNOFF_DIR,
+#                                       SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD)
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here icarus.tcl]
+source [file join $here logic_results.tcl]
+
+set root   [file dirname $here]
+set rtl    [file join $root rtl kunoff_search.sv]
+set model  [file join $root model kunoff_model.sv]
+set bench  [file join $root benches kunoff_logic_tb.sv]
+set params_script [file join $root scripts model_params.tcl]
+set noise_seed 1
+
+if {[catch {
+    set folder [run_folder]
+    foreach path [list $rtl $model $bench $params_script] {
+        if {![file readable $path]} {
+            error "no $path"
+        }
+    }
+    if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {
+        error "SIGNOFF_VDD is not set"
+    }
+
+    # MODEL PARAMETERS
+    set params [file join $folder kunoff.params]
+    file delete $params
+    run_logged [file join $folder model_params.log] tclsh $params_script $params
+    if {![file readable $params]} {
+        error "the parameter script wrote no $params"
+    }
+
+    # SIMULATION
+    set models [icarus_cell_models $folder]
+    set binary [icarus_compile $folder logic [concat $models [list $rtl $model $bench]]]
+    set common [list +params=$params +vdd=$env(SIGNOFF_VDD)]
+
+    set quiet [file join $folder logic_quiet.results]
+    set noisy [file join $folder logic_noisy.results]
+    file delete $quiet $noisy
+    icarus_run $folder logic_quiet $binary [concat $common [list +noise_seed=0 +results=$quiet]]
+    icarus_run $folder logic_noisy $binary [concat $common [list +noise_seed=$noise_seed +noisy +results=$noisy]]
+
+    set failed [concat [logic_results $quiet] [logic_results $noisy]]
+} message]} {
+    puts stderr "logic bench: $message"
+    exit 1
+}
+
+foreach {name detail} $failed {
+    puts "failed: $name, $detail"
+}
+puts "failures = [expr {[llength $failed] / 2}]"
