@@ -46,12 +46,12 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - With an offset beyond the DAC range the SAR ends at a rail, no reversal comes, and LOCK never rises.
      - minor
      - The code is clamped at 0 and 2047, and two decisions in a row beyond a rail lock there with OVR.
-     - A cal run at +20 mV (typ, schematic), once outside CI: code 2047, OVR high and LOCK 5.25 us after EN. The logic bench and the model at +-20 mV: not yet.
+     - A cal run at +20 mV (typ, schematic), once outside CI: code 2047, OVR high and LOCK 5.25 us after EN. The logic bench's cases ``rail_p20mv`` and ``rail_m20mv`` (``logic_bench``), on the model.
    * - R8
      - A 60 ns EN low pulse between two clock rises resets the analog blocks while the synchroniser misses it, so LOCK stays high over a dead channel.
      - minor
      - EN low clears the first synchroniser pair at once and masks LOCK.
-     - A logic bench case with a 60 ns pulse: not yet.
+     - The logic bench's cases ``en_pulse_locked`` and ``en_pulse_search`` (``logic_bench``). The first found LOCK high again for one clock after the pulse, and LOCK is now masked by every EN synchroniser stage (see the design notes).
    * - R9
      - A single 45 ns pole settles a 512-LSB step to 2 LSB in 249.5 ns of a 250 ns window, with no margin for stage1's own pole.
      - minor
@@ -76,12 +76,12 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - EN's asynchronous clear reached the state and code flops directly, so an EN fall at the edge that ends a search could store a mix of old and new code bits as a locked code.
      - serious
      - EN low clears the first synchroniser pair and masks LOCK at once, and the state logic and the clock gate see EN only through a second clocked pair.
-     - An Icarus run of an EN fall at the edge that ends a search, once outside CI and not kept. The logic bench: not yet.
+     - The logic bench's ``en_fall_*`` cases (``logic_bench``). No code bit changes off a CLK rise, but an EN fall within two clocks before the edge that ends a search still locks that search, and the next wake holds the code instead of searching again. These four cases are listed misses (see the design notes).
    * - S4
      - With only EN's synchroniser clocked in sleep, a CAL that fell while asleep was still seen high at the wake, and a held-code wake started a new search.
      - minor
      - CAL's synchroniser is clocked through sleep together with EN's.
-     - An Icarus run of this sequence (CAL lowered in sleep, the held code kept and LOCK back without a search), once outside CI and not kept. The logic bench: not yet.
+     - The logic bench's cases ``cal_low_asleep`` and ``cal_low_before_wake`` (``logic_bench``).
    * - K1
      - At 1.08 V and 85 C the gain fell to 32.1 dB (ff), 35.8 dB (tt) and 36.7 dB (ss), because stage1's pair had 0.11 V to 0.18 V from drain to tail. The three sign-off corners pair hot with high supply and never showed it.
      - serious

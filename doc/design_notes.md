@@ -162,3 +162,13 @@ No sample was over 15 mV, and no run that finished failed to give its figures. T
 ### Wake at another temperature
 
 `benches/wake_drift.sp` calibrates at the corner's temperature, carries the locked code to a second channel on static lines and wakes that channel 10 C away in a second transient of the same deck (10 C colder where warmer would leave the range). At typ (27 C, woken at 37 C, +8 mV, nominal, commit ba4c8b4's design less the DAC dummies) it locked 1508 with -1.84 mV, and the warm wake settled within 15 mV of that value after 0.41 us and ended 0.89 mV from it (`signoff sim signoff/kunoff.toml wake_drift --corner typ`). No row holds it, and the slow and fast corners were not run.
+
+## Search block benches
+
+The figures here come from `signoff sim signoff/kunoff.toml logic --corner typ` and `signoff sim signoff/kunoff.toml reset --corner typ` at commit 9cd5df2. The logic bench runs the search block's RTL inside the real-number model, whose parameters come from block runs of the same bench on the schematics and the extracted comparator. The reset bench runs the RTL and a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models, in Icarus.
+
+- After a 60 ns EN low pulse between two CLK rises, LOCK rose again for one clock over a channel that had just been switched off and on. en_sync comes back two clocks after the pulse, while lock_q is cleared only one clock later, when the state logic sees awake low. LOCK is now the AND of lock_q with all three EN synchroniser stages (en_sync, en_hold and awake). At each edge where one of them changes, another one is low, so the gate has no glitch. The held-code wake still raises LOCK 17 clocks after EN.
+- Listed miss: when EN falls within the two clocks before the edge that ends a search, the state logic still sees awake high at that edge. It locks the search and marks the code valid, LOCK never rises, and the next wake with CAL low holds that code instead of searching again. The stored code is a whole one (no code bit changes off a CLK rise). Four cases of the logic bench fail on this (EN falling 150 ns, 50 ns and 1 ns before the edge, and at the edge). With EN falling 250 ns before it, the search is aborted and run again, as it must be. The RTL is left as it is, because the fix changes the lock handshake that the review row S3 set. One way is to mark the code valid only after LOCK has been high for a full clock.
+- A copy of the RTL with `valid` left out of the reset gave no unknown output at the RTL level, because Icarus takes the else branch of `if (cal_sync || !valid)` on an X. The synthesised netlist of the same copy gave 47 unknown output bits. This is why the reset bench also runs the netlist. A copy with `cmp_en_q` left out of the reset gave exactly 1 unknown output bit (CMP_EN) in both views, and the row then failed (`signoff sim` on a patched copy). Leaving `first_step` or `last_up` out of the reset changes nothing, since each is written before it is read.
+- OVR is the AND of ovr_q with LOCK, so it rises in the same time step as LOCK but after it. The bench read OVR at LOCK's rise and found it low. It now reads the outputs 1 ns after LOCK.
+- The first EN fall check compared the stored code with the codes of a reference run. The model stops the chain as soon as EN falls, so the decisions of the last two clocks differ from the reference and a correct block failed. The check now counts code changes that do not fall on a CLK rise.
