@@ -1,6 +1,3 @@
-# Icarus and Yosys steps shared by the logic benches. Every step writes its log
-# into the run folder and raises an error when its tool fails.
-
 source [file join [file dirname [info script]] icarus_cells.tcl]
 
 proc kit_cells {} {

@@ -1,10 +1,7 @@
 #!/usr/bin/env tclsh
-# Writes a copy of the kit's sg13g2_stdcell.v that Icarus compiles: the specify
-# blocks are removed, and every delayed_NAME net that their timing checks drove
-# is tied to its port NAME.
-#
-#   tclsh scripts/icarus_cells.tcl KIT_FILE OUT_FILE
 
+# The kit's cell models without their specify blocks, which Icarus refuses.
+# The timing checks there drove the delayed_NAME nets, so each is tied to NAME.
 proc icarus_cells {source target} {
     set handle [open $source r]
     set lines [split [read $handle] "\n"]

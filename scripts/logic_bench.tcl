@@ -1,11 +1,4 @@
 #!/usr/bin/env tclsh
-# Logic bench: kunoff_search inside the real-number model of the channel, in
-# Icarus, with the model's parameters from block runs made in this run folder.
-# The cases run once without noise and the calibrations once more with the
-# model's seeded noise. Prints every failed case and failures, their count.
-#
-#   tclsh scripts/logic_bench.tcl      (from signoff, which sets SIGNOFF_DIR,
-#                                       SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_VDD)
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here icarus.tcl]
@@ -38,6 +31,8 @@ if {[catch {
     }
 
     # SIMULATION
+    # Every case runs without noise, then the calibrations again with the
+    # model's seeded noise.
     set models [icarus_cell_models $folder]
     set binary [icarus_compile $folder logic [concat $models [list $rtl $model $bench]]]
     set common [list +params=$params +vdd=$env(SIGNOFF_VDD)]

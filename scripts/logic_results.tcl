@@ -1,13 +1,6 @@
 #!/usr/bin/env tclsh
-# Reads the results file of benches/kunoff_logic_tb.sv and gives the names of
-# the failed cases.
-#
-#   tclsh scripts/logic_results.tcl RESULTS ...
-#
-# The file holds "planned N", one "case NAME pass|fail DETAIL" line for each
-# case and "end". A file that ends early, lists a case twice or reports another
-# number of cases than it planned is an error.
 
+# Result lines: "planned N", then "case NAME pass|fail DETAIL", then "end".
 proc logic_results {path} {
     set handle [open $path r]
     set lines [split [read $handle] "\n"]

@@ -1,9 +1,4 @@
 #!/usr/bin/env tclsh
-# Reset test of kunoff_search in Icarus, on the RTL and on a netlist that this
-# run synthesises, both with the kit's cell models. Prints unknown_outputs for
-# each, the count of output bits that were X or Z after RST_N first fell.
-#
-#   SIGNOFF_DIR=build/reset tclsh scripts/reset_bench.tcl [RTL]
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here icarus.tcl]
@@ -13,6 +8,7 @@ set root [file dirname $here]
 set rtl [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root rtl kunoff_search.sv]}]]
 set bench [file join $root benches kunoff_reset_tb.sv]
 
+# The count is taken from the first fall of RST_N on, over output bits.
 if {[catch {
     set folder [run_folder]
     foreach path [list $rtl $bench] {

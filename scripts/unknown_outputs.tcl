@@ -1,13 +1,7 @@
 #!/usr/bin/env tclsh
-# Counts the output bits of a reset trace that were X or Z in any sample.
-#
-#   tclsh scripts/unknown_outputs.tcl TRACE
-#
-# The trace is written by benches/kunoff_reset_tb.sv:
-#   outputs NAME:WIDTH ...
-#   sample TIME VALUE ...      one binary value for each output, in header order
-#   end
 
+# Trace lines: "outputs NAME:WIDTH ...", then "sample TIME VALUE ..." with the
+# values in the order of the outputs line, then "end".
 proc unknown_outputs {path} {
     set handle [open $path r]
     set lines [split [read $handle] "\n"]
