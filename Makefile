@@ -128,3 +128,19 @@ test-flow:
 
 clean:
 	rm -rf $(BUILD)
+
+# SEARCH BLOCK
+# Icarus benches of kunoff_search at the typical corner, and their measures' tests.
+.PHONY: test-search reset logic
+
+test: test-search
+
+test-search:
+	tclsh tests/test_reset_trace.tcl
+	tclsh tests/test_logic_results.tcl
+
+reset:
+	signoff sim $(CONFIG) reset --corner typ
+
+logic: netlists layout
+	signoff sim $(CONFIG) logic --corner typ

@@ -97,7 +97,7 @@ module kunoff_search #(
   logic [1:0]  phase;
   logic [1:0]  reversals;
   logic [14:0] sum;
-  logic        valid;      // a code has been locked since reset
+  logic        valid;      // a locked code has been flagged by LOCK since reset
   logic        lock_q, ovr_q, cmp_en_q;
   logic        first_step, last_up, at_rail;
 
@@ -184,7 +184,6 @@ module kunoff_search #(
               state    <= LOCKED;
               lock_q   <= 1'b1;
               ovr_q    <= 1'b1;
-              valid    <= 1'b1;
               cmp_en_q <= 1'b0;
             end else if (reversed && AVG) begin
               state    <= AVERAGE;
@@ -195,7 +194,6 @@ module kunoff_search #(
             end else if (reversed && reversals == 2'd3) begin
               state    <= LOCKED;
               lock_q   <= 1'b1;
-              valid    <= 1'b1;
               cmp_en_q <= 1'b0;
             end else begin
               code      <= stepped;
@@ -215,18 +213,20 @@ module kunoff_search #(
             code     <= code;
             lock_q   <= 1'b1;
             ovr_q    <= 1'b1;
-            valid    <= 1'b1;
             cmp_en_q <= 1'b0;
           end else if (count == 5'd15) begin
             state    <= LOCKED;
             code     <= 11'((sum + 15'(code) + 15'd8) >> 4);
             lock_q   <= 1'b1;
-            valid    <= 1'b1;
             cmp_en_q <= 1'b0;
           end
         end
 
+        // The code counts as held only if en_sync was still high at the edge
+        // that locked it, seen a clock later through en_hold. A search that an
+        // EN fall cut at or just before that edge is run again at the next wake.
         LOCKED: begin
+          if (en_hold) valid <= 1'b1;
           if (cal_sync && !cal_last) begin
             state     <= SETTLE;
             count     <= '0;
@@ -259,7 +259,10 @@ module kunoff_search #(
   end
 
   // OUTPUTS
-  assign LOCK   = lock_q & en_sync;
+  // After a short EN low pulse en_sync is back two clocks before lock_q is
+  // cleared, so LOCK is also masked by the later synchroniser stages. Between
+  // the edges where each of them changes, one of the four stays low.
+  assign LOCK   = lock_q & en_sync & en_hold & awake;
   assign OVR    = ovr_q & LOCK;
   assign CMP_EN = cmp_en_q;
   assign CODE   = code;

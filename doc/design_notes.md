@@ -181,3 +181,13 @@ The worst setup slack is 7.68 ns (slow), on the 10 ns bound of AVG into the sear
 - With the stock clock tree the search block drew 12.4 uA asleep (fast Liberty, first layout, `build/sim_try`). The tree builder balanced the latency of the branch ahead of the clock gate against the gated branch with five delay buffers and a register subtree, all of sg13g2_buf_8, and put a dummy load on it. All of these toggle at 10 MHz asleep. The tree is now built from sg13g2_buf_2 with `-no_insertion_delay` and `-dont_use_dummy_load`, so the ungated branch holds three buffers, and hold repair covers the skew of 0.29 ns between the two branches with data-path buffers. The sleep figure fell to 5.09 uA, and the calibrating current from 50.4 to 38.95 uA (`build/run_flow2`).
 - The 5.09 uA still misses the sleep budget. The seven flops on the ungated clock (en_meta, en_sync, en_hold, awake and the three CAL flops) take 4.5 uW of the 6.7 uW at 1.32 V, although only the first pair needs CLK while asleep. In a trial copy of the RTL under `build/rtl_trial`, en_hold, awake and the CAL synchroniser were clocked from the gated clock, and the gate was also opened by en_sync (gate_open = en_sync | awake | state != SLEEP). The block then drew 2.24 uA asleep (2.09 uA at the slow Liberty corner), 2.71 uA in all, with the same lock at 7.85 us and code 1543 in the activity bench and slack of 0.399 ns (slow) and 0.137 ns (fast). The state logic still first acts at the fifth clock after EN, and CAL is sampled at the wake before it is read. The change is not made in `rtl/kunoff_search.sv`, and `kunoff:goals:idd_asleep_ip_ua` stands in `signoff/pending`.
 - AVG has no synchroniser and is read in the linear phase, so a change of AVG while EN is high could leave a search register metastable. The SDC gives it the same 10 ns bound as the asynchronous inputs and no hold check. Either AVG must be held while EN is high, as every bench does, or it needs a synchroniser of its own.
+
+## Search block benches
+
+The figures here come from `signoff sim signoff/kunoff.toml logic --corner typ` and `signoff sim signoff/kunoff.toml reset --corner typ` at commit 9cd5df2. The logic bench runs the search block's RTL inside the real-number model, whose parameters come from block runs of the same bench on the schematics and the extracted comparator. The reset bench runs the RTL and a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models, in Icarus.
+
+- After a 60 ns EN low pulse between two CLK rises, LOCK rose again for one clock over a channel that had just been switched off and on. en_sync comes back two clocks after the pulse, while lock_q is cleared only one clock later, when the state logic sees awake low. LOCK is now the AND of lock_q with all three EN synchroniser stages (en_sync, en_hold and awake). At each edge where one of them changes, another one is low, so the gate has no glitch. The held-code wake still raises LOCK 17 clocks after EN.
+- Listed miss: when EN falls within the two clocks before the edge that ends a search, the state logic still sees awake high at that edge. It locks the search and marks the code valid, LOCK never rises, and the next wake with CAL low holds that code instead of searching again. The stored code is a whole one (no code bit changes off a CLK rise). Four cases of the logic bench fail on this (EN falling 150 ns, 50 ns and 1 ns before the edge, and at the edge). With EN falling 250 ns before it, the search is aborted and run again, as it must be. The RTL is left as it is, because the fix changes the lock handshake that the review row S3 set. One way is to mark the code valid only after LOCK has been high for a full clock.
+- A copy of the RTL with `valid` left out of the reset gave no unknown output at the RTL level, because Icarus takes the else branch of `if (cal_sync || !valid)` on an X. The synthesised netlist of the same copy gave 47 unknown output bits. This is why the reset bench also runs the netlist. A copy with `cmp_en_q` left out of the reset gave exactly 1 unknown output bit (CMP_EN) in both views, and the row then failed (`signoff sim` on a patched copy). Leaving `first_step` or `last_up` out of the reset changes nothing, since each is written before it is read.
+- OVR is the AND of ovr_q with LOCK, so it rises in the same time step as LOCK but after it. The bench read OVR at LOCK's rise and found it low. It now reads the outputs 1 ns after LOCK.
+- The first EN fall check compared the stored code with the codes of a reference run. The model stops the chain as soon as EN falls, so the decisions of the last two clocks differ from the reference and a correct block failed. The check now counts code changes that do not fall on a CLK rise.
