@@ -75,12 +75,12 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - S3
      - EN's asynchronous clear reached the state and code flops directly, so an EN fall at the edge that ends a search could store a mix of old and new code bits as a locked code.
      - serious
-     - EN low clears the first synchroniser pair and masks LOCK at once, and the state logic and the clock gate see EN only through a second clocked pair.
-     - The logic bench's ``en_fall_*`` cases (``logic_bench``). No code bit changes off a CLK rise, but an EN fall within two clocks before the edge that ends a search still locks that search, and the next wake holds the code instead of searching again. These four cases are listed misses (see the design notes).
+     - EN low clears the first synchroniser pair and masks LOCK at once, and the state logic and the clock gate see EN only through a second clocked pair. A locked code is held for the next wake only if the first pair was still high at the edge that locked it, so a search that EN cut at or just before that edge is run again.
+     - The logic bench's ``en_fall_*`` cases (``logic_bench``), which found the search cut within two clocks of its end held as a locked code (see the design notes).
    * - S4
      - With only EN's synchroniser clocked in sleep, a CAL that fell while asleep was still seen high at the wake, and a held-code wake started a new search.
      - minor
-     - CAL's synchroniser is clocked through sleep together with EN's.
+     - CAL's synchroniser sits behind the clock gate, which opens on the first EN pair two clocks before the state logic acts, so CAL is sampled afresh at every wake.
      - The logic bench's cases ``cal_low_asleep`` and ``cal_low_before_wake`` (``logic_bench``).
    * - K1
      - At 1.08 V and 85 C the gain fell to 32.1 dB (ff), 35.8 dB (tt) and 36.7 dB (ss), because stage1's pair had 0.11 V to 0.18 V from drain to tail. The three sign-off corners pair hot with high supply and never showed it.
