@@ -61,6 +61,7 @@ lint:
 # TESTS
 test: lint all
 	tclsh tests/test_settle.tcl
+	tclsh tests/test_model.tcl
 
 # BENCHES, ONE CORNER
 # Mismatch samples are left out unless SAMPLES is given.
@@ -93,6 +94,16 @@ signoff: all
 # Every block bench at the crossings of supply, temperature and process
 crossings: all
 	signoff run signoff/crossings.toml
+
+# MODEL BENCHES
+# Block runs, then the real-number model, one corner (make sweep CORNER=slow).
+# The model bench also runs the transistor calibration, so it takes minutes.
+MODEL_BENCHES := model sweep ripple
+
+.PHONY: $(MODEL_BENCHES)
+
+$(MODEL_BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)
