@@ -21,12 +21,12 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - The chain's noise (about 2.4 mV rms at the comparator) was left out of the residual budget, and a noiseless transient cannot show it. A code locked at the fourth reversal came to 17.9 mV at 3 sigma.
      - serious
      - AVG is high in every bench, so the 16-decision mean is locked. The cal and wake benches add a seeded input source whose density is taken from a ``.noise`` run of the same circuit at the same corner.
-     - ``cal_residual`` and ``cal_corners``, with ``output_mv`` of the noise bench beside them. The cal bench stops its noise source as LOCK rises and averages the output from 0.5 us to 1.5 us after it. The wake bench stops it at 10 us, after the lock, so that the 15 mV band of its measure judges settling and not noise. ``model_sweep`` with noise: not yet.
+     - ``cal_residual`` and ``cal_corners``, with ``output_mv`` of the noise bench beside them. The cal bench stops its noise source as LOCK rises and averages the output from 0.5 us to 1.5 us after it. The wake bench stops it at 10 us, after the lock, so that the 15 mV band of its measure judges settling and not noise. ``model_sweep``, whose model carries seeded input noise of the density from ``.noise``.
    * - R3
      - The input-referred DAC range and LSB grow with temperature, up to 2.7 mV an LSB at the fast corner in strong inversion, which broke the residual budget there.
      - serious
      - The bias and stage1 stay in weak to moderate inversion, and the DAC reference is flat over temperature (see S1), so the range no longer follows temperature. The budget takes 2.0 mV an LSB at the fast corner.
-     - ``cal_residual`` at the fast corner. The range at each corner printed by the model bench: not yet.
+     - ``cal_residual`` at the fast corner. The model bench prints the input-referred range and LSB at each corner (``dac_range_mv``, ``dac_lsb_uv``).
    * - R4
      - Asleep both outputs sit at VDD, so a first-entry wake measure read 0 us while the output later ran to a rail, and LOCK rose before the output settled.
      - serious
@@ -46,7 +46,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - With an offset beyond the DAC range the SAR ends at a rail, no reversal comes, and LOCK never rises.
      - minor
      - The code is clamped at 0 and 2047, and two decisions in a row beyond a rail lock there with OVR.
-     - A cal run at +20 mV (typ, schematic), once outside CI: code 2047, OVR high and LOCK 5.25 us after EN. The logic bench and the model at +-20 mV: not yet.
+     - A cal run at +20 mV (typ, schematic), once outside CI: code 2047, OVR high and LOCK 5.25 us after EN. The model at +20 mV and -20 mV (typ, with the parameters of the model bench's block runs, its calibration bench run by hand outside CI): codes 2047 and 0 with OVR high and LOCK 5.38 us after EN. The logic bench: not yet.
    * - R8
      - A 60 ns EN low pulse between two clock rises resets the analog blocks while the synchroniser misses it, so LOCK stays high over a dead channel.
      - minor
@@ -61,7 +61,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - The first ripple bench had no supply path and no noise, so it read 0 whatever the supply rejection was.
      - minor
      - The model takes supply coefficients and noise from block runs, and starts each repeated calibration at another ripple phase.
-     - ``ripple_spread``: not yet.
+     - ``ripple_spread`` (stretch), from the model with ks, kc and the noise density from block runs at each sample. It is missed at typ, 3.02 to 4.79 mV from the input noise (see the README's model section).
    * - S1
      - The DAC current followed a PTAT bias while gm1 stays flat, so a held correction of 8 mV moved by 0.33 %/K, about 2.7 mV/K at the output, and a wake 6 C away from the calibration missed 15 mV with LOCK high.
      - serious

@@ -107,7 +107,7 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the machine image, and Magic and KLayout for the layout. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, ac, sleep, startup, noise, drift, dac, stages, comparator), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. Two long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each) and `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets).
+Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, ac, sleep, startup, noise, drift, dac, stages, comparator, model, sweep, ripple), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. Two long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each) and `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets).
 
 ## Operation
 
@@ -134,6 +134,46 @@ EN low turns off the analog blocks and the clock receiver and clears the EN sync
 | WAKE_CYCLES | 11 | clocks from the synchronised EN to the first SAR trial |
 | WAKE_HELD | 12 | clocks from a held-code wake to LOCK |
 
+## Model
+
+`model/kunoff_model.sv` is a real-number model of the channel around the same `rtl/kunoff_search.sv`, for Icarus (`iverilog -g2012`). The chain's differential output settles, stage by stage, toward
+
+VOUT = A2 · lim2(A1 · lim1(VIN + vn - vos_chain - ks (VDD - vdd) - Idac(code) / gm1))
+
+where each stage has its own pole (tau1, tau2) and its own differential swing (limit1, limit2), and vn is white input noise of the density from `.noise`. Idac(code) sums the currents of the 37 DAC cells (15 of 128 units, 15 of 8, and 4, 2 and 1 unit cells on LSB[2], LSB[1] and LSB[0]). Each cell adds its weight when its line is high and subtracts it when low, so a code above mid-scale lowers VOUT. CMP is VOUT - vos_cmp - kc (VDD - vdd) > 0, strobed on CLK's fall while CMP_EN is high and held otherwise. With EN low the output is zero, as both outputs sit at VDD, and after EN's rise it comes back with the two poles.
+
+| Item | Value |
+|---|---|
+| Ports | `CLK, RST_N, EN, CAL, AVG` (logic in), `VIN` (real, differential input in V), `VDD` (real, supply in V), `VOUT` (real, differential output in V), `CMP, LOCK, OVR` (logic out), `CODE[10:0]` |
+| Parameter file | `+params=FILE`, one `name value` pair a line in SI units, read at time 0. A missing plusarg, file or parameter is a `$fatal` |
+| Noise | `+noise_seed=N`, 0 turns it off |
+| Ideal code | `settled_output(vin, vdd, code)` returns the noise-free settled VOUT, so a bench can scan codes through `dut.settled_output(...)` |
+| Time step | 1 ns for the analog state |
+
+`scripts/model_params.tcl` writes the parameter file from two short ngspice runs of kunoff_core at the bench's own corner and mismatch sample, with the kit's models and the run's netlists (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`). Every block is biased by kunoff_bias and loaded by its next stage, as in the channel. The chain run finds the input that nulls the output at codes 512, 1024 and 1536, reads every cell's current from its two switches at the mid-scale null, and runs `.ac` for A1, A2 and the two poles, `.ac` with the source on VDD for ks, and `.noise` for the density at 1 MHz. gm1 is the DAC current change between codes 512 and 1536 over the shift of the null, which is the transconductance that the DAC current meets (165.7 uS at typ, against 166.1 uS from the pair's devices). The comparator run reads the preamplifier's gain, offset and supply term at the null. The latch's own offset, divided by the preamplifier's gain, is left out. Each run takes about 13 s at typ. A parameter that is missing, not a number, exactly zero or outside its physical range fails the script with the block and the parameter named.
+
+The three benches are command benches of `signoff/kunoff.toml`, and each makes its own block runs (`make model`, `make sweep`, `make ripple`, with `CORNER=`).
+
+| Bench | What it runs | Figures |
+|---|---|---|
+| model | the model's calibration at the row's offset (noise seed 1), and `benches/cal.sp` on transistors at the same corner and offset | `code_error_lsb`, `dac_range_mv` (± range at the input), `dac_lsb_uv` |
+| sweep | the model with noise at 33 offsets from -8 to +8 mV and noise seeds 1 to 4, 132 calibrations | `residual_mv`, the worst magnitude of the settled output at the locked code, and `sweep.dat` in the run folder (offset, seed, code, OVR, lock time, residual) |
+| ripple | 16 calibrations at +8 mV with 10 mV amplitude at 100 kHz on VDD, each started at another ripple phase, AVG high, noise seed 1 | `spread_mv`, the spread of the settled outputs at the 16 locked codes |
+
+### Model results
+
+All figures here come from the model, with parameters from block runs on the schematics and the extracted comparator, except `transistor_code`, which is the schematic's cal run inside the model bench.
+
+| Corner | Model code | Transistor code | code_error_lsb | dac_range_mv | dac_lsb_uv | Sweep residual_mv |
+|---|---|---|---|---|---|---|
+| typ | 1508 | 1508 | 0 | ±16.94 | 16.55 | 3.97 |
+| slow | 1503 | 1504 | 1 | ±17.09 | 16.70 | 3.58 |
+| fast | 1521 | 1523 | 2 | ±16.46 | 16.08 | 2.98 |
+
+The rows come from `signoff sim signoff/kunoff.toml model --corner C` and `signoff sim signoff/kunoff.toml sweep --corner C`, at commit 2d77372 for typ and at commit 4c8aac8, with the same model and scripts, for slow and fast. A model bench takes about 3 min, nearly all of it the transistor calibration, and a sweep about 1 min, with three runs sharing three cores.
+
+The ripple bench at typ with the five mismatch samples (`signoff sim signoff/kunoff.toml ripple --corner typ`, commit 2d77372) gives a spread of 3.02 to 4.79 mV, so the stretch row `ripple_spread` (at most 2 mV) is missed. The spread is the input noise's, about two to three output LSB (1.7 mV each at typ) over 16 calibrations, and not the ripple's. The measured supply terms are small (ks from -8.5e-5 to 3.8e-5 over the samples, 10 mV of ripple giving under 1 uV at the input against a 16.6 uV LSB). With ks and kc doubled in a copy of the parameter file of sample 3 (`vvp` of the ripple bench run by hand on that file, outside CI), the same bench moved one of the 16 codes (1506 to 1505) and left the spread at 4.79 mV, and for sample 4 it stayed at 3.02 mV. With them 100 times larger the spread reads 12.87 mV (sample 3) and 6.47 mV (sample 4), so the supply path is live but doubling does not move the figure.
+
 ## Bench run times
 
 Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit ba4c8b4, where signoff ran up to eight runs at a time on this machine while a background run at the lowest priority shared it. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples.
@@ -158,10 +198,12 @@ In the same run the crossings' spec check took 4.0 min and the channel's 13.6 mi
 | `layout/` | the comparator's Magic script, the EXTBlock step and the picture script |
 | `spice/` | hand-written levels above them: kunoff_dac, kunoff_core, kunoff (with the search block in d_cosim), and kunoff_buffer, the standard-cell stage at the search block's CMP input |
 | `rtl/kunoff_search.sv` | the search block |
+| `model/` | the real-number model and its calibration bench, for Icarus |
 | `sim/` | the d_cosim wrapper and a behavioural stand-in of the kit's clock gate, for simulation only |
 | `benches/` | ngspice decks, and `noisy_input.inc`, the seeded noisy input and its `.noise` sizing shared by cal and wake |
 | `scripts/settle.tcl` | the wake and start-up settling measures |
-| `tests/` | known-answer tests of the settling measures, and the planted faults under `tests/faults/` |
+| `scripts/model_params.tcl`, `scripts/model_bench.tcl`, `scripts/model_measures.tcl` | the model's block runs, its three benches and their measures |
+| `tests/` | known-answer tests of the settling and model measures and of the model, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
 | `doc/design_review.rst` | faults found in the plan, their fixes and what covers them |
 | `doc/design_notes.md` | design failures met, with cause and fix |

@@ -162,3 +162,12 @@ No sample was over 15 mV, and no run that finished failed to give its figures. T
 ### Wake at another temperature
 
 `benches/wake_drift.sp` calibrates at the corner's temperature, carries the locked code to a second channel on static lines and wakes that channel 10 C away in a second transient of the same deck (10 C colder where warmer would leave the range). At typ (27 C, woken at 37 C, +8 mV, nominal, commit ba4c8b4's design less the DAC dummies) it locked 1508 with -1.84 mV, and the warm wake settled within 15 mV of that value after 0.41 us and ended 0.89 mV from it (`signoff sim signoff/kunoff.toml wake_drift --corner typ`). No row holds it, and the slow and fast corners were not run.
+
+## Real-number model
+
+Figures in this section come from the model, with parameters from block runs on the schematics and the extracted comparator, unless a line says otherwise.
+
+- The first chain run stopped with `RHS ... invalid` at the supply term, because the gains were vectors of the `.ac` plot and a second `.ac` opens a new plot. The gains and the preamplifier's gain are now carried in `set` variables, as the drift bench does for its search.
+- gm1 read from the pair's devices (166.1 uS at typ) and gm1 from the shift of the null with the DAC current (165.7 uS) agree within 0.3 %, but the model takes the second, because it is the transconductance that the DAC current actually meets and it makes the model's range exact at codes 512 and 1536 (about -8 and +8 mV). The model then locks 1508 at +8 mV at typ, as the schematic's cal run does.
+- The first planted fault drew the DAC reference diode with twice its fingers. The cells then carry half their current and the range is ±8.5 mV at typ, still over the ±8 mV of the sweep, so the sweep read 3.38 mV and did not catch it (`signoff sim signoff/kunoff.toml sweep --corner typ` on a patched copy under `build/fault/`). The planted fault is now the diode drawn at L = 0.5 um instead of 2 um, which leaves the cells 0.41 times their current (±7.0 mV), and the same sweep reads 107.7 mV with the code at 2047 and OVR high at +8 mV.
+- The ripple bench misses its stretch row at typ with the five mismatch samples (3.02 to 4.79 mV against 2 mV). The spread comes from the input noise through the 16-decision mean, while the supply terms from the block runs are too small for 10 mV of ripple to move a code (details in the README's model section). Reaching 2 mV needs less input noise or a longer mean, and neither is tried.
