@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/model_bench.tcl model|sweep|ripple
 
 source [file join [file dirname [info script]] model_measures.tcl]
 

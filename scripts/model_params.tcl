@@ -100,6 +100,7 @@ proc chain_deck {} {
     set text [channel "kunoff model parameters, gain stages and offset DAC in the channel"]
     append text "
 .control
+set num_threads=1
 set supply = \"\$&@vsupply\[dc\]\"
 
 * NULLS
@@ -184,6 +185,7 @@ proc comparator_deck {} {
     set text [channel "kunoff model parameters, comparator in the channel"]
     append text "
 .control
+set num_threads=1
 set supply = \"\$&@vsupply\[dc\]\"
 [null_search null_mid]
 echo \"null_mid = \$null_mid\"

@@ -150,7 +150,7 @@ where each stage has its own pole (tau1, tau2) and its own differential swing (l
 | Ideal code | `settled_output(vin, vdd, code)` returns the noise-free settled VOUT, so a bench can scan codes through `dut.settled_output(...)` |
 | Time step | 1 ns for the analog state |
 
-`scripts/model_params.tcl` writes the parameter file from two short ngspice runs of kunoff_core at the bench's own corner and mismatch sample, with the kit's models and the run's netlists (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`). Every block is biased by kunoff_bias and loaded by its next stage, as in the channel. The chain run finds the input that nulls the output at codes 512, 1024 and 1536, reads every cell's current from its two switches at the mid-scale null, and runs `.ac` for A1, A2 and the two poles, `.ac` with the source on VDD for ks, and `.noise` for the density at 1 MHz. gm1 is the DAC current change between codes 512 and 1536 over the shift of the null, which is the transconductance that the DAC current meets (165.7 uS at typ, against 166.1 uS from the pair's devices). The comparator run reads the preamplifier's gain, offset and supply term at the null. The latch's own offset, divided by the preamplifier's gain, is left out. Each run takes about 13 s at typ. A parameter that is missing, not a number, exactly zero or outside its physical range fails the script with the block and the parameter named.
+`scripts/model_params.tcl` writes the parameter file from two short ngspice runs of kunoff_core at the bench's own corner and mismatch sample, with the kit's models and the run's netlists (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`). Every block is biased by kunoff_bias and loaded by its next stage, as in the channel. The chain run finds the input that nulls the output at codes 512, 1024 and 1536, reads every cell's current from its two switches at the mid-scale null, and runs `.ac` for A1, A2 and the two poles, `.ac` with the source on VDD for ks, and `.noise` for the density at 1 MHz. gm1 is the DAC current change between codes 512 and 1536 over the shift of the null, which is the transconductance that the DAC current meets (165.7 uS at typ, against 166.1 uS from the pair's devices). The comparator run reads the preamplifier's gain, offset and supply term at the null. The latch's own offset, divided by the preamplifier's gain, is left out. Each run takes about 13 s at typ. A parameter that is missing, not a number, exactly zero or outside its physical range fails the script with the block and the parameter named. Without mismatch the circuit is symmetric, so vos_chain, vos_cmp, ks and kc come out as the solver's residue (7e-9 V, 7e-12 V, 3e-6 and 7e-10 at typ) and only their bound is checked, while the mismatch samples give the real terms.
 
 The three benches are command benches of `signoff/kunoff.toml`, and each makes its own block runs (`make model`, `make sweep`, `make ripple`, with `CORNER=`).
 
