@@ -39,7 +39,8 @@ module kunoff_model (
   initial begin
     string  path, line, name;
     real    value;
-    integer handle, index, fields, found;
+    integer handle, index, fields, slot;
+    logic [49:0] seen;
 
     if (!$value$plusargs("params=%s", path))
       fail_parameter("no +params=FILE");
@@ -50,7 +51,7 @@ module kunoff_model (
     if (handle == 0)
       fail_parameter({"cannot open ", path});
 
-    found = 0;
+    seen = '0;
     while (!$feof(handle)) begin
       line = "";
       if ($fgets(line, handle) == 0)
@@ -60,32 +61,47 @@ module kunoff_model (
         continue;
       if (fields != 2)
         fail_parameter({"unreadable line in ", path, ": ", line});
-      found = found + 1;
-      if (name == "vdd") vdd_nominal = value;
-      else if (name == "a1") a1 = value;
-      else if (name == "a2") a2 = value;
-      else if (name == "gm1") gm1 = value;
-      else if (name == "tau1") tau1 = value;
-      else if (name == "tau2") tau2 = value;
-      else if (name == "limit1") limit1 = value;
-      else if (name == "limit2") limit2 = value;
-      else if (name == "vos_chain") vos_chain = value;
-      else if (name == "ks") ks = value;
-      else if (name == "vos_cmp") vos_cmp = value;
-      else if (name == "kc") kc = value;
-      else if (name == "noise_density") noise_density = value;
-      else if ($sscanf(name, "w_msb%d", index) == 1 && index >= 0 && index < 15) weight_msb[index] = value;
-      else if ($sscanf(name, "w_mid%d", index) == 1 && index >= 0 && index < 15) weight_mid[index] = value;
-      else if ($sscanf(name, "w_lsb2_%d", index) == 1 && index >= 0 && index < 4) weight_lsb2[index] = value;
-      else if ($sscanf(name, "w_lsb1_%d", index) == 1 && index >= 0 && index < 2) weight_lsb1[index] = value;
-      else if (name == "w_lsb0_0") weight_lsb0 = value;
-      else fail_parameter({"unknown parameter ", name, " in ", path});
+      slot = -1;
+      if (name == "vdd") begin vdd_nominal = value; slot = 0; end
+      else if (name == "a1") begin a1 = value; slot = 1; end
+      else if (name == "a2") begin a2 = value; slot = 2; end
+      else if (name == "gm1") begin gm1 = value; slot = 3; end
+      else if (name == "tau1") begin tau1 = value; slot = 4; end
+      else if (name == "tau2") begin tau2 = value; slot = 5; end
+      else if (name == "limit1") begin limit1 = value; slot = 6; end
+      else if (name == "limit2") begin limit2 = value; slot = 7; end
+      else if (name == "vos_chain") begin vos_chain = value; slot = 8; end
+      else if (name == "ks") begin ks = value; slot = 9; end
+      else if (name == "vos_cmp") begin vos_cmp = value; slot = 10; end
+      else if (name == "kc") begin kc = value; slot = 11; end
+      else if (name == "noise_density") begin noise_density = value; slot = 12; end
+      else if ($sscanf(name, "w_msb%d", index) == 1 && index >= 0 && index < 15) begin
+        weight_msb[index] = value;
+        slot = 13 + index;
+      end else if ($sscanf(name, "w_mid%d", index) == 1 && index >= 0 && index < 15) begin
+        weight_mid[index] = value;
+        slot = 28 + index;
+      end else if ($sscanf(name, "w_lsb2_%d", index) == 1 && index >= 0 && index < 4) begin
+        weight_lsb2[index] = value;
+        slot = 43 + index;
+      end else if ($sscanf(name, "w_lsb1_%d", index) == 1 && index >= 0 && index < 2) begin
+        weight_lsb1[index] = value;
+        slot = 47 + index;
+      end else if (name == "w_lsb0_0") begin
+        weight_lsb0 = value;
+        slot = 49;
+      end
+      if (slot < 0)
+        fail_parameter({"unknown parameter ", name, " in ", path});
+      if (seen[slot])
+        fail_parameter({name, " given twice in ", path});
+      seen[slot] = 1'b1;
     end
     $fclose(handle);
 
-    // 13 scalars and 37 cell weights, each given once
-    if (found != 50)
-      fail_parameter($sformatf("%s gives %0d parameters, not the 50 that the model reads", path, found));
+    // 13 scalars and 37 cell weights
+    if (seen != '1)
+      fail_parameter($sformatf("%s lacks %0d of the 50 parameters that the model reads", path, 50 - $countones(seen)));
     if (a1 <= 0 || a2 <= 0 || gm1 <= 0 || tau1 <= 0 || tau2 <= 0 || limit1 <= 0 || limit2 <= 0 || vdd_nominal <= 0)
       fail_parameter({"a gain, gm1, a time constant, a limit or vdd in ", path, " is not positive"});
     ready = 1'b1;

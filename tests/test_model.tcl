@@ -125,6 +125,8 @@ lassign [model_run no_params ""] code log out
 check model_without_parameters [expr {$code != 0 || [string match -nocase *fatal* $log]}] "log: $log"
 lassign [model_run missing_weight [file join $cases model_params_no_mid3.txt] +vos_from=0.008] code log out
 check model_missing_parameter [expr {[string match -nocase *fatal* $log] && ![file exists $out]}] "log: $log"
+lassign [model_run twice [file join $cases model_params_twice.txt] +vos_from=0.008] code log out
+check model_parameter_twice [expr {[string match -nocase *twice* $log] && ![file exists $out]}] "log: $log"
 
 file delete -force $folder
 puts "$passed passed, $failed failed"
