@@ -9,7 +9,7 @@ module kunoff_model (
   output logic [10:0] CODE
 );
 
-  localparam real STEP = 1e-9;  // s, one step of the analog state a 1 ns delay
+  localparam real STEP = 1e-9;  // s, the #1 step of the analog state
 
   // PARAMETERS
   real vdd_nominal;    // V
