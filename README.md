@@ -170,7 +170,7 @@ All figures here come from the model, with parameters from block runs on the sch
 | slow | 1503 | 1504 | 1 | ±17.09 | 16.70 | 3.58 |
 | fast | 1521 | 1523 | 2 | ±16.46 | 16.08 | 2.98 |
 
-The rows come from `signoff sim signoff/kunoff.toml model --corner C` and `signoff sim signoff/kunoff.toml sweep --corner C`, at commit 0d425fd for typ and at commit 4c8aac8, with the same model equations and block runs, for slow and fast. A model bench takes about 3 min, nearly all of it the transistor calibration, and a sweep about 1 min, with three runs sharing three cores.
+The rows come from `signoff sim signoff/kunoff.toml model --corner C` and `signoff sim signoff/kunoff.toml sweep --corner C`, at commit 0d425fd for typ and 265fd8a for slow and fast. A model bench takes about 3 min, nearly all of it the transistor calibration, and a sweep about 1 min, with three runs sharing three cores.
 
 The ripple bench at typ with the five mismatch samples (`signoff sim signoff/kunoff.toml ripple --corner typ`, commit 0d425fd) gives a spread of 3.02 to 4.79 mV, so the stretch row `ripple_spread` (at most 2 mV) is missed. The spread is the input noise's, about two to three output LSB (1.7 mV each at typ) over 16 calibrations, and not the ripple's. The measured supply terms are small (ks from -8.5e-5 to 3.8e-5 over the samples, 10 mV of ripple giving under 1 uV at the input against a 16.6 uV LSB). With ks and kc doubled in a copy of the parameter file of sample 3 (`vvp` of the ripple bench run by hand on that file, outside CI), the same bench moved one of the 16 codes (1506 to 1505) and left the spread at 4.79 mV, and for sample 4 it stayed at 3.02 mV. With them 100 times larger the spread reads 12.87 mV (sample 3) and 6.47 mV (sample 4), so the supply path is live but doubling does not move the figure.
 
