@@ -63,6 +63,7 @@ lint:
 test: lint all
 	tclsh tests/test_settle.tcl
 	tclsh tests/test_datasheet.tcl
+	tclsh tests/test_model.tcl
 
 # BENCHES, ONE CORNER
 # Mismatch samples are left out unless SAMPLES is given.
@@ -125,6 +126,16 @@ test: test-flow
 
 test-flow:
 	tclsh tests/test_flow.tcl
+
+# MODEL BENCHES
+# Block runs, then the real-number model, one corner (make sweep CORNER=slow).
+# The model bench also runs the transistor calibration, so it takes minutes.
+MODEL_BENCHES := model sweep ripple
+
+.PHONY: $(MODEL_BENCHES)
+
+$(MODEL_BENCHES): all
+	signoff sim $(CONFIG) $@ --corner $(CORNER) --samples $(SAMPLES) -j $(JOBS)
 
 clean:
 	rm -rf $(BUILD)

@@ -191,3 +191,12 @@ The figures here come from `signoff sim signoff/kunoff.toml logic --corner typ` 
 - A copy of the RTL with `valid` left out of the reset gave no unknown output at the RTL level, because Icarus takes the else branch of `if (cal_sync || !valid)` on an X. The synthesised netlist of the same copy gave 47 unknown output bits. This is why the reset bench also runs the netlist. A copy with `cmp_en_q` left out of the reset gave exactly 1 unknown output bit (CMP_EN) in both views, and the row then failed (`signoff sim` on a patched copy). Leaving `first_step` or `last_up` out of the reset changes nothing, since each is written before it is read.
 - OVR is the AND of ovr_q with LOCK, so it rises in the same time step as LOCK but after it. The bench read OVR at LOCK's rise and found it low. It now reads the outputs 1 ns after LOCK.
 - The first EN fall check compared the stored code with the codes of a reference run. The model stops the chain as soon as EN falls, so the decisions of the last two clocks differ from the reference and a correct block failed. The check now counts code changes that do not fall on a CLK rise.
+
+## Real-number model
+
+Figures in this section come from the model, with parameters from block runs on the schematics and the extracted comparator, unless a line says otherwise.
+
+- The first chain run stopped with `RHS ... invalid` at the supply term, because the gains were vectors of the `.ac` plot and a second `.ac` opens a new plot. The gains and the preamplifier's gain are now carried in `set` variables, as the drift bench does for its search.
+- gm1 read from the pair's devices (166.1 uS at typ) and gm1 from the shift of the null with the DAC current (165.7 uS) agree within 0.3 %, but the model takes the second, because it is the transconductance that the DAC current actually meets and it makes the model's range exact at codes 512 and 1536 (about -8 and +8 mV). The model then locks 1508 at +8 mV at typ, as the schematic's cal run does.
+- The first planted fault drew the DAC reference diode with twice its fingers. The cells then carry half their current and the range is ±8.5 mV at typ, still over the ±8 mV of the sweep, so the sweep read 3.38 mV and did not catch it. The diode drawn at L = 0.5 um gave 107.7 mV at typ but only 2.73 mV at slow, where the range stayed ±8.0 mV, and at L = 0.13 um it gave 492 mV at fast but 2.75 mV at slow (range ±15.4 mV), because a short diode tracks the 2 um cell fingers differently at each corner. The planted fault is now the diode drawn with four times its fingers, which scales every cell alike, and the sweep reads 346 mV (typ), 371 mV (slow) and 334 mV (fast) with ranges of ±4.4 to ±4.6 mV. Each figure comes from `signoff sim signoff/kunoff.toml sweep --corner C` on a copy under `build/fault/` with the fault applied, the last ones from the patch of commit 948f023.
+- The ripple bench misses its stretch row at typ with the five mismatch samples (3.02 to 4.79 mV against 2 mV). The spread comes from the input noise through the 16-decision mean, while the supply terms from the block runs are too small for 10 mV of ripple to move a code (details in the README's model section). Reaching 2 mV needs less input noise or a longer mean, and neither is tried.
