@@ -222,11 +222,13 @@ module kunoff_search #(
           end
         end
 
-        // The code counts as held only if en_sync was still high at the edge
-        // that locked it, seen a clock later through en_hold. A search that an
-        // EN fall cut at or just before that edge is run again at the next wake.
+        // The code counts as held only if EN stayed up for the whole clock
+        // after the edge that locked it. A search that an EN fall cut at or
+        // near that edge is run again at the next wake. en_sync is read here
+        // although EN clears it at any time, because valid is not used before
+        // the next wake, many clocks later.
         LOCKED: begin
-          if (en_hold) valid <= 1'b1;
+          if (en_sync) valid <= 1'b1;
           if (cal_sync && !cal_last) begin
             state     <= SETTLE;
             count     <= '0;

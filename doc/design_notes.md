@@ -142,22 +142,17 @@ The noisy +6 mV run with the dummies stopped with "timestep too small" at 6.8503
 
 ### Mismatch run
 
-`make cal-mismatch` runs the cal bench at +8 mV and -8 mV at every corner with 30 samples of another draw than CI's (`--seed 1000`, which gives the sample seeds 10000001 and up, where CI uses 1 to 5), nominal runs included, and leaves its table in `build/cal_mismatch/spec/table.md`. That is 186 runs of about 1.5 min, some 4.7 CPU-hours. It has not been run whole. signoff takes no single sample, so the target was tried at commit cd609ae with two samples at typ (`make cal-mismatch MISMATCH_CORNERS=typ MISMATCH_SAMPLES=2 JOBS=1`, about 90 s a run on one core).
+`make cal-mismatch` runs the cal bench at +8 mV and -8 mV at every corner with 30 samples of another draw than CI's (`--seed 1000`, which gives the sample seeds 10000001 and up, where CI uses 1 to 5), nominal runs included, and leaves its table in `build/cal_mismatch/spec/table.md`. That is 186 runs of about 1.5 min, some 4.7 CPU-hours.
 
-| Offset | Nominal code | Nominal residual (mV) | Sample 10000001 (mV) | Sample 10000002 (mV) |
-|---|---|---|---|---|
-| +8 mV | 1543 | 0.18 | 1.05 | 2.64 |
-| -8 mV | 504 | 0.18 | 1.01 | 2.39 |
+The whole run was made once at commit 3bcd36e, whose circuits and search block are those of ba4c8b4 (`make cal-mismatch JOBS=5`, 186 runs on five cores in about 85 min, extracted comparator and the schematics of the rest). Every run gave its figures. The residual of the 60 mismatch runs at each corner (30 samples at +8 mV and 30 at -8 mV):
 
-The run was started once at commit ba4c8b4 (`make cal-mismatch JOBS=8`, extracted comparator and the schematics of the rest) and did not finish within the time it had. The samples that had given figures by then, at +8 mV and -8 mV together:
+| Corner | Runs | Worst residual (mV) | Mean (mV) | Sigma (mV) | Nominal, +8 mV and -8 mV (mV) |
+|---|---|---|---|---|---|
+| typ | 60 | 4.85 (+8 mV, sample 10000022) | 1.52 | 1.43 | 1.85, 0.13 |
+| slow | 60 | 6.42 (+8 mV, sample 10000022) | 2.43 | 1.62 | 2.02, 0.29 |
+| fast | 60 | 7.06 (+8 mV, sample 10000001) | 2.02 | 1.68 | 3.02, 0.05 |
 
-| Corner | Samples with figures | Worst residual (mV) | Mean (mV) | Sigma (mV) |
-|---|---|---|---|---|
-| typ | 60 of 60 | 4.85 (+8 mV, sample 10000022) | 1.52 | 1.42 |
-| slow | 60 of 60 | 6.42 (+8 mV, sample 10000022) | 2.43 | 1.60 |
-| fast | 8 of 60 | 7.06 (+8 mV, sample 10000001) | 2.22 | 2.02 |
-
-No sample was over 15 mV, and no run that finished failed to give its figures. The fast corner and the nominal runs were not completed, so `cal_mismatch` stands in `signoff/pending`.
+No sample came near 15 mV. The worst sits some 3.3 sigma above the mean at fast, and the nominal lock time was 6.85 to 7.05 us. The search block was changed afterwards (the synchronisers behind the clock gate, and the valid flag of a locked code); neither change moves a decision or a code of a calibration that EN does not cut, and the cal runs of the sign-off at typ reproduce the nominal figures above.
 
 ### Wake at another temperature
 
@@ -187,7 +182,7 @@ The worst setup slack is 7.68 ns (slow), on the 10 ns bound of AVG into the sear
 The figures here come from `signoff sim signoff/kunoff.toml logic --corner typ` and `signoff sim signoff/kunoff.toml reset --corner typ` at commit 9cd5df2. The logic bench runs the search block's RTL inside the real-number model, whose parameters come from block runs of the same bench on the schematics and the extracted comparator. The reset bench runs the RTL and a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models, in Icarus.
 
 - After a 60 ns EN low pulse between two CLK rises, LOCK rose again for one clock over a channel that had just been switched off and on. en_sync comes back two clocks after the pulse, while lock_q is cleared only one clock later, when the state logic sees awake low. LOCK is now the AND of lock_q with all three EN synchroniser stages (en_sync, en_hold and awake). At each edge where one of them changes, another one is low, so the gate has no glitch. The held-code wake still raises LOCK 17 clocks after EN.
-- Listed miss: when EN falls within the two clocks before the edge that ends a search, the state logic still sees awake high at that edge. It locks the search and marks the code valid, LOCK never rises, and the next wake with CAL low holds that code instead of searching again. The stored code is a whole one (no code bit changes off a CLK rise). Four cases of the logic bench fail on this (EN falling 150 ns, 50 ns and 1 ns before the edge, and at the edge). With EN falling 250 ns before it, the search is aborted and run again, as it must be. The RTL is left as it is, because the fix changes the lock handshake that the review row S3 set. One way is to mark the code valid only after LOCK has been high for a full clock.
+- When EN fell within the two clocks before the edge that ends a search, the state logic still saw awake high at that edge. It locked the search and marked the code valid, LOCK never rose, and the next wake with CAL low held that code instead of searching again. The stored code was a whole one (no code bit changes off a CLK rise). Four cases of the logic bench failed on this (EN falling 150 ns, 50 ns and 1 ns before the edge, and at the edge), while a fall 250 ns before it aborted the search as it must. A first repair marked the code valid a clock after the locking edge when en_hold was high, and still failed the case with EN falling exactly at the edge, where en_hold samples en_sync in the same instant as EN clears it. The code is now marked valid in the LOCKED state only when en_sync is still high a whole clock after the locking edge, so a search that EN cut at or near its end is run again at the next wake.
 - A copy of the RTL with `valid` left out of the reset gave no unknown output at the RTL level, because Icarus takes the else branch of `if (cal_sync || !valid)` on an X. The synthesised netlist of the same copy gave 47 unknown output bits. This is why the reset bench also runs the netlist. A copy with `cmp_en_q` left out of the reset gave exactly 1 unknown output bit (CMP_EN) in both views, and the row then failed (`signoff sim` on a patched copy). Leaving `first_step` or `last_up` out of the reset changes nothing, since each is written before it is read.
 - OVR is the AND of ovr_q with LOCK, so it rises in the same time step as LOCK but after it. The bench read OVR at LOCK's rise and found it low. It now reads the outputs 1 ns after LOCK.
 - The first EN fall check compared the stored code with the codes of a reference run. The model stops the chain as soon as EN falls, so the decisions of the last two clocks differ from the reference and a correct block failed. The check now counts code changes that do not fall on a CLK rise.
