@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing. "Not yet" marks a cover whose part comes later, and each of those stands in ``signoff/pending``.
+The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - R5
      - With CLK running while asleep, the search block's flops and the CLK receiver draw 15 to 20 uA against 3 uA, which a bench of kunoff_core alone would not show.
      - serious
-     - kunoff_ctrl gates its CLK receiver with EN, and every flop of the search block but the synchronisers sits behind the kit's clock gate.
-     - ``supply_asleep`` with CLK running at 10 MHz. The flow's power figure for the logic asleep: not yet.
+     - kunoff_ctrl gates its CLK receiver with EN, and every flop of the search block but the first EN synchroniser pair sits behind the kit's clock gate.
+     - ``supply_asleep`` with CLK running at 10 MHz, ``flow_idd_sleep`` (the flow's power analysis of the routed search block on its gate-level sleep activity) and the goal ``idd_asleep_ip_ua``, which holds their sum to 3 uA.
    * - R6
      - At the comparator's input common mode the PMOS pair carries almost none of its current, so gain and offset planned on both pairs were wrong, and the folded branch moved the output common mode with corner.
      - serious
@@ -102,6 +102,11 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - minor
      - WAKE_HELD is 12, so LOCK rises 1.65 us after EN.
      - ``wake_relock`` (at most 2 us) and ``wake_lock_lead`` (at least 0.5 us after the settling), and ``tests/test_settle.tcl`` for the measure.
+   * - K5
+     - The README gave the transistor benches' supply currents as the channel's, but the search block draws nothing in them.
+     - minor
+     - The flow's power analysis gives the search block's current calibrating (typical Liberty corner) and asleep (fast Liberty corner, CLK at 10 MHz, clock gate closed), each on the switching of a gate-level simulation of that state. Seven flops on the free clock first left the IP at 5.56 uA asleep, so the wake and CAL synchronisers moved behind the clock gate.
+     - ``flow_idd_cal`` and ``flow_idd_sleep``, and the goals ``idd_calibrating_ip_ua`` (at most 260 uA) and ``idd_asleep_ip_ua`` (at most 3 uA) on the sums with the transistor figures.
    * - K6
      - The block benches stood ideal sources in for the bias: the comparator bench fed ICMP from an ideal current source and loaded CMP with a plain capacitor, and the stages and dac benches held the DAC and comparator diodes at fixed voltages and injected ideal DAC currents. That hides what the bias does over corners.
      - minor

@@ -259,6 +259,26 @@ foreach corner $corners {
   lappend relock [value_at $channel wake_relock $corner]
 }
 
+# WHOLE IP
+# The transistor benches leave out the search block, whose current comes from
+# the flow's power analysis. Each part is taken at its worst corner.
+proc worst_of {values row} {
+  set numbers {}
+  foreach entry [select $values row $row] { lappend numbers [dict get $entry value] }
+  if {$numbers eq ""} { fail "row $row has no figure in the run" }
+  return [tcl::mathfunc::max {*}$numbers]
+}
+
+set supply {}
+foreach {state analog logic limit} {
+  "Calibrating" supply_calibrating flow_idd_cal 260
+  "Asleep, CLK running" supply_asleep flow_idd_sleep 3
+} {
+  set transistors [worst_of $channel $analog]
+  set search [worst_of $channel $logic]
+  lappend supply "| $state | [figure $transistors] | [figure $search] | [figure [expr {$transistors + $search}]] | at most $limit |"
+}
+
 if {$option(mismatch) ne ""} {
   set mismatch_text "The cal bench was also run with 30 samples of another draw at each corner, at +8 mV and -8 mV (\`make cal-mismatch\`, extracted comparator and the schematics of the rest). The residual over those 60 runs a corner:\n\n[mismatch_table [read_values $option(mismatch)] $corners]"
 } else {
@@ -277,6 +297,7 @@ set text [string map [list \
   @COMPARATOR_TABLE@ [corner_table $comparator_rows $comparator $corners] \
   @CROSSING_TABLE@ [crossing_table $crossing_rows $crossings] \
   @MISMATCH@ $mismatch_text \
+  @SUPPLY@ [join $supply \n] \
   @LOCK@ [join $lock " | "] \
   @WAKE@ [join $wake " | "] \
   @RELOCK@ [join $relock " | "] \

@@ -42,3 +42,26 @@ max = 260
 unit = "uA"
 about = "Current"
 corners = ["typ"]
+
+[[spec]]
+name = "supply_asleep"
+figure = "sleep.idd_ua"
+max = 3
+unit = "uA"
+about = "Asleep"
+
+[[spec]]
+name = "flow_idd_cal"
+figure = "flow.idd_cal_ua"
+max = 260
+unit = "uA"
+about = "Logic calibrating"
+corners = ["typ"]
+
+[[spec]]
+name = "flow_idd_sleep"
+figure = "flow.idd_sleep_ua"
+max = 3
+unit = "uA"
+about = "Logic asleep"
+corners = ["typ"]

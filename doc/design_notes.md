@@ -174,7 +174,7 @@ No sample came near 15 mV. The worst sits some 3.3 sigma above the mean at fast,
 The worst setup slack is 7.68 ns (slow), on the 10 ns bound of AVG into the search registers. Paths clocked from CMP's fall keep about 42 ns. With the transistor figures of the channel (116.29 uA calibrating at typ, 0.469 uA asleep at fast, schematic with the extracted comparator), the IP draws 155.2 uA calibrating against 260 uA and 5.56 uA asleep against 3 uA.
 
 - With the stock clock tree the search block drew 12.4 uA asleep (fast Liberty, first layout, `build/sim_try`). The tree builder balanced the latency of the branch ahead of the clock gate against the gated branch with five delay buffers and a register subtree, all of sg13g2_buf_8, and put a dummy load on it. All of these toggle at 10 MHz asleep. The tree is now built from sg13g2_buf_2 with `-no_insertion_delay` and `-dont_use_dummy_load`, so the ungated branch holds three buffers, and hold repair covers the skew of 0.29 ns between the two branches with data-path buffers. The sleep figure fell to 5.09 uA, and the calibrating current from 50.4 to 38.95 uA (`build/run_flow2`).
-- The 5.09 uA still misses the sleep budget. The seven flops on the ungated clock (en_meta, en_sync, en_hold, awake and the three CAL flops) take 4.5 uW of the 6.7 uW at 1.32 V, although only the first pair needs CLK while asleep. In a trial copy of the RTL under `build/rtl_trial`, en_hold, awake and the CAL synchroniser were clocked from the gated clock, and the gate was also opened by en_sync (gate_open = en_sync | awake | state != SLEEP). The block then drew 2.24 uA asleep (2.09 uA at the slow Liberty corner), 2.71 uA in all, with the same lock at 7.85 us and code 1543 in the activity bench and slack of 0.399 ns (slow) and 0.137 ns (fast). The state logic still first acts at the fifth clock after EN, and CAL is sampled at the wake before it is read. The change is not made in `rtl/kunoff_search.sv`, and `kunoff:goals:idd_asleep_ip_ua` stands in `signoff/pending`.
+- The 5.09 uA still misses the sleep budget. The seven flops on the ungated clock (en_meta, en_sync, en_hold, awake and the three CAL flops) take 4.5 uW of the 6.7 uW at 1.32 V, although only the first pair needs CLK while asleep. In a trial copy of the RTL under `build/rtl_trial`, en_hold, awake and the CAL synchroniser were clocked from the gated clock, and the gate was also opened by en_sync (gate_open = en_sync | awake | state != SLEEP). The block then drew 2.24 uA asleep (2.09 uA at the slow Liberty corner), 2.71 uA in all, with the same lock at 7.85 us and code 1543 in the activity bench and slack of 0.399 ns (slow) and 0.137 ns (fast). The state logic still first acts at the fifth clock after EN, and CAL is sampled at the wake before it is read. The change is now made in `rtl/kunoff_search.sv`. With it and the later valid flag of a locked code, the flow bench gives 2.34 uA asleep at the fast Liberty corner (2.19 uA at the slow one), 39.7 uA calibrating, a worst slack of 0.350 ns (slow) and 0.110 ns (fast) and no router violation (`signoff sim signoff/kunoff.toml flow --out build/run_flow2` on the tree of commit ec2c90d), so the IP draws 2.81 uA asleep against 3 uA.
 - AVG has no synchroniser and is read in the linear phase, so a change of AVG while EN is high could leave a search register metastable. The SDC gives it the same 10 ns bound as the asynchronous inputs and no hold check. Either AVG must be held while EN is high, as every bench does, or it needs a synchroniser of its own.
 
 ## Search block benches
