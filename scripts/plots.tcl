@@ -67,10 +67,11 @@ plot '[curve $ac typ ac_gain.dat]' using 1:2 with lines lw 2 title 'typ', \\
 draw datasheet_residual "
 set title 'Residual after calibration, typ, model (made by scripts/plots.tcl)'
 set xlabel 'Input offset (mV)'
-set ylabel 'Residual (mV)'
-set yrange \[0:16\]
+set ylabel 'Residual output offset (mV)'
+set yrange \[-16:16\]
 set arrow from graph 0, first 15 to graph 1, first 15 nohead dashtype 2
-plot '[curve $sweep typ sweep.dat]' using 1:3 with points pt 7 ps 0.5 title 'each noise seed'
+set arrow from graph 0, first -15 to graph 1, first -15 nohead dashtype 2
+plot '[curve $sweep typ sweep.dat]' every ::1 using 1:6 with points pt 7 ps 0.5 title 'each noise seed'
 "
 
 draw datasheet_calibration "

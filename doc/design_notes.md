@@ -184,6 +184,7 @@ The figures here come from `signoff sim signoff/kunoff.toml logic --corner typ` 
 - After a 60 ns EN low pulse between two CLK rises, LOCK rose again for one clock over a channel that had just been switched off and on. en_sync comes back two clocks after the pulse, while lock_q is cleared only one clock later, when the state logic sees awake low. LOCK is now the AND of lock_q with all three EN synchroniser stages (en_sync, en_hold and awake). At each edge where one of them changes, another one is low, so the gate has no glitch. The held-code wake still raises LOCK 17 clocks after EN.
 - When EN fell within the two clocks before the edge that ends a search, the state logic still saw awake high at that edge. It locked the search and marked the code valid, LOCK never rose, and the next wake with CAL low held that code instead of searching again. The stored code was a whole one (no code bit changes off a CLK rise). Four cases of the logic bench failed on this (EN falling 150 ns, 50 ns and 1 ns before the edge, and at the edge), while a fall 250 ns before it aborted the search as it must. A first repair marked the code valid a clock after the locking edge when en_hold was high, and still failed the case with EN falling exactly at the edge, where en_hold samples en_sync in the same instant as EN clears it. The code is now marked valid in the LOCKED state only when en_sync is still high a whole clock after the locking edge, so a search that EN cut at or near its end is run again at the next wake.
 - A copy of the RTL with `valid` left out of the reset gave no unknown output at the RTL level, because Icarus takes the else branch of `if (cal_sync || !valid)` on an X. The synthesised netlist of the same copy gave 47 unknown output bits. This is why the reset bench also runs the netlist. A copy with `cmp_en_q` left out of the reset gave exactly 1 unknown output bit (CMP_EN) in both views, and the row then failed (`signoff sim` on a patched copy). Leaving `first_step` or `last_up` out of the reset changes nothing, since each is written before it is read.
+- In the cal and wake benches RST_N is low from time 0 and rises at 0.5 us, with no falling edge. Verilator starts every flop at 0 and an asynchronous reset acts only on its edge, so the DAC lines sit at code 0, not 1024, until the search starts 0.45 us after EN. In silicon the level holds the flops at reset. The search sets mid-scale before its first trial, so no decision sees it, and the reset bench, which drives RST_N with edges, covers the reset itself.
 - OVR is the AND of ovr_q with LOCK, so it rises in the same time step as LOCK but after it. The bench read OVR at LOCK's rise and found it low. It now reads the outputs 1 ns after LOCK.
 - The first EN fall check compared the stored code with the codes of a reference run. The model stops the chain as soon as EN falls, so the decisions of the last two clocks differ from the reference and a correct block failed. The check now counts code changes that do not fall on a CLK rise.
 
