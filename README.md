@@ -2,7 +2,7 @@
 
 kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give about 40 dB (the run under Results gives the figures at each corner and crossing). After EN rises, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. The channel is ready with the offset cancelled within 10 us, where an analog servo would take milliseconds. The search block keeps the code through sleep, so a later wake with CAL low needs no new search and the output is back within 15 mV in under 2 us.
 
-Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -40 to 85 C. The comparator is drawn in Magic (`layout/kunoff_comparator.tcl`), clean in the kit's KLayout DRC and matched in LVS, and every bench of the channel simulates its extracted netlist. The other blocks are schematics. The search block is synthesisable SystemVerilog and runs in ngspice through d_cosim and Verilator.
+Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -40 to 85 C. The comparator is drawn in Magic (`layout/kunoff_comparator.tcl`), clean in the kit's KLayout DRC and matched in LVS, and every bench of the channel simulates its extracted netlist. The other blocks are schematics. The search block is synthesisable SystemVerilog. It runs in ngspice through d_cosim and Verilator, passes a self-checking bench around a real-number model of the channel and a reset test in Icarus, and goes through the kit's stock OpenROAD flow on sg13g2_stdcell. The datasheet, `doc/datasheet.md`, is written by Tcl scripts from the sign-off runs.
 
 ![Comparator layout](doc/kunoff_comparator.png)
 
@@ -30,7 +30,7 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 The figures below come from the `.ci/run` of commit ba4c8b4 on a fresh clone, in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. None comes from a model. signoff labels every row "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, and every other row is nominal. It is the specification's binding residual figure, on the extracted comparator.
 
-The supply currents are those of the transistor benches and leave out the search block, whose own current comes from the flow's power analysis, which is not built yet.
+The supply rows `supply_calibrating` and `supply_asleep` are those of the transistor benches, which leave out the search block. Its own current comes from the flow's power analysis of the routed block (`flow_idd_cal` and `flow_idd_sleep`), and two goals of the project, `idd_calibrating_ip_ua` and `idd_asleep_ip_ua`, hold the sums to the specification's 260 uA and 3 uA.
 
 ### The channel, `signoff/kunoff.toml`
 
@@ -91,7 +91,7 @@ The block benches run at nine crossings of the ranges that the three sign-off co
 
 ## Getting started
 
-On a fresh machine with the image's tools and `PDK_ROOT` set, the calibration bench runs at the typical corner (+8 mV and -8 mV, no mismatch samples) with
+On a fresh machine with the image's tools, `PDK_ROOT` and `FLOW_HOME` set, the calibration bench runs at the typical corner (+8 mV and -8 mV, no mismatch samples) with
 
 ```
 make cal CORNER=typ
@@ -103,17 +103,17 @@ and the tests pass with
 make test
 ```
 
-`.ci/run` installs what is missing, builds the netlists, the Verilator library and the comparator's layout from source, runs `make test`, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`: `kunoff.toml` (the channel), `kunoff_comparator.toml` (the drawn comparator, kind analog) and `crossings.toml` (the block benches at nine crossings of supply, temperature and process). It fails if any of them fails.
+`.ci/run` installs what is missing, builds the netlists, the Verilator library and the comparator's layout from source, runs `make test`, prints `signoff/pending` and then runs `signoff run` on every configuration in `signoff/`: `kunoff.toml` (the channel, the model, the search block's benches and its flow), `kunoff_comparator.toml` (the drawn comparator, kind analog) and `crossings.toml` (the block benches at nine crossings of supply, temperature and process). It fails if any of them fails. Last, it writes the datasheet from its own run into `build/datasheet.md`, which fails on any figure that the run did not give.
 
-The project needs `signoff`, the sign-off command installed on the machine image, and Magic and KLayout for the layout. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs `signoff`, the sign-off command installed on the machine image, Magic and KLayout for the layout, Icarus Verilog and Yosys for the logic benches, and OpenROAD-flow-scripts (`FLOW_HOME`) for the flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, ac, sleep, startup, noise, drift, dac, stages, comparator, model, sweep, ripple), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. Two long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each) and `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets).
+Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, ac, sleep, startup, noise, drift, dac, stages, comparator, model, sweep, ripple, logic, reset, flow), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. `make plots` makes the datasheet's curves from runs of its own, and `make datasheet` writes `doc/datasheet.md` from the last `make signoff` and `make cal-mismatch`. Two long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each) and `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets).
 
 ## Operation
 
 EN starts the bias, the stages, the DAC and the comparator. A search starts at EN's rise when CAL is high or when no code has been locked since reset, and at CAL's rise while EN is high. After WAKE_CYCLES clocks for the bias and the DAC gate line, the SAR decides bits 10 to 0 at three clocks a bit, then single-LSB steps at two clocks a step run until the decision reverses. With AVG high, 16 further single-LSB decisions follow, one a clock, and their rounded mean is locked. LOCK then rises. A code that runs into 0 or 2047 locks there with OVR.
 
-EN low turns off the analog blocks and the clock receiver and clears the EN synchroniser at once, so LOCK falls and a search in progress is aborted. The code is held. At the next EN rise with CAL low and a locked code, the held code drives the DAC at once and LOCK rises WAKE_HELD clocks later. LOCK rises about 1.65 us after EN, because the EN synchronisers and the clock gate add five clocks to WAKE_HELD's 12, and the wake bench holds it within 2 us of EN and at least 0.5 us after the output has settled (rows `wake_relock` and `wake_lock_lead`).
+EN low turns off the analog blocks and the clock receiver and clears the EN synchroniser at once, so LOCK falls and a search in progress is aborted. The code is held, and counts as locked only if EN stayed high for a whole clock after the edge that locked it, so a search that EN cut at its end is run again at the next wake. Asleep, only the first EN synchroniser pair runs on the free clock, and every other flop sits behind the kit's clock gate. At the next EN rise with CAL low and a locked code, the held code drives the DAC at once and LOCK rises WAKE_HELD clocks later. LOCK rises about 1.65 us after EN, because the EN synchronisers and the clock gate add five clocks to WAKE_HELD's 12, and the wake bench holds it within 2 us of EN and at least 0.5 us after the output has settled (rows `wake_relock` and `wake_lock_lead`).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -199,11 +199,16 @@ In the same run the crossings' spec check took 4.0 min and the channel's 13.6 mi
 | `spice/` | hand-written levels above them: kunoff_dac, kunoff_core, kunoff (with the search block in d_cosim), and kunoff_buffer, the standard-cell stage at the search block's CMP input |
 | `rtl/kunoff_search.sv` | the search block |
 | `model/` | the real-number model and its calibration bench, for Icarus |
+| `flow/` | the search block's OpenROAD flow settings, SDC and the activity bench for its power analysis |
 | `sim/` | the d_cosim wrapper and a behavioural stand-in of the kit's clock gate, for simulation only |
 | `benches/` | ngspice decks, and `noisy_input.inc`, the seeded noisy input and its `.noise` sizing shared by cal and wake |
 | `scripts/settle.tcl` | the wake and start-up settling measures |
 | `scripts/model_params.tcl`, `scripts/model_bench.tcl`, `scripts/model_measures.tcl` | the model's block runs, its three benches and their measures |
-| `tests/` | known-answer tests of the settling and model measures and of the model, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
+| `scripts/logic_bench.tcl`, `scripts/reset_bench.tcl`, `scripts/icarus.tcl`, `scripts/icarus_cells.tcl`, `scripts/logic_results.tcl`, `scripts/unknown_outputs.tcl` | the logic bench and the reset test in Icarus, and their measures |
+| `scripts/flow.tcl`, `scripts/flow_sta.tcl`, `scripts/flow_reports.tcl`, `scripts/flow_cells.tcl` | the flow bench: ORFS, timing and power at the Liberty corners, and its report readers |
+| `scripts/datasheet.tcl`, `scripts/datasheet.md.in`, `scripts/plots.tcl` | the datasheet writer, its text and the plot script |
+| `doc/datasheet.md` | the datasheet, written by `make datasheet`, with the plots `doc/datasheet_*.png` from `make plots` |
+| `tests/` | known-answer tests of every measure (settling, model, logic results, unknown outputs, flow reports, datasheet) and of the model, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
 | `doc/design_review.rst` | faults found in the plan, their fixes and what covers them |
 | `doc/design_notes.md` | design failures met, with cause and fix |
