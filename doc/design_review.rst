@@ -91,7 +91,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - A cal run at typ, +10.5 mV input offset, mismatch sample 3 stopped with "timestep too small" 0.3 ns into a strobe edge and gave no figure.
      - serious
      - The cal, wake and wake_drift benches place breakpoints every 0.25 ns over the first 1.5 ns of both CLK edges, so the step does not reach 0.4 ns into the receiver and latch switching. No tolerance is changed. The cause inside the solver is not known, so this is a workaround (see the design notes).
-     - ``make cal-offsets``, once outside CI, recorded in ``doc/design_notes.md``.
+     - ``make cal-offsets``, once outside CI at commit 3bcd36e: all 54 runs gave their figures (recorded in ``doc/design_notes.md``).
    * - K3
      - The residual averaged the output over the 1 us after LOCK with the input noise on, so it carried about 1.6 mV rms of that noise.
      - serious

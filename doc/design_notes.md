@@ -113,21 +113,23 @@ Runs in this section are `signoff sim` runs on the schematic at the typical corn
 
 ### Calibration over the DAC range
 
-`make cal-offsets JOBS=3` at commit 48ffdd3 ran the cal bench at nine input offsets from -12 mV to +12 mV, nominal and with the five mismatch samples that CI uses. Every one of the 54 runs gave its figures, and none locked at a rail. A run took 79 s to 112 s with three runs sharing three cores.
+`make cal-offsets` runs the cal bench at typ at nine input offsets from -12 mV to +12 mV, nominal and with the five mismatch samples that CI uses. It was first run at commit 48ffdd3, where every one of the 54 runs gave its figures but the nominal run at +6 mV read 7.57 mV, some 5.6 output LSB. That run found the trapped codes of the next note.
 
-| Offset (mV) | Nominal code | Nominal residual (mV) | Sample codes | Sample residuals (mV) | Slowest lock (us) |
-|---|---|---|---|---|---|
-| -12 | 247 | 1.13 | 136 to 304 | 0.50 to 4.30 | 8.25 |
-| -9 | 439 | 0.26 | 351 to 481 | 0.56 to 5.60 | 7.25 |
-| -6 | 632 | 1.87 | 561 to 676 | 0.12 to 7.18 | 7.25 |
-| -3 | 829 | 1.02 | 771 to 876 | 0.46 to 6.47 | 7.25 |
-| 0 | 1024 | 0.63 | 973 to 1076 | 0.80 to 3.15 | 7.25 |
-| +3 | 1220 | 1.67 | 1168 to 1276 | 0.10 to 5.87 | 7.05 |
-| +6 | 1408 | 7.57 | 1368 to 1475 | 0.29 to 4.97 | 8.25 |
-| +9 | 1608 | 0.26 | 1561 to 1674 | 0.12 to 4.71 | 7.25 |
-| +12 | 1800 | 1.13 | 1737 to 1872 | 0.09 to 3.73 | 7.25 |
+It was run again at commit 3bcd36e, with the DAC's charge-cancelling dummies (`make cal-offsets JOBS=5`, extracted comparator and the schematics of the rest, about 25 min on five cores). Every one of the 54 runs gave its figures, none stopped, and none locked at a rail.
 
-The worst nominal residual, 7.57 mV at +6 mV, is some 5.6 LSB at the output (1.34 mV an LSB at typ, from the 64.7 codes a millivolt of input offset in this run and the 38.8 dB of the ac bench). With the noise of the window gone, the residual shows what the 16-decision mean leaves, and here that is above the 3.0 mV that the budget gives the locked code.
+| Offset (mV) | Nominal residual (mV) | Sample residuals (mV) | Nominal lock (us) |
+|---|---|---|---|
+| -12 | 0.50 | 0.00 to 6.95 | 7.05 |
+| -9 | 0.01 | 0.22 to 5.74 | 7.05 |
+| -6 | 2.42 | 0.55 to 5.37 | 7.05 |
+| -3 | 1.88 | 0.24 to 3.30 | 7.25 |
+| 0 | 0.80 | 0.03 to 3.77 | 7.05 |
+| +3 | 1.54 | 0.19 to 4.69 | 7.05 |
+| +6 | 2.72 | 0.06 to 5.37 | 7.25 |
+| +9 | 1.59 | 0.24 to 4.66 | 7.05 |
+| +12 | 2.22 | 1.08 to 3.38 | 7.05 |
+
+The worst nominal residual is now 2.72 mV (+6 mV) and the worst sample 6.95 mV (-12 mV, sample 2), both well inside 15 mV.
 
 ### Trapped codes at DAC carries
 
