@@ -21,7 +21,7 @@ proc read_rows {paths} {
       set line [string trim $line]
       if {[string match {\[*} $line]} {
         if {$block ne ""} { lappend rows $block }
-        set block [expr {$line eq {[[spec]]} ? [dict create corners {typ slow fast} stretch 0 file $path] : ""}]
+        set block [expr {$line eq {[[spec]]} ? [dict create stretch 0 file $path] : ""}]
         continue
       }
       if {$block eq ""} continue
@@ -31,6 +31,8 @@ proc read_rows {paths} {
         dict set block $key $value
       } elseif {[regexp {^stretch = true$} $line]} {
         dict set block stretch 1
+      } elseif {[regexp {^samples = [0-9]+$} $line]} {
+        dict set block samples 1
       } elseif {[regexp {^corners = \[(.*)\]$} $line -> list]} {
         dict set block corners [string map {\" "" , " "} $list]
       }
@@ -38,6 +40,15 @@ proc read_rows {paths} {
     if {$block ne ""} { lappend rows $block }
     close $handle
   }
+  # A row with samples and no corners of its own runs at typ alone.
+  set complete {}
+  foreach row $rows {
+    if {![dict exists $row corners]} {
+      dict set row corners [expr {[dict exists $row samples] ? "typ" : "typ slow fast"}]
+    }
+    lappend complete $row
+  }
+  set rows $complete
   foreach row $rows {
     foreach key {name figure about} {
       if {![dict exists $row $key]} { fail "a \[\[spec\]\] row in [dict get $row file] has no $key" }

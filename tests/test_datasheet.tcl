@@ -76,6 +76,9 @@ check "worst lock time in either order" \
 check "row at one corner" \
     [expr {[row_of $text Current] eq "| Current | at most 260 | 116.5 | not run | not run |  |  | uA | schematics, extracted comparator |"}] \
     [row_of $text Current]
+check "samples and no corners: typ alone" \
+    [expr {[row_of $text "Ripple (stretch)"] eq "| Ripple (stretch) | at most 2 | 3.5 | not run | not run | 3.5 | 0.7071 | mV | model |"}] \
+    [row_of $text "Ripple (stretch)"]
 check "crossing under a min" \
     [expr {[row_of $text Bandwidth] eq "| Bandwidth | at least 2 | 2.25 | ff_low_cold | 2.25 | 3.5 | MHz |"}] \
     [row_of $text Bandwidth]

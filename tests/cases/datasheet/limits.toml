@@ -4,6 +4,7 @@ figure = "cal.residual_mv"
 max = 15
 unit = "mV"
 about = "Residual"
+corners = ["typ", "slow", "fast"]
 samples = 2
 
 [[spec]]
@@ -65,3 +66,12 @@ max = 3
 unit = "uA"
 about = "Logic asleep"
 corners = ["typ"]
+
+[[spec]]
+name = "ripple_spread"
+figure = "ripple.spread_mv"
+max = 2
+unit = "mV"
+about = "Ripple"
+stretch = true
+samples = 2

@@ -28,7 +28,7 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 ## Results
 
-The figures below come from the `.ci/run` of commit ba4c8b4 on a fresh clone, in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. None comes from a model. signoff labels every row "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, and every other row is nominal. It is the specification's binding residual figure, on the extracted comparator.
+The figures below come from the `.ci/run` of commit c65355c on a fresh clone (26.5 min on 8 cores), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows (model, sweep, ripple) come from the real-number model with parameters from block runs of those same netlists, and `model_agreement` compares it with a transistor calibration. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the routed search block with its extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, the ripple row five at typ, and every other row is nominal. The residual row is the specification's binding residual figure, on the extracted comparator. `signoff/kunoff.toml` ended in SIGNOFF PASS, with its three planted faults caught (bias start-up, DAC reference, rail clamp). Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
 
 The supply rows `supply_calibrating` and `supply_asleep` are those of the transistor benches, which leave out the search block. Its own current comes from the flow's power analysis of the routed block (`flow_idd_cal` and `flow_idd_sleep`), and two goals of the project, `idd_calibrating_ip_ua` and `idd_asleep_ip_ua`, hold the sums to the specification's 260 uA and 3 uA.
 
@@ -47,18 +47,20 @@ The supply rows `supply_calibrating` and `supply_asleep` are those of the transi
 | Supply current asleep, code held | at most 3 | 0.46935 | uA | fast | 0.002327 | 0.46935 | met on the schematic |
 | Bias within 2 % of its final current after EN | at most 1 | 0.11581 | us | slow | 0.06021 | 0.11581 | met on the schematic |
 | Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Model final code against the transistor run | at most 12 |  | LSB |  |  |  | not measured |
-| Worst residual on the model over input offsets from -8 to +8 mV | at most 15 |  | mV |  |  |  | not measured |
-| Self-checking bench of the search block around the model | at most 0 |  |  |  |  |  | not measured |
-| Outputs unknown after reset, in Icarus | at most 0 |  |  |  |  |  | not measured |
-| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left by the router | at most 0 |  |  |  |  |  | not measured |
-| Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 |  | mV |  |  |  | not measured (stretch) |
+| Model final code against the transistor run | at most 12 | 2 | LSB | fast vos=0.008 | 0 | 2 | met on the schematic |
+| Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.9716 | mV | typ | 2.985 | 3.9716 | met on the schematic |
+| Self-checking bench of the search block around the model | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3504 | ns | typ | 0.3504 | 0.3504 | met |
+| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.1104 | ns | typ | 0.1104 | 0.1104 | met |
+| Violations left by the router | at most 0 | 0 |  | typ | 0 | 0 | met |
+| Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 | 4.7892 | mV | typ sample 3 | 3.02 | 4.7892 | missed on the schematic (stretch) |
 | Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 27.438 | uV | fast | 22.173 | 27.438 | met on the schematic (stretch) |
 | Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 1.1 | mV | typ vos=0.008 | 0.52155 | 1.1 | met on the schematic |
 | LOCK after a wake with the held code, from EN | at most 2 | 1.6524 | us | slow vos=0.008 | 1.6523 | 1.6524 | met on the schematic |
 | Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 1.1499 | us | fast vos=-0.008 | 1.1499 | 1.4052 | met on the schematic |
+| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis | at most 260 | 39.699 | uA | typ | 39.699 | 39.699 | met (stretch) |
+| Supply current of the search block asleep with CLK running, fast Liberty corner, flow's power analysis | at most 3 | 2.3392 | uA | typ | 2.3392 | 2.3392 | met (stretch) |
 
 In the same run, the nominal cal runs at the typical corner lock codes 540 (-8 mV) and 1508 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, an earlier design run once outside CI with `signoff sim`).
 
@@ -176,19 +178,31 @@ The ripple bench at typ with the five mismatch samples (`signoff sim signoff/kun
 
 ## Bench run times
 
-Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit ba4c8b4, where signoff ran up to eight runs at a time on this machine while a background run at the lowest priority shared it. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples.
+Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit c65355c, from each run folder's creation to its log's last write, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples. The model bench's time is nearly all its transistor calibration, and the flow's is ORFS with its detailed routing.
 
 | Bench | typ | slow | fast | Runs at each corner |
 |---|---|---|---|---|
-| ac | 2 s | 2 s | 2 s | 1, 1, 1 |
-| cal | 113 s to 123 s | 113 s to 137 s | 123 s to 143 s | 12, 12, 12 |
-| drift | 10 s | 12 s | 12 s | 1, 1, 1 |
-| noise | 3 s | 2 s | 3 s | 1, 1, 1 |
-| sleep | 53 s | 40 s | 40 s | 1, 1, 1 |
-| startup | 75 s | 75 s | 71 s | 1, 1, 1 |
-| wake | 3.5 min | 3.5 min | 3.6 min | 2, 2, 2 |
+| ac | 3 s | 2 s | 2 s | 1, 1, 1 |
+| cal | 121 s to 143 s | 126 s to 155 s | 132 s to 162 s | 12, 12, 12 |
+| drift | 11 s | 13 s | 13 s | 1, 1, 1 |
+| noise | 2 s | 3 s | 4 s | 1, 1, 1 |
+| sleep | 66 s | 64 s | 50 s | 1, 1, 1 |
+| startup | 93 s | 94 s | 81 s | 1, 1, 1 |
+| wake | 4.6 min | 4.5 min | 4.6 min | 2, 2, 2 |
+| model | 178 s | 157 s | 166 s | 1, 1, 1 |
+| sweep | 67 s | 65 s | 64 s | 1, 1, 1 |
+| ripple | 27 s to 29 s | | | 5 samples |
+| logic | 45 s | | | 1 |
+| reset | 3 s | | | 1 |
+| flow | 173 s | | | 1 |
 
-In the same run the crossings' spec check took 4.0 min and the channel's 13.6 min. The comparator bench takes about 2 min on the extracted comparator.
+In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min and its three faults 2.8 min, and the comparator's configuration about 3 min.
+
+## Search block
+
+The logic bench (`benches/kunoff_logic_tb.sv`, run by `scripts/logic_bench.tcl`) runs `rtl/kunoff_search.sv` inside the real-number model in Icarus, with the model's parameters from block runs of its own at typ. Each of its 46 cases reports its own pass or failure by name. They cover calibrations from -16 to +16 mV with AVG high and low (the code within a few LSB of the model's ideal code, LOCK within 10 us), offsets of +20 and -20 mV beyond the DAC range (LOCK with OVR at the rail), a 60 ns EN low pulse, EN falls at and before the edge that ends a search, CAL lowered while asleep, raised during a search and raised while locked, RST_N at any time, and a held-code wake. The reset bench (`benches/kunoff_reset_tb.sv`, `scripts/reset_bench.tcl`) holds RST_N with every other input unknown or toggling and counts the outputs that are X or Z, on the RTL with the kit's `sg13g2_slgcp_1` and on a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
+
+`scripts/flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`, `flow/kunoff_search.sdc`) in its run folder, times the routed block with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and takes the block's current from the power analysis on the switching of a gate-level calibration and of 2 us asleep with CLK at 10 MHz (`flow/kunoff_search_activity.v`). In the run above the worst slack was 0.350 ns (slow) and 0.110 ns (fast), both hold, with no router violation, and the block drew 39.7 uA calibrating (typ Liberty) and 2.34 uA asleep (fast Liberty). The whole IP then draws 156.0 uA calibrating and 2.81 uA asleep (goals `idd_calibrating_ip_ua` and `idd_asleep_ip_ua`). AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
 
 ## Files
 

@@ -1,0 +1,163 @@
+<!-- Written by scripts/datasheet.tcl from scripts/datasheet.md.in and the sign-off runs' spec/values.csv. Edit those and run make datasheet, not this file. -->
+# kunoff datasheet
+
+kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give 40 dB into 1 pF. When the channel wakes, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. An input offset of up to ±8 mV is cancelled to a 15 mV output residual within 10 us. The code is held through sleep, so a later wake needs no new search and the output is back within 2 us.
+
+Every figure below comes from the .ci/run of commit c65355c on a fresh clone, and for the 30-sample table make cal-mismatch at commit 3bcd36e. Transistor figures are ngspice runs of the whole channel with the comparator's extracted layout (capacitance only) and the schematics of the other blocks. Model figures come from the real-number model, whose parameters are taken from block runs of the same transistors at the same corner.
+
+## Block diagram
+
+```
+                  +----------+  s1p, s1n  +----------+  OUTP, OUTN (1 pF each)
+  INP, INN ------>|  stage1  |----------->|  stage2  |------------+------->
+                  |  20 dB   |            |  20 dB   |            |
+                  +----------+            +----------+            v
+                       ^                                   +--------------+
+                       | correction current                |  comparator  |<-- CLK (gated by EN)
+                  +----------+     MSB[14:0] MID[14:0]     +--------------+
+                  |   DAC    |<--------- LSB[2:0] -----+          | CMP
+                  +----------+                         |          v
+                                                    +-------------------------+
+  CLK, RST_N, EN, CAL, AVG ------------------------>|  kunoff_search (SV)     |--> LOCK, OVR, CODE[10:0]
+                                                    +-------------------------+
+                  +----------+
+                  |   bias   |--> VBN, VBP, DAC reference, comparator current
+                  +----------+
+```
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.08 to 1.32 V |
+| INP, INN | input | differential input, common mode 0.50 V |
+| OUTP, OUTN | output | differential output, common mode VDD minus 0.18 to 0.30 V |
+| CLK | input | 10 MHz clock, may run while asleep |
+| RST_N | input | asynchronous reset, code to mid-scale (1024) |
+| EN | input | enable, asynchronous |
+| CAL | input | forces a search at EN's rise, or starts one at its own rise |
+| AVG | input | locks the mean of 16 decisions |
+| LOCK | output | a code is locked and the output has settled |
+| OVR | output | the code is at a rail |
+| CODE[10:0] | output | the locked code |
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Supply | 1.08 to 1.32 V |
+| Temperature | -40 to 85 C |
+| Input common mode | 0.50 V |
+| Source resistance | 1 kOhm a side |
+| Input offset to cancel | up to ±8 mV |
+| Load | 1 pF on each output |
+| Clock | 10 MHz, 1 ns edges |
+| Process corners | typ (tt, 1.20 V, 27 C), slow (ss, 1.08 V, -40 C, passives wcs), fast (ff, 1.32 V, 85 C, passives bcs) |
+
+## Results
+
+Each corner column gives the worst value at that corner over the offsets that the row runs (+8 mV and -8 mV for the calibration and wake rows). The mismatch columns give the worst and the standard deviation over the row's fixed-seed mismatch samples, where it has any.
+
+| Figure | Limit | typ | slow | fast | Mismatch worst | Mismatch sigma | Unit | From |
+|---|---|---|---|---|---|---|---|---|
+| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 6.24 | 5.379 | 8.496 | 8.496 | 2.263 | mV | schematics, extracted comparator |
+| Calibration at the typical corner, ±8 mV input offset | at most 15 | 1.845 | not run | not run |  |  | mV | schematics, extracted comparator |
+| Calibration at every corner, ±8 mV input offset | at most 15 | 1.845 | 2.021 | 3.019 |  |  | mV | schematics, extracted comparator |
+| Enable to a locked code within the residual | at most 10 | 7.052 | 6.852 | 6.852 |  |  | us | schematics, extracted comparator |
+| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.2487 | 0.4882 | 0.5024 |  |  | us | schematics, extracted comparator |
+| Channel gain | at least 37, at most 43 | 40.23 | 40.71 | 39.52 |  |  | dB | schematics, extracted comparator |
+| -3 dB bandwidth into 1 pF | at least 2 | 2.765 | 2.403 | 3.148 |  |  | MHz | schematics, extracted comparator |
+| Supply current while calibrating | at most 260 | 116.3 | not run | not run |  |  | uA | schematics, extracted comparator |
+| Supply current asleep, code held | at most 3 | 0.01328 | 0.002327 | 0.4693 |  |  | uA | schematics, extracted comparator |
+| Bias within 2 % of its final current after EN | at most 1 | 0.1094 | 0.1158 | 0.06021 |  |  | us | schematics, extracted comparator |
+| Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 | 1 | 1 |  |  |  | schematics, extracted comparator |
+| Model final code against the transistor run | at most 12 | 0 | 1 | 2 |  |  | LSB | model against the transistors |
+| Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.972 | 3.581 | 2.985 |  |  | mV | model |
+| Self-checking bench of the search block around the model | at most 0 | 0 | not run | not run |  |  |  | RTL around the model |
+| Outputs unknown after reset, in Icarus | at most 0 | 0 | not run | not run |  |  |  | RTL and gates, Icarus |
+| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3504 | not run | not run |  |  | ns | routed layout, OpenSTA |
+| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.1104 | not run | not run |  |  | ns | routed layout, OpenSTA |
+| Violations left by the router | at most 0 | 0 | not run | not run |  |  |  | routed layout, OpenSTA |
+| Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model (stretch) | at most 2 | 4.789 | not run | not run | 4.789 | 0.7728 | mV | model |
+| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise (stretch) | at most 60 | 25.27 | 22.17 | 27.44 |  |  | uV | schematics, extracted comparator |
+| Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 1.1 | 0.5216 | 1.032 |  |  | mV | schematics, extracted comparator |
+| LOCK after a wake with the held code, from EN | at most 2 | 1.652 | 1.652 | 1.652 |  |  | us | schematics, extracted comparator |
+| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 1.404 | 1.164 | 1.15 |  |  | us | schematics, extracted comparator |
+| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis (stretch) | at most 260 | 39.7 | not run | not run |  |  | uA | routed layout, OpenSTA |
+| Supply current of the search block asleep with CLK running, fast Liberty corner, flow's power analysis (stretch) | at most 3 | 2.339 | not run | not run |  |  | uA | routed layout, OpenSTA |
+
+The supply current of the whole IP adds the search block's, from the flow's power analysis of the routed block (calibrating at the typical Liberty corner, asleep at the fast one), to the transistor figure at its worst corner:
+
+| State | Channel, transistors (uA) | Search block, routed (uA) | Whole IP (uA) | Limit (uA) |
+|---|---|---|---|---|
+| Calibrating | 116.3 | 39.7 | 156 | at most 260 |
+| Asleep, CLK running | 0.4693 | 2.339 | 2.809 | at most 3 |
+
+The drawn comparator alone, on its extracted netlist:
+
+| Figure | Limit | typ | slow | fast | Mismatch worst | Mismatch sigma | Unit | From |
+|---|---|---|---|---|---|---|---|---|
+| Wrong or missing decisions of the drawn comparator alone, small and large inputs over its input common-mode range | at most 0 | 0 | 0 | 0 |  |  |  | extracted comparator |
+
+The block benches at nine crossings of supply, temperature and process that the three corners leave out (the worst of the nine):
+
+| Figure | Limit | Worst | Where | Least | Greatest | Unit |
+|---|---|---|---|---|---|---|
+| Channel gain | at least 37, at most 43 | 41.95 | ss_high_cold | 38.28 | 41.95 | dB |
+| Channel gain within 1.5 dB of the specification's limits | at least 38.5, at most 41.5 | 41.95 | ss_high_cold | 38.28 | 41.95 | dB |
+| -3 dB bandwidth into 1 pF | at least 2 | 2.446 | ss_high_cold | 2.446 | 3.163 | MHz |
+| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise (stretch) | at most 60 | 30.21 | ss_low_hot | 20.28 | 30.21 | uV |
+| Supply current asleep, code held | at most 3 | 0.432 | ff_passives_wcs | 0.002333 | 0.432 | uA |
+| Bias within 2 % of its final current after EN | at most 1 | 0.1386 | ss_low_hot | 0.0666 | 0.1386 | us |
+| Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 | ff_low_hot | 1 | 1 |  |
+| Offset DAC in the channel: DNL at the 127/128 and 1023/1024 steps within 2 LSB, gate line within 0.5 % in 1.4 us | at most 0 | 0 | ff_low_hot | 0 | 0 |  |
+| Bias and gain stages in the channel: load drops, tail and pair voltages, bleed and DAC cell saturation within budget | at most 0 | 0 | ff_low_hot | 0 | 0 |  |
+| Comparator decisions, strobe timing and sleep | at most 0 | 0 | ff_low_hot | 0 | 0 |  |
+
+The cal bench was also run with 30 samples of another draw at each corner, at +8 mV and -8 mV (`make cal-mismatch`, extracted comparator and the schematics of the rest). The residual over those 60 runs a corner:
+
+| Corner | Runs | Worst (mV) | Where | Mean (mV) | Sigma (mV) |
+|---|---|---|---|---|---|
+| typ | 60 | 4.85 | typ vos=0.008 sample 10000022 | 1.523 | 1.427 |
+| slow | 60 | 6.424 | slow vos=0.008 sample 10000022 | 2.428 | 1.615 |
+| fast | 60 | 7.055 | fast vos=0.008 sample 10000001 | 2.019 | 1.678 |
+
+## Timing
+
+A calibration starts at EN's rise when CAL is high or no code has been locked since reset, and at CAL's rise while EN is high.
+
+| Step | Clocks |
+|---|---|
+| EN synchronisers and clock gate | 5 |
+| Settling of the bias and the DAC gate line (WAKE_CYCLES) | 11 |
+| SAR, bits 10 to 0 | 3 a bit |
+| Single-LSB steps until the decision reverses | 2 a step |
+| Mean of 16 decisions (AVG high) | 16 |
+
+A wake with CAL low and a held code drives the DAC at once and raises LOCK after WAKE_HELD (12) clocks, once the output has settled.
+
+| Time from EN's rise | typ | slow | fast |
+|---|---|---|---|
+| LOCK after a calibration, us | 7.052 | 6.852 | 6.852 |
+| Output within 15 mV after a held-code wake, us | 0.2487 | 0.4882 | 0.5024 |
+| LOCK after a held-code wake, us | 1.652 | 1.652 | 1.652 |
+
+## Curves
+
+Gain against frequency at the three corners (transistors):
+
+![Gain against frequency](datasheet_gain.png)
+
+Residual against input offset at the typical corner, over several noise seeds (model):
+
+![Residual against input offset](datasheet_residual.png)
+
+The differential output and the code through one calibration at the typical corner, +8 mV (transistors). EN rises at 1 us. The bench holds RST_N low from time 0 with no falling edge, so the simulated search block starts from code 0 rather than 1024 until the search sets mid-scale.
+
+![Calibration](datasheet_calibration.png)
+
+## Layout
+
+The comparator is drawn in Magic by `layout/kunoff_comparator.tcl`: the preamp's input pair common-centroid with dummies, its rppd loads side by side, and the StrongARM latch mirror-symmetric about one axis.
+
+![Comparator layout](kunoff_comparator.png)
