@@ -3,7 +3,7 @@
 
 kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give 40 dB into 1 pF. When the channel wakes, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. An input offset of up to ±8 mV is cancelled to a 15 mV output residual within 10 us. The code is held through sleep, so a later wake needs no new search and the output is back within 2 us.
 
-Every figure below comes from the .ci/run of commit c65355c on a fresh clone, and for the 30-sample table make cal-mismatch at commit 3bcd36e. Transistor figures are ngspice runs of the whole channel with the comparator's extracted layout (capacitance only) and the schematics of the other blocks. Model figures come from the real-number model, whose parameters are taken from block runs of the same transistors at the same corner.
+Every figure below comes from the `.ci/run` of commit 3247588 on a fresh clone, and for the 30-sample table `make cal-mismatch` at commit 3bcd36e. Transistor figures are ngspice runs of the whole channel with the comparator's extracted layout (capacitance only) and the schematics of the other blocks. Model figures come from the real-number model, whose parameters are taken from block runs of the same transistors at the same corner.
 
 ## Block diagram
 
