@@ -1,24 +1,11 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] check.tcl]
 set root [file normalize [file join [file dirname [info script]] ..]]
 set cases [file join $root tests cases datasheet]
 set script [file join $root scripts datasheet.tcl]
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] datasheet_test_[pid]]
 file mkdir $folder
-
-set passed 0
-set failed 0
-
-proc check {name condition detail} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
 
 proc slurp {path} {
     set handle [open $path]
@@ -128,5 +115,4 @@ expect_failure "logic current absent" "*flow_idd_sleep has no figure*" channel [
 expect_failure "mismatch corner absent" "*no sample at fast*" mismatch [edited mismatch {^cal_residual,fast.*\n} {}]
 
 file delete -force $folder
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,21 +1,9 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] check.tcl]
 source [file join [file dirname [info script]] .. scripts flow_reports.tcl]
 
 set cases [file join [file dirname [info script]] cases]
-set passed 0
-set failed 0
-
-proc check {name condition detail} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
 
 proc expect_value {name script expected tolerance} {
     if {[catch {uplevel 1 $script} value]} {
@@ -23,11 +11,6 @@ proc expect_value {name script expected tolerance} {
         return
     }
     check $name [expr {abs($value - $expected) <= $tolerance}] "got $value, expected $expected"
-}
-
-proc expect_error {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1 && [string match -nocase $pattern $message]}] "got code $code: $message"
 }
 
 proc case {name} {
@@ -76,5 +59,4 @@ expect_value activity_partial {unannotated_pins [case flow_activity_partial.txt]
 expect_error activity_missing {unannotated_pins [case flow_activity_absent.txt]} "missing report*"
 expect_error activity_garbled {unannotated_pins [case flow_activity_garbled.txt]} "unparsed line*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,27 +1,10 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] check.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts logic_results.tcl]
 
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
-
-proc check {name condition detail} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc expect_error {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1 && [string match -nocase $pattern $message]}] "got code $code: $message"
-}
 
 # FAILED CASES
 set result [logic_results [file join $cases logic_passed.results]]
@@ -39,5 +22,4 @@ expect_error garbled_verdict {logic_results [file join $cases logic_garbled.resu
 expect_error no_planned_line {logic_results [file join $cases logic_unplanned.results]} "*before the planned line*"
 expect_error missing_results {logic_results [file join $cases no_such.results]} "*no such file*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,31 +1,14 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] check.tcl]
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
 source [file join $root scripts model_measures.tcl]
 source [file join $root scripts model_params.tcl]
 
-set passed 0
-set failed 0
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_test_[pid]]
 file mkdir $folder
-
-proc check {name condition detail} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc expect_error {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1 && [string match -nocase $pattern $message]}] "got code $code: $message"
-}
 
 proc near {value expected tolerance} {
     return [expr {abs($value - $expected) <= $tolerance}]
@@ -129,5 +112,4 @@ lassign [model_run twice [file join $cases model_params_twice.txt] +vos_from=0.0
 check model_parameter_twice [expr {[string match -nocase *twice* $log] && ![file exists $out]}] "log: $log"
 
 file delete -force $folder
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

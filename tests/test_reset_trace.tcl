@@ -1,28 +1,11 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] check.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root scripts unknown_outputs.tcl]
 source [file join $root scripts icarus_cells.tcl]
 
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
-
-proc check {name condition detail} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc expect_error {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1 && [string match -nocase $pattern $message]}] "got code $code: $message"
-}
 
 # UNKNOWN OUTPUT COUNT
 set bits [unknown_outputs [file join $cases reset_known.trace]]
@@ -57,5 +40,4 @@ check cells_kept [expr {[regexp -all {\mendmodule\M} $text] == 2 && [regexp {not
 expect_error missing_cells {icarus_cells [file join $cases no_such.v] $target} "*no such file*"
 file delete -force $folder
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,27 +1,10 @@
 #!/usr/bin/env tclsh
 
+source [file join [file dirname [info script]] check.tcl]
 source [file join [file dirname [info script]] .. scripts settle.tcl]
 
-set passed 0
-set failed 0
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] settle_test_[pid]]
 file mkdir $folder
-
-proc check {name condition detail} {
-    global passed failed
-    if {$condition} {
-        incr passed
-        puts "pass $name"
-    } else {
-        incr failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc expect_error {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    check $name [expr {$code == 1 && [string match -nocase $pattern $message]}] "got code $code: $message"
-}
 
 # Piecewise-linear waveform sampled every step, written as wrdata does.
 proc pwl_at {points t} {
@@ -178,5 +161,4 @@ set average [settle::mean {0 1 2} {0 1 2} 0.5 1.5]
 check mean_ramp [expr {abs($average - 1.0) < 1e-12}] "mean of a ramp is $average"
 
 file delete -force $folder
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish
