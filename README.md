@@ -28,7 +28,7 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 3247588 on a fresh clone (27.1 min on 8 cores, with an empty HOME), which gave the same figures as the run of c65355c before it, in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows (model, sweep, ripple) come from the real-number model with parameters from block runs of those same netlists, and `model_agreement` compares it with a transistor calibration. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the routed search block with its extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, the ripple row five at typ, and every other row is nominal. The residual row is the specification's binding residual figure, on the extracted comparator. `signoff/kunoff.toml` ended in SIGNOFF PASS, with its three planted faults caught (bias start-up, DAC reference, rail clamp). Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 3247588 on a fresh clone (27.1 min on 8 cores, with an empty HOME), which gave the same figures as the run of c65355c before it (26.5 min), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows (model, sweep, ripple) come from the real-number model with parameters from block runs of those same netlists, and `model_agreement` compares it with a transistor calibration. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the routed search block with its extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, the ripple row five at typ, and every other row is nominal. The residual row is the specification's binding residual figure, on the extracted comparator. `signoff/kunoff.toml` ended in SIGNOFF PASS, with its three planted faults caught (bias start-up, DAC reference, rail clamp). Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
 
 The supply rows `supply_calibrating` and `supply_asleep` are those of the transistor benches, which leave out the search block. Its own current comes from the flow's power analysis of the routed block (`flow_idd_cal` and `flow_idd_sleep`), and two goals of the project, `idd_calibrating_ip_ua` and `idd_asleep_ip_ua`, hold the sums to the specification's 260 uA and 3 uA.
 
@@ -196,7 +196,7 @@ Each run uses one ngspice thread. The times below are the wall-clock times of si
 | reset | 3 s | | | 1 |
 | flow | 173 s | | | 1 |
 
-In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min and its three faults 2.8 min, and the comparator's configuration about 3 min.
+In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min and its three faults 2.8 min, and the comparator's configuration about 3 min. The whole `.ci/run` took 26.5 min at c65355c and 27.1 min at 3247588. The last run, at cca9dd0, whose circuits, logic and benches are those of 3247588, took 35.5 min and gave the same verdicts, with every check some 35 % slower (the channel's spec check 25.2 min against 18.6 min). No other job of ours ran on the machine then, and the cause was not found. The 30 min that CI aims at is therefore not held with margin, and `signoff/pending` lists it.
 
 ## Search block
 
