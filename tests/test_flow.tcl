@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 
 source [file join [file dirname [info script]] check.tcl]
-source [file join [file dirname [info script]] .. scripts flow_reports.tcl]
+source [file join [file dirname [info script]] .. flow flow_reports.tcl]
 
 set cases [file join [file dirname [info script]] cases]
 

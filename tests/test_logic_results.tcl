@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] check.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts logic_results.tcl]
+source [file join $root benches logic_results.tcl]
 
 set cases [file join $root tests cases]
 

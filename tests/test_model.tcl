@@ -4,8 +4,8 @@ source [file join [file dirname [info script]] check.tcl]
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
 set cases [file join $here cases]
-source [file join $root scripts model_measures.tcl]
-source [file join $root scripts model_params.tcl]
+source [file join $root model model_measures.tcl]
+source [file join $root model model_params.tcl]
 
 set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] model_test_[pid]]
 file mkdir $folder

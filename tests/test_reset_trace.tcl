@@ -2,8 +2,8 @@
 
 source [file join [file dirname [info script]] check.tcl]
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root scripts unknown_outputs.tcl]
-source [file join $root scripts icarus_cells.tcl]
+source [file join $root benches unknown_outputs.tcl]
+source [file join $root benches icarus_cells.tcl]
 
 set cases [file join $root tests cases]
 

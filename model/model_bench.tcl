@@ -30,7 +30,7 @@ proc environment {name} {
 proc block_runs {folder} {
     global root
     set params [file join $folder kunoff.params]
-    if {[catch {exec tclsh [file join $root scripts model_params.tcl] $params 2>@1} message]} {
+    if {[catch {exec tclsh [file join $root model model_params.tcl] $params 2>@1} message]} {
         fail "block runs: $message"
     }
     puts $message

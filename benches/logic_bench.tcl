@@ -8,7 +8,7 @@ set root   [file dirname $here]
 set rtl    [file join $root rtl kunoff_search.sv]
 set model  [file join $root model kunoff_model.sv]
 set bench  [file join $root benches kunoff_logic_tb.sv]
-set params_script [file join $root scripts model_params.tcl]
+set params_script [file join $root model model_params.tcl]
 set noise_seed 1
 
 if {[catch {

@@ -1,10 +1,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
-source [file join $root scripts flow_reports.tcl]
-source [file join $root scripts flow_cells.tcl]
+source [file join $root flow flow_reports.tcl]
+source [file join $root flow flow_cells.tcl]
 
 # ENVIRONMENT
 if {[llength $argv] > 1} {
-  puts stderr "usage: tclsh scripts/flow.tcl \[RUN_FOLDER\]"
+  puts stderr "usage: tclsh flow/flow.tcl \[RUN_FOLDER\]"
   exit 2
 }
 if {[llength $argv] == 1} {
@@ -73,7 +73,7 @@ proc openroad_corner {name corner extra} {
   array set env $extra
   set status [catch {
     run_logged [file join $run $name.log] openroad -no_init -threads $cores -exit \
-      [file join $root scripts flow_sta.tcl]
+      [file join $root flow flow_sta.tcl]
   } message]
   foreach key [array names env KUNOFF_*] {
     unset env($key)

@@ -152,7 +152,7 @@ where each stage has its own pole (tau1, tau2) and its own differential swing (l
 | Ideal code | `settled_output(vin, vdd, code)` returns the noise-free settled VOUT, so a bench can scan codes through `dut.settled_output(...)` |
 | Time step | 1 ns for the analog state |
 
-`scripts/model_params.tcl` writes the parameter file from two short ngspice runs of kunoff_core at the bench's own corner and mismatch sample, with the kit's models and the run's netlists (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`). Every block is biased by kunoff_bias and loaded by its next stage, as in the channel. The chain run finds the input that nulls the output at codes 512, 1024 and 1536, reads every cell's current from its two switches at the mid-scale null, and runs `.ac` for A1, A2 and the two poles, `.ac` with the source on VDD for ks, and `.noise` for the density at 1 MHz. gm1 is the DAC current change between codes 512 and 1536 over the shift of the null, which is the transconductance that the DAC current meets (165.7 uS at typ, against 166.1 uS from the pair's devices). The comparator run reads the preamplifier's gain, offset and supply term at the null. The latch's own offset, divided by the preamplifier's gain, is left out. Each run takes about 13 s at typ. A parameter that is missing, not a number, exactly zero or outside its physical range fails the script with the block and the parameter named. Without mismatch the circuit is symmetric, so vos_chain, vos_cmp, ks and kc come out as the solver's residue (7e-9 V, 7e-12 V, 3e-6 and 7e-10 at typ) and only their bound is checked, while the mismatch samples give the real terms.
+`model/model_params.tcl` writes the parameter file from two short ngspice runs of kunoff_core at the bench's own corner and mismatch sample, with the kit's models and the run's netlists (`$SIGNOFF_HEADER`, `$SIGNOFF_NETLIST`). Every block is biased by kunoff_bias and loaded by its next stage, as in the channel. The chain run finds the input that nulls the output at codes 512, 1024 and 1536, reads every cell's current from its two switches at the mid-scale null, and runs `.ac` for A1, A2 and the two poles, `.ac` with the source on VDD for ks, and `.noise` for the density at 1 MHz. gm1 is the DAC current change between codes 512 and 1536 over the shift of the null, which is the transconductance that the DAC current meets (165.7 uS at typ, against 166.1 uS from the pair's devices). The comparator run reads the preamplifier's gain, offset and supply term at the null. The latch's own offset, divided by the preamplifier's gain, is left out. Each run takes about 13 s at typ. A parameter that is missing, not a number, exactly zero or outside its physical range fails the script with the block and the parameter named. Without mismatch the circuit is symmetric, so vos_chain, vos_cmp, ks and kc come out as the solver's residue (7e-9 V, 7e-12 V, 3e-6 and 7e-10 at typ) and only their bound is checked, while the mismatch samples give the real terms.
 
 The three benches are command benches of `signoff/kunoff.toml`, and each makes its own block runs (`make model`, `make sweep`, `make ripple`, with `CORNER=`).
 
@@ -200,9 +200,9 @@ In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min a
 
 ## Search block
 
-The logic bench (`benches/kunoff_logic_tb.sv`, run by `scripts/logic_bench.tcl`) runs `rtl/kunoff_search.sv` inside the real-number model in Icarus, with the model's parameters from block runs of its own at typ. Each of its 46 cases reports its own pass or failure by name. They cover calibrations from -16 to +16 mV with AVG high and low (the code within a few LSB of the model's ideal code, LOCK within 10 us), offsets of +20 and -20 mV beyond the DAC range (LOCK with OVR at the rail), a 60 ns EN low pulse, EN falls at and before the edge that ends a search, CAL lowered while asleep, raised during a search and raised while locked, RST_N at any time, and a held-code wake. The reset bench (`benches/kunoff_reset_tb.sv`, `scripts/reset_bench.tcl`) holds RST_N with every other input unknown or toggling and counts the outputs that are X or Z, on the RTL with the kit's `sg13g2_slgcp_1` and on a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
+The logic bench (`benches/kunoff_logic_tb.sv`, run by `benches/logic_bench.tcl`) runs `rtl/kunoff_search.sv` inside the real-number model in Icarus, with the model's parameters from block runs of its own at typ. Each of its 46 cases reports its own pass or failure by name. They cover calibrations from -16 to +16 mV with AVG high and low (the code within a few LSB of the model's ideal code, LOCK within 10 us), offsets of +20 and -20 mV beyond the DAC range (LOCK with OVR at the rail), a 60 ns EN low pulse, EN falls at and before the edge that ends a search, CAL lowered while asleep, raised during a search and raised while locked, RST_N at any time, and a held-code wake. The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds RST_N with every other input unknown or toggling and counts the outputs that are X or Z, on the RTL with the kit's `sg13g2_slgcp_1` and on a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
 
-`scripts/flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`, `flow/kunoff_search.sdc`) in its run folder, times the routed block with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and takes the block's current from the power analysis on the switching of a gate-level calibration and of 2 us asleep with CLK at 10 MHz (`flow/kunoff_search_activity.v`). In the run above the worst slack was 0.350 ns (slow) and 0.110 ns (fast), both hold, with no router violation, and the block drew 39.7 uA calibrating (typ Liberty) and 2.34 uA asleep (fast Liberty). The whole IP then draws 156.0 uA calibrating and 2.81 uA asleep (goals `idd_calibrating_ip_ua` and `idd_asleep_ip_ua`). AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
+`flow/flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`, `flow/kunoff_search.sdc`) in its run folder, times the routed block with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and takes the block's current from the power analysis on the switching of a gate-level calibration and of 2 us asleep with CLK at 10 MHz (`flow/kunoff_search_activity.v`). In the run above the worst slack was 0.350 ns (slow) and 0.110 ns (fast), both hold, with no router violation, and the block drew 39.7 uA calibrating (typ Liberty) and 2.34 uA asleep (fast Liberty). The whole IP then draws 156.0 uA calibrating and 2.81 uA asleep (goals `idd_calibrating_ip_ua` and `idd_asleep_ip_ua`). AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
 
 ## Files
 
@@ -212,15 +212,11 @@ The logic bench (`benches/kunoff_logic_tb.sv`, run by `scripts/logic_bench.tcl`)
 | `layout/` | the comparator's Magic script, the EXTBlock step and the picture script |
 | `spice/` | hand-written levels above them: kunoff_dac, kunoff_core, kunoff (with the search block in d_cosim), and kunoff_buffer, the standard-cell stage at the search block's CMP input |
 | `rtl/kunoff_search.sv` | the search block |
-| `model/` | the real-number model and its calibration bench, for Icarus |
-| `flow/` | the search block's OpenROAD flow settings, SDC and the activity bench for its power analysis |
+| `model/` | the real-number model, its calibration bench for Icarus, the block runs that give its parameters (`model_params.tcl`), its three benches (`model_bench.tcl`) and their measures |
+| `flow/` | the search block's OpenROAD flow settings and SDC, the flow bench (`flow.tcl`, timing and power at the Liberty corners), its report readers and the activity bench for its power analysis |
 | `sim/` | the d_cosim wrapper and a behavioural stand-in of the kit's clock gate, for simulation only |
-| `benches/` | ngspice decks, and `noisy_input.inc`, the seeded noisy input and its `.noise` sizing shared by cal and wake |
-| `scripts/settle.tcl` | the wake and start-up settling measures |
-| `scripts/model_params.tcl`, `scripts/model_bench.tcl`, `scripts/model_measures.tcl` | the model's block runs, its three benches and their measures |
-| `scripts/logic_bench.tcl`, `scripts/reset_bench.tcl`, `scripts/icarus.tcl`, `scripts/icarus_cells.tcl`, `scripts/logic_results.tcl`, `scripts/unknown_outputs.tcl` | the logic bench and the reset test in Icarus, and their measures |
-| `scripts/flow.tcl`, `scripts/flow_sta.tcl`, `scripts/flow_reports.tcl`, `scripts/flow_cells.tcl` | the flow bench: ORFS, timing and power at the Liberty corners, and its report readers |
-| `scripts/datasheet.tcl`, `scripts/datasheet.md.in`, `scripts/plots.tcl` | the datasheet writer, its text and the plot script |
+| `benches/` | ngspice decks, `noisy_input.inc` (the seeded noisy input and its `.noise` sizing shared by cal and wake), and the search block's Icarus benches with their drivers and measures (`logic_bench.tcl`, `reset_bench.tcl`, `icarus.tcl`, `icarus_cells.tcl`, `logic_results.tcl`, `unknown_outputs.tcl`) |
+| `scripts/` | what several views share: the wake and start-up settling measures (`settle.tcl`), the datasheet writer with its text, and the plot script |
 | `doc/datasheet.md` | the datasheet, written by `make datasheet`, with the plots `doc/datasheet_*.png` from `make plots` |
 | `tests/` | known-answer tests of every measure (settling, model, logic results, unknown outputs, flow reports, datasheet) and of the model, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |

@@ -162,7 +162,7 @@ No sample came near 15 mV. The worst sits some 3.3 sigma above the mean at fast,
 
 ## Search block layout flow
 
-`scripts/flow.tcl` (the `flow` bench) runs the kit's stock OpenROAD flow on `rtl/kunoff_search.sv` with `flow/config.mk`, in its own run folder. It then times the routed block in OpenROAD, one Liberty corner a session, with OpenRCX parasitics from the flow's rules (scaled by 1.11 at the slow corner and 0.89 at the fast corner) and the 5 % derates of `flow/kunoff_search.sdc`. The power comes from the same sessions with the switching of the routed netlist in Icarus (`flow/kunoff_search_activity.v`), once from EN to LOCK of a calibration and once over 2 us asleep with CLK at 10 MHz. The figures below are from the routed layout with its extracted parasitics, in `signoff sim signoff/kunoff.toml flow --out build/run_flow_sim` at commit dbcc802, which took about 5 min on three cores.
+`flow/flow.tcl` (the `flow` bench) runs the kit's stock OpenROAD flow on `rtl/kunoff_search.sv` with `flow/config.mk`, in its own run folder. It then times the routed block in OpenROAD, one Liberty corner a session, with OpenRCX parasitics from the flow's rules (scaled by 1.11 at the slow corner and 0.89 at the fast corner) and the 5 % derates of `flow/kunoff_search.sdc`. The power comes from the same sessions with the switching of the routed netlist in Icarus (`flow/kunoff_search_activity.v`), once from EN to LOCK of a calibration and once over 2 us asleep with CLK at 10 MHz. The figures below are from the routed layout with its extracted parasitics, in `signoff sim signoff/kunoff.toml flow --out build/run_flow_sim` at commit dbcc802, which took about 5 min on three cores.
 
 | Figure | Value | Liberty corner | Worst path |
 |---|---|---|---|
