@@ -10,7 +10,8 @@ CONFIG  := signoff/kunoff.toml
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=$(BUILD)/xschem/%.spice)
 COSIM    := $(BUILD)/verilator/kunoff_search_cosim.so
-RTL      := sim/kunoff_search_cosim.v rtl/kunoff_search.sv sim/sg13g2_slgcp_1.v
+RTL      := sim/kunoff_search_cosim.v rtl/kunoff_search_aon.sv rtl/kunoff_search_core.sv rtl/kunoff_search.sv \
+            sim/sg13g2_slgcp_1.v sim/sg13g2_dlhrq_1.v
 
 LAYOUT   := $(BUILD)/layout/kunoff_comparator.gds
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -37,7 +38,7 @@ $(COSIM): $(RTL)
 	rm -rf $(BUILD)/verilator && mkdir -p $(BUILD)/verilator
 	cd $(BUILD)/verilator && ngspice vlnggen $(addprefix ../../,$(RTL)) > vlnggen.log 2>&1
 	@test -f $@ || { echo "vlnggen failed, see $(BUILD)/verilator/vlnggen.log"; exit 1; }
-	@grep -A1 'lines,29,0' $(BUILD)/verilator/*_obj_dir/outputs.h | grep -q 'status,16,0' \
+	@grep -A1 'lines,29,0' $(BUILD)/verilator/*_obj_dir/outputs.h | grep -q 'status,17,0' \
 	  || { echo "vlnggen put the output vectors in another order than spice/kunoff.sp expects"; exit 1; }
 
 # COMPARATOR LAYOUT

@@ -13,7 +13,8 @@ module kunoff_logic_tb;
   localparam logic [10:0] TOP       = 11'd2047;
 
   logic        CLK = 1'b0;
-  logic        RST_N = 1'b0, EN = 1'b0, CAL = 1'b0, AVG = 1'b1;
+  logic        RST_N = 1'b1, CAL = 1'b0, AVG = 1'b1;
+  logic        EN;  // unknown until its first fall, which clears the enable synchronisers
   real         VIN = 0.0, VDD = 1.2;
   real         VOUT;
   logic        CMP, LOCK, OVR;

@@ -110,23 +110,43 @@ module kunoff_model (
   // SEARCH BLOCK
   logic [14:0] msb, mid;
   logic [2:0]  lsb;
-  logic        cmp_en;
+  logic        cmp_en, header_off;
+  logic        rail_up = 1'b0;
 
   kunoff_search search (
-    .CLK    (CLK),
-    .RST_N  (RST_N),
-    .EN     (EN),
-    .CAL    (CAL),
-    .AVG    (AVG),
-    .CMP    (CMP),
-    .MSB    (msb),
-    .MID    (mid),
-    .LSB    (lsb),
-    .CMP_EN (cmp_en),
-    .LOCK   (LOCK),
-    .OVR    (OVR),
-    .CODE   (CODE)
+    .CLK        (CLK),
+    .RST_N      (RST_N),
+    .EN         (EN),
+    .CAL        (CAL),
+    .AVG        (AVG),
+    .CMP        (CMP),
+    .RAIL_UP    (rail_up),
+    .HEADER_OFF (header_off),
+    .MSB        (msb),
+    .MID        (mid),
+    .LSB        (lsb),
+    .CMP_EN     (cmp_en),
+    .LOCK       (LOCK),
+    .OVR        (OVR),
+    .CODE       (CODE)
   );
+
+  // SWITCHED RAIL
+  // The header cell brings the search block's switched rail up within a clock
+  // of HEADER_OFF's fall. Asleep the rail decays for microseconds before its
+  // sense drops.
+  localparam real RAIL_RISE = 40.0;    // ns
+  localparam real RAIL_FALL = 2000.0;  // ns
+  real header_since = 0.0;
+
+  always @(header_off) header_since = $realtime;
+
+  always #1 begin
+    if (header_off === 1'b0 && $realtime - header_since >= RAIL_RISE)
+      rail_up = 1'b1;
+    else if (header_off !== 1'b0 && $realtime - header_since >= RAIL_FALL)
+      rail_up = 1'b0;
+  end
 
   // DAC
   // Idac is positive toward the side that a high line steers to, which lowers

@@ -5,7 +5,8 @@ module kunoff_model_bench;
   localparam real PI = 3.14159265358979;
   localparam int  LOCK_CLOCKS = 300;  // clocks from EN to a missing LOCK
 
-  logic        CLK = 1'b0, RST_N = 1'b0, EN = 1'b0, CAL = 1'b0, AVG = 1'b1;
+  logic        CLK = 1'b0, RST_N = 1'b1, CAL = 1'b0, AVG = 1'b1;
+  logic        EN;  // unknown until its first fall, which clears the enable synchronisers
   real         VIN = 0.0, VDD = 0.0;
   real         VOUT;
   logic        CMP, LOCK, OVR;
@@ -49,6 +50,9 @@ module kunoff_model_bench;
     $display("dac_range_mv = %.6g", (dut.dac_input(11'd2047) - dut.dac_input(11'd0)) / 2.0 * 1e3);
     $display("dac_lsb_uv = %.6g", (dut.dac_input(11'd2047) - dut.dac_input(11'd0)) / 2047.0 * 1e6);
 
+    // Falling edges, since the search block's flops reset on the edge
+    #1 RST_N = 1'b0;
+    EN = 1'b0;
     #200 RST_N = 1'b1;
 
     for (int offset = 0; offset < offsets; offset++) begin

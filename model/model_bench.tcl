@@ -42,7 +42,7 @@ proc compile_model {folder} {
     global root
     set image [file join $folder model.vvp]
     set sources {}
-    foreach file {rtl/kunoff_search.sv sim/sg13g2_slgcp_1.v model/kunoff_model.sv model/kunoff_model_bench.sv} {
+    foreach file {rtl/kunoff_search_aon.sv rtl/kunoff_search_core.sv rtl/kunoff_search.sv sim/sg13g2_slgcp_1.v sim/sg13g2_dlhrq_1.v model/kunoff_model.sv model/kunoff_model_bench.sv} {
         lappend sources [file join $root $file]
     }
     if {[catch {exec iverilog -g2012 -o $image {*}$sources 2>@1} message]} {

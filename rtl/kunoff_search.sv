@@ -1,7 +1,7 @@
-// Offset search of the kunoff channel: SAR, linear steps and a 16-decision mean, with the code held through sleep.
+// Offset search of the kunoff channel: an always-on part that holds the code through sleep and a switched part that searches.
 module kunoff_search #(
-  parameter int WAKE_CYCLES = 11,  // gated clocks for the bias and DAC gate line after the synchroniser
-  parameter int WAKE_HELD   = 12   // gated clocks from a held-code wake to LOCK, after five of synchroniser and gate
+  parameter int WAKE_CYCLES = 11,  // clocks for the bias and DAC gate line before the first trial
+  parameter int WAKE_HELD   = 12   // clocks from a held-code wake to LOCK
 ) (
   input  logic        CLK,
   input  logic        RST_N,
@@ -9,6 +9,8 @@ module kunoff_search #(
   input  logic        CAL,
   input  logic        AVG,
   input  logic        CMP,
+  input  logic        RAIL_UP,     // switched rail up, from the header cell
+  output logic        HEADER_OFF,  // to the header cell, high asleep
   output logic [14:0] MSB,
   output logic [14:0] MID,
   output logic [2:0]  LSB,
@@ -18,264 +20,78 @@ module kunoff_search #(
   output logic [10:0] CODE
 );
 
-  localparam logic [10:0] MID_SCALE = 11'd1024;
-  localparam logic [10:0] TOP       = 11'd2047;
+  logic        gclk, core_reset_n;
+  logic        held_valid;
+  logic [10:0] held_code;
+  logic [14:0] core_msb, core_mid;
+  logic [2:0]  core_lsb;
+  logic        core_cmp_en, core_lock, core_ovr;
+  logic        core_word_write, core_word_valid;
+  logic [10:0] core_word_code;
+  logic [48:0] core_lines, core_driven;
 
-  typedef enum logic [2:0] {
-    SLEEP, SETTLE, SAR, LINEAR, AVERAGE, LOCKED, HOLD
-  } state_t;
+  // POWER OF THE SWITCHED PART
+  // In simulation every line from the switched part is unknown while its rail
+  // is down, as in silicon, so a line that misses the isolation shows as X.
+`ifdef SYNTHESIS
+  assign core_lines = core_driven;
+`else
+  assign core_lines = RAIL_UP ? core_driven : 'x;
+`endif
+  assign {core_msb, core_mid, core_lsb, core_cmp_en, core_lock, core_ovr,
+          core_word_write, core_word_valid, core_word_code} = core_lines;
 
-  state_t state;
-  logic   gate_open, gclk;
-
-  // ENABLE SYNCHRONISER
-  // EN low clears the first pair at once, which masks LOCK without a clock.
-  // The state logic sees EN only through the second pair, so an EN edge never
-  // lands inside the setup window of the code or state flops. Only the first
-  // pair runs on the free clock while asleep.
-  logic en_clear_n;
-  logic en_meta, en_sync;
-  logic en_hold, awake;
-
-  assign en_clear_n = EN & RST_N;
-
-  always_ff @(posedge CLK or negedge en_clear_n) begin
-    if (!en_clear_n) begin
-      en_meta <= 1'b0;
-      en_sync <= 1'b0;
-    end else begin
-      en_meta <= 1'b1;
-      en_sync <= en_meta;
-    end
-  end
-
-  always_ff @(posedge gclk or negedge RST_N) begin
-    if (!RST_N) begin
-      en_hold <= 1'b0;
-      awake   <= 1'b0;
-    end else begin
-      en_hold <= en_sync;
-      awake   <= en_hold;
-    end
-  end
-
-  // CAL SYNCHRONISER
-  // Behind the clock gate, which opens two clocks before the state logic acts,
-  // so CAL is sampled afresh at every wake and a CAL that fell while asleep is
-  // seen low.
-  logic cal_meta, cal_sync, cal_last;
-
-  always_ff @(posedge gclk or negedge RST_N) begin
-    if (!RST_N) begin
-      cal_meta <= 1'b0;
-      cal_sync <= 1'b0;
-      cal_last <= 1'b0;
-    end else begin
-      cal_meta <= CAL;
-      cal_sync <= cal_meta;
-      cal_last <= cal_sync;
-    end
-  end
-
-  // CLOCK GATE
-  // Opens as soon as the first EN pair is high. A free-running flop costs about
-  // 0.5 uA asleep at 10 MHz (fast Liberty corner), and seven of them left the
-  // whole IP over its 3 uA asleep.
-  assign gate_open = en_sync | awake | (state != SLEEP);
-
-  sg13g2_slgcp_1 clock_gate (
-    .GCLK (gclk),
-    .GATE (gate_open),
-    .CLK  (CLK),
-    .SCE  (1'b0)
+  // ALWAYS-ON PART
+  kunoff_search_aon always_on (
+    .CLK             (CLK),
+    .RST_N           (RST_N),
+    .EN              (EN),
+    .RAIL_UP         (RAIL_UP),
+    .HEADER_OFF      (HEADER_OFF),
+    .gclk            (gclk),
+    .core_reset_n    (core_reset_n),
+    .core_msb        (core_msb),
+    .core_mid        (core_mid),
+    .core_lsb        (core_lsb),
+    .core_cmp_en     (core_cmp_en),
+    .core_lock       (core_lock),
+    .core_ovr        (core_ovr),
+    .core_word_write (core_word_write),
+    .core_word_valid (core_word_valid),
+    .core_word_code  (core_word_code),
+    .held_valid      (held_valid),
+    .held_code       (held_code),
+    .MSB             (MSB),
+    .MID             (MID),
+    .LSB             (LSB),
+    .CMP_EN          (CMP_EN),
+    .LOCK            (LOCK),
+    .OVR             (OVR)
   );
 
-  // SEARCH
-  logic [10:0] code;
-  logic [3:0]  bit_index;
-  logic [4:0]  count;
-  logic [1:0]  phase;
-  logic [1:0]  reversals;
-  logic [14:0] sum;
-  logic        valid;      // a locked code has been flagged by LOCK since reset
-  logic        lock_q, ovr_q, cmp_en_q;
-  logic        first_step, last_up, at_rail;
+  // SWITCHED PART
+  kunoff_search_core #(
+    .WAKE_CYCLES (WAKE_CYCLES),
+    .WAKE_HELD   (WAKE_HELD)
+  ) switched (
+    .gclk       (gclk),
+    .reset_n    (core_reset_n),
+    .CAL        (CAL),
+    .AVG        (AVG),
+    .CMP        (CMP),
+    .held_valid (held_valid),
+    .held_code  (held_code),
+    .msb        (core_driven[48:34]),
+    .mid        (core_driven[33:19]),
+    .lsb        (core_driven[18:16]),
+    .cmp_en     (core_driven[15]),
+    .lock       (core_driven[14]),
+    .ovr        (core_driven[13]),
+    .word_write (core_driven[12]),
+    .word_valid (core_driven[11]),
+    .word_code  (core_driven[10:0])
+  );
 
-  logic        up, beyond_rail, reversed;
-  logic [10:0] stepped;
-
-  assign up          = CMP;
-  assign beyond_rail = (up && code == TOP) || (!up && code == 11'd0);
-  assign stepped     = beyond_rail ? code : (up ? code + 11'd1 : code - 11'd1);
-  assign reversed    = !first_step && (up != last_up);
-
-  always_ff @(posedge gclk or negedge RST_N) begin
-    if (!RST_N) begin
-      state      <= SLEEP;
-      code       <= MID_SCALE;
-      bit_index  <= 4'd10;
-      count      <= '0;
-      phase      <= '0;
-      reversals  <= '0;
-      sum        <= '0;
-      valid      <= 1'b0;
-      lock_q     <= 1'b0;
-      ovr_q      <= 1'b0;
-      cmp_en_q   <= 1'b0;
-      first_step <= 1'b1;
-      last_up    <= 1'b0;
-      at_rail    <= 1'b0;
-    end else if (!awake) begin
-      state    <= SLEEP;
-      lock_q   <= 1'b0;
-      cmp_en_q <= 1'b0;
-    end else begin
-      case (state)
-        SLEEP: begin
-          count <= '0;
-          if (cal_sync || !valid) begin
-            state     <= SETTLE;
-            code      <= MID_SCALE;
-            bit_index <= 4'd10;
-            valid     <= 1'b0;
-            ovr_q     <= 1'b0;
-          end else begin
-            state <= HOLD;
-          end
-        end
-
-        SETTLE: begin
-          count <= count + 5'd1;
-          if (count == 5'(WAKE_CYCLES - 1)) begin
-            state <= SAR;
-            phase <= '0;
-          end
-        end
-
-        // three clocks a bit: trial set, settle, strobe on the fall, read at the next rise
-        SAR: begin
-          phase    <= phase + 2'd1;
-          cmp_en_q <= (phase == 2'd1);
-          if (phase == 2'd2) begin
-            phase           <= '0;
-            code[bit_index] <= CMP;
-            if (bit_index == 4'd0) begin
-              state      <= LINEAR;
-              first_step <= 1'b1;
-              reversals  <= '0;
-              at_rail    <= 1'b0;
-            end else begin
-              code[bit_index - 4'd1] <= 1'b1;
-              bit_index              <= bit_index - 4'd1;
-            end
-          end
-        end
-
-        // two clocks a step until the decision reverses
-        LINEAR: begin
-          phase    <= phase + 2'd1;
-          cmp_en_q <= (phase == 2'd0);
-          if (phase == 2'd1) begin
-            phase      <= '0;
-            first_step <= 1'b0;
-            last_up    <= up;
-            at_rail    <= beyond_rail;
-            if (beyond_rail && at_rail) begin
-              state    <= LOCKED;
-              lock_q   <= 1'b1;
-              ovr_q    <= 1'b1;
-              cmp_en_q <= 1'b0;
-            end else if (reversed && AVG) begin
-              state    <= AVERAGE;
-              code     <= stepped;
-              count    <= '0;
-              sum      <= '0;
-              cmp_en_q <= 1'b1;
-            end else if (reversed && reversals == 2'd3) begin
-              state    <= LOCKED;
-              lock_q   <= 1'b1;
-              cmp_en_q <= 1'b0;
-            end else begin
-              code      <= stepped;
-              reversals <= reversals + 2'(reversed);
-            end
-          end
-        end
-
-        // one clock a decision; the mean of the 16 codes decided on is locked
-        AVERAGE: begin
-          at_rail <= beyond_rail;
-          sum     <= sum + 15'(code);
-          count   <= count + 5'd1;
-          code    <= stepped;
-          if (beyond_rail && at_rail) begin
-            state    <= LOCKED;
-            code     <= code;
-            lock_q   <= 1'b1;
-            ovr_q    <= 1'b1;
-            cmp_en_q <= 1'b0;
-          end else if (count == 5'd15) begin
-            state    <= LOCKED;
-            code     <= 11'((sum + 15'(code) + 15'd8) >> 4);
-            lock_q   <= 1'b1;
-            cmp_en_q <= 1'b0;
-          end
-        end
-
-        // The code counts as held only if EN stayed up for the whole clock
-        // after the edge that locked it. A search that an EN fall cut at or
-        // near that edge is run again at the next wake. en_sync is read here
-        // although EN clears it at any time, because valid is not used before
-        // the next wake, many clocks later.
-        LOCKED: begin
-          if (en_sync) valid <= 1'b1;
-          if (cal_sync && !cal_last) begin
-            state     <= SETTLE;
-            count     <= '0;
-            code      <= MID_SCALE;
-            bit_index <= 4'd10;
-            valid     <= 1'b0;
-            lock_q    <= 1'b0;
-            ovr_q     <= 1'b0;
-          end
-        end
-
-        HOLD: begin
-          count <= count + 5'd1;
-          if (cal_sync && !cal_last) begin
-            state     <= SETTLE;
-            count     <= '0;
-            code      <= MID_SCALE;
-            bit_index <= 4'd10;
-            valid     <= 1'b0;
-            ovr_q     <= 1'b0;
-          end else if (count == 5'(WAKE_HELD - 1)) begin
-            state  <= LOCKED;
-            lock_q <= 1'b1;
-          end
-        end
-
-        default: state <= SLEEP;
-      endcase
-    end
-  end
-
-  // OUTPUTS
-  // After a short EN low pulse en_sync is back two clocks before lock_q is
-  // cleared, so LOCK is also masked by the later synchroniser stages. Between
-  // the edges where each of them changes, one of the four stays low.
-  assign LOCK   = lock_q & en_sync & en_hold & awake;
-  assign OVR    = ovr_q & LOCK;
-  assign CMP_EN = cmp_en_q;
-  assign CODE   = code;
-
-  always_comb begin
-    for (int i = 0; i < 15; i++) begin
-      MSB[i] = (code[10:7] > 4'(i));
-      MID[i] = (code[6:3] > 4'(i));
-    end
-  end
-
-  assign LSB = code[2:0];
+  assign CODE = held_code;
 
 endmodule

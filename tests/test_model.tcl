@@ -76,7 +76,7 @@ foreach code {0 512 1023 1024 1536 2047} {
 # codes 1423 and 1424, and a swapped sign or a factor of 2 lands far away.
 set image [file join $folder model.vvp]
 set sources {}
-foreach file {rtl/kunoff_search.sv sim/sg13g2_slgcp_1.v model/kunoff_model.sv model/kunoff_model_bench.sv} {
+foreach file {rtl/kunoff_search_aon.sv rtl/kunoff_search_core.sv rtl/kunoff_search.sv sim/sg13g2_slgcp_1.v sim/sg13g2_dlhrq_1.v model/kunoff_model.sv model/kunoff_model_bench.sv} {
     lappend sources [file join $root $file]
 }
 catch {exec iverilog -g2012 -o $image {*}$sources 2>@1}
