@@ -271,8 +271,9 @@ foreach corner $corners {
 }
 
 # WHOLE IP
-# The transistor benches leave out the search block, whose current comes from
-# the flow's power analysis. Each part is taken at its worst corner.
+# Calibrating, the cal bench leaves out the search block, whose current comes
+# from the flow's power analysis of its routed parts. Asleep, the sleep bench
+# holds the whole IP at transistor level. Each is taken at its worst corner.
 proc worst_of {values row} {
   set numbers {}
   foreach entry [select $values row $row] { lappend numbers [dict get $entry value] }
@@ -280,15 +281,12 @@ proc worst_of {values row} {
   return [tcl::mathfunc::max {*}$numbers]
 }
 
-set supply {}
-foreach {state analog logic limit} {
-  "Calibrating" supply_calibrating flow_idd_cal 260
-  "Asleep, CLK running" supply_asleep flow_idd_sleep 3
-} {
-  set transistors [worst_of $channel $analog]
-  set search [worst_of $channel $logic]
-  lappend supply "| $state | [figure $transistors] | [figure $search] | [figure [expr {$transistors + $search}]] | at most $limit |"
-}
+set transistors [worst_of $channel supply_calibrating]
+set search [worst_of $channel flow_idd_cal]
+set asleep [worst_of $channel supply_asleep]
+set supply [list \
+  "| Calibrating | [figure [expr {$transistors + $search}]] | cal bench, channel at transistor level ([figure $transistors]), and the flow's power analysis of the search block's routed parts ([figure $search]) | at most 260 |" \
+  "| Asleep, CLK running | [figure $asleep] | sleep bench, the channel, the search block's always-on cells and its header at transistor level | at most 3 |"]
 
 if {$option(mismatch) ne ""} {
   set mismatch_text "The cal bench was also run with 30 samples of another draw at each corner, at +8 mV and -8 mV (\`make cal-mismatch\`, extracted comparator and the schematics of the rest). The residual over those 60 runs a corner:\n\n[mismatch_table [read_values $option(mismatch)] $corners]"

@@ -76,8 +76,8 @@ check "mismatch run" \
     [expr {[row_of $text slow] eq "| slow | 2 | 6 | slow vos=-0.008 sample 10000002 | 4 | 2.828 |"}] \
     [row_of $text slow]
 check "timing from the lock row" [string match "*| LOCK after a calibration, us | 7.125 | 7.5 | 6.625 |*" $text] "timing row missing"
-check "whole IP calibrating" [string match "*| Calibrating | 116.5 | 40 | 156.5 | at most 260 |*" $text] "calibrating row missing"
-check "whole IP asleep at the worst corner" [string match "*| Asleep, CLK running | 0.5 | 2.25 | 2.75 | at most 3 |*" $text] "asleep row missing"
+check "whole IP calibrating" [string match "*| Calibrating | 156.5 | cal bench, channel at transistor level (116.5), and the flow's power analysis of the search block's routed parts (40) | at most 260 |*" $text] "calibrating row missing"
+check "whole IP asleep at the worst corner" [string match "*| Asleep, CLK running | 0.5 | sleep bench,*| at most 3 |*" $text] "asleep row missing"
 check "no field left" [expr {![regexp {@[A-Z_]+@} $text]}] "a template field is left"
 
 # REVERSED ORDER
@@ -111,7 +111,7 @@ expect_failure "short line" "*five fields*" comparator [edited comparator {^comp
 expect_failure "row absent" "*wake_time has no figure*" channel [edited channel {^wake_time,.*\n} {}]
 expect_failure "row absent at one corner" "*gain has no figure at fast*" channel [edited channel {^gain,fast,.*\n} {}]
 expect_failure "header missing" "*values header*" crossings [edited crossings {^row,where,value,unit,netlist\n} {}]
-expect_failure "logic current absent" "*flow_idd_sleep has no figure*" channel [edited channel {^flow_idd_sleep,.*\n} {}]
+expect_failure "logic current absent" "*flow_idd_cal has no figure*" channel [edited channel {^flow_idd_cal,.*\n} {}]
 expect_failure "mismatch corner absent" "*no sample at fast*" mismatch [edited mismatch {^cal_residual,fast.*\n} {}]
 
 file delete -force $folder

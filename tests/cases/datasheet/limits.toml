@@ -60,14 +60,6 @@ about = "Logic calibrating"
 corners = ["typ"]
 
 [[spec]]
-name = "flow_idd_sleep"
-figure = "flow.idd_sleep_ua"
-max = 3
-unit = "uA"
-about = "Logic asleep"
-corners = ["typ"]
-
-[[spec]]
 name = "ripple_spread"
 figure = "ripple.spread_mv"
 max = 2
