@@ -161,3 +161,68 @@ proc unannotated_pins {path} {
   }
   return $count
 }
+
+# FREE CLOCK
+# The instance pins, as instance.pin, that the net of a port reaches in a
+# gate-level netlist (read_netlist of flow/spice_instances.tcl). An assign
+# from the port counts as a load of its own.
+proc free_clock_loads {path module port} {
+  set netlist [read_netlist $path $module]
+  if {![dict exists [dict get $netlist ports] $port]} {
+    error "no port $port in module $module of $path"
+  }
+  set loads {}
+  foreach instance [dict get $netlist instances] {
+    lassign $instance cell name pins
+    dict for {pin net} $pins {
+      if {$net eq $port} {
+        lappend loads $name.$pin
+      }
+    }
+  }
+  foreach assign [dict get $netlist assigns] {
+    if {[lindex $assign 1] eq $port} {
+      lappend loads "assign [lindex $assign 0]"
+    }
+  }
+  return [lsort $loads]
+}
+
+# SEARCH BLOCK CURRENT
+# Each run is a list of power reports, one for each part, all on the same
+# Liberty corner. A run's current is the sum over its parts, and the figure
+# is the largest over the runs.
+proc largest_sum_ua {liberty_path runs} {
+  if {[llength $runs] == 0} {
+    error "no power run given"
+  }
+  set largest ""
+  foreach reports $runs {
+    if {[llength $reports] == 0} {
+      error "a power run has no report"
+    }
+    set sum 0.0
+    foreach path $reports {
+      set sum [expr {$sum + [supply_current_ua $path $liberty_path]}]
+    }
+    if {$largest eq "" || $sum > $largest} {
+      set largest $sum
+    }
+  }
+  return $largest
+}
+
+# The worst router result over the parts.
+proc most_route_violations {args} {
+  if {[llength $args] == 0} {
+    error "no router log given"
+  }
+  set most 0
+  foreach path $args {
+    set count [route_violations $path]
+    if {$count > $most} {
+      set most $count
+    }
+  }
+  return $most
+}

@@ -1,8 +1,6 @@
-// Drives the routed search block through a calibration or into sleep and dumps that state's switching for the power analysis.
+// Drives the two routed parts of the search block through a calibration or into sleep and dumps that state's switching for the power analysis.
 `timescale 1ns/10ps
 module kunoff_search_activity;
-
-  localparam integer TARGET = 1543;   // code locked at +8 mV in the typical cal run
 
   reg         CLK = 1'b0;
   reg         RST_N = 1'b0;
@@ -10,27 +8,80 @@ module kunoff_search_activity;
   reg         CAL = 1'b1;
   reg         AVG = 1'b1;
   reg         CMP = 1'b0;
+  reg         RAIL_UP = 1'b0;
+  wire        HEADER_OFF;
   wire [14:0] MSB, MID;
   wire [2:0]  LSB;
   wire        CMP_EN, LOCK, OVR;
   wire [10:0] CODE;
 
-  reg [8*8-1:0] phase;
-  reg [8*256-1:0] vcd;
+  wire        gclk, core_reset_n, held_valid;
+  wire [10:0] held_code;
+  wire [14:0] core_msb, core_mid;
+  wire [2:0]  core_lsb;
+  wire        core_cmp_en, core_lock, core_ovr;
+  wire        core_word_write, core_word_valid;
+  wire [10:0] core_word_code;
 
-  kunoff_search dut (
-    .CLK (CLK), .RST_N (RST_N), .EN (EN), .CAL (CAL), .AVG (AVG), .CMP (CMP),
-    .MSB (MSB), .MID (MID), .LSB (LSB), .CMP_EN (CMP_EN),
-    .LOCK (LOCK), .OVR (OVR), .CODE (CODE)
+  reg [8*8-1:0]   phase;
+  reg [8*256-1:0] vcd;
+  integer         target;
+
+  // PARTS
+  // Connected as rtl/kunoff_search.sv connects them.
+  kunoff_search_aon always_on (
+    .CLK (CLK), .RST_N (RST_N), .EN (EN), .RAIL_UP (RAIL_UP), .HEADER_OFF (HEADER_OFF),
+    .gclk (gclk), .core_reset_n (core_reset_n),
+    .core_msb (core_msb), .core_mid (core_mid), .core_lsb (core_lsb),
+    .core_cmp_en (core_cmp_en), .core_lock (core_lock), .core_ovr (core_ovr),
+    .core_word_write (core_word_write), .core_word_valid (core_word_valid),
+    .core_word_code (core_word_code),
+    .held_valid (held_valid), .held_code (held_code),
+    .MSB (MSB), .MID (MID), .LSB (LSB), .CMP_EN (CMP_EN), .LOCK (LOCK), .OVR (OVR)
   );
+
+  kunoff_search_core switched (
+    .gclk (gclk), .reset_n (core_reset_n), .CAL (CAL), .AVG (AVG), .CMP (CMP),
+    .held_valid (held_valid), .held_code (held_code),
+    .msb (core_msb), .mid (core_mid), .lsb (core_lsb),
+    .cmp_en (core_cmp_en), .lock (core_lock), .ovr (core_ovr),
+    .word_write (core_word_write), .word_valid (core_word_valid),
+    .word_code (core_word_code)
+  );
+
+  assign CODE = held_code;
 
   always #50 CLK = ~CLK;
 
+  // SWITCHED RAIL
+  // Up 40 ns after the header turns on, down 2 us after it turns off.
+  always @(negedge HEADER_OFF) begin : rail_rise
+    disable rail_fall;
+    #40 RAIL_UP = 1'b1;
+  end
+
+  always @(posedge HEADER_OFF) begin : rail_fall
+    disable rail_rise;
+    #2000 RAIL_UP = 1'b0;
+  end
+
   // COMPARATOR
-  // A noiseless comparator that strobes on the fall while CMP_EN is high.
+  // A noiseless comparator that strobes on the fall while CMP_EN is high. It
+  // reads the code that the DAC lines set, as the channel does.
+  function integer dac_code;
+    input [14:0] msb, mid;
+    input [2:0]  lsb;
+    integer i;
+    begin
+      dac_code = lsb;
+      for (i = 0; i < 15; i = i + 1)
+        dac_code = dac_code + 128 * msb[i] + 8 * mid[i];
+    end
+  endfunction
+
   always @(negedge CLK)
     if (CMP_EN === 1'b1)
-      CMP <= #1 (CODE < TARGET);
+      CMP <= #1 (dac_code(MSB, MID, LSB) < target);
 
   task wait_lock;
     begin
@@ -49,8 +100,9 @@ module kunoff_search_activity;
   endtask
 
   initial begin
-    if (!$value$plusargs("phase=%s", phase) || !$value$plusargs("vcd=%s", vcd)) begin
-      $display("usage: +phase=cal|sleep +vcd=FILE");
+    if (!$value$plusargs("phase=%s", phase) || !$value$plusargs("vcd=%s", vcd)
+        || !$value$plusargs("target=%d", target)) begin
+      $display("usage: +phase=cal|sleep +target=CODE +vcd=FILE");
       $fatal(1);
     end
 
@@ -65,25 +117,31 @@ module kunoff_search_activity;
     #17 EN = 1'b1;
     if (phase == "cal") begin
       $dumpfile(vcd);
-      $dumpvars(0, dut);
+      $dumpvars(0, always_on, switched);
     end
     wait_lock;
+    #1;
     $display("lock = %0t code = %0d ovr = %0d", $time, CODE, OVR);
+    if (CODE !== target[10:0]) begin
+      $display("locked code %0d, not the target %0d", CODE, target);
+      $fatal(1);
+    end
     if (phase == "cal") begin
       $finish;
     end
 
     // SLEEP
-    // The dump starts once EN has passed the synchroniser and the gate is shut.
-    #433 EN = 1'b0;
+    // The dump starts once EN has passed the synchroniser, the gate is shut
+    // and the switched rail is down.
+    #333 EN = 1'b0;
     CAL = 1'b0;
-    #1000;
-    if (LOCK !== 1'b0 || ^CODE === 1'bx) begin
-      $display("asleep with LOCK %b and code %0d", LOCK, CODE);
+    #3000;
+    if (LOCK !== 1'b0 || RAIL_UP !== 1'b0 || CODE !== target[10:0]) begin
+      $display("asleep with LOCK %b, RAIL_UP %b and code %0d", LOCK, RAIL_UP, CODE);
       $fatal(1);
     end
     $dumpfile(vcd);
-    $dumpvars(0, dut);
+    $dumpvars(0, always_on);
     #2000;
     $display("asleep = %0t code = %0d", $time, CODE);
     $finish;

@@ -42,12 +42,35 @@ expect_value route_three_left {route_violations [case flow_route_three_left.txt]
 expect_error route_missing {route_violations [case flow_route_absent.txt]} "missing report*"
 expect_error route_incomplete {route_violations [case flow_route_incomplete.txt]} "*did not complete*"
 expect_error route_garbled {route_violations [case flow_route_garbled.txt]} "unparsed violation count*"
+expect_value route_parts_clean_first \
+    {most_route_violations [case flow_route_clean.txt] [case flow_route_three_left.txt]} 3 0
+expect_value route_parts_clean_last \
+    {most_route_violations [case flow_route_three_left.txt] [case flow_route_clean.txt]} 3 0
+expect_error route_parts_one_incomplete \
+    {most_route_violations [case flow_route_clean.txt] [case flow_route_incomplete.txt]} "*did not complete*"
+expect_error route_parts_none {most_route_violations} "no router log*"
 
 # POWER AND CURRENT
 expect_value power_total {total_power [case flow_power_cal.rpt]} 6.052737e-05 1e-12
 expect_value liberty_volts {liberty_voltage [case flow_liberty_typ.lib]} 1.2 1e-12
 expect_value current_cal \
     {supply_current_ua [case flow_power_cal.rpt] [case flow_liberty_typ.lib]} 50.4395 1e-3
+# 60.52737 uW and 4.854339 uW at 1.2 V, the second a run toward another code
+# with the always-on part's report alone.
+expect_value current_parts_summed \
+    {largest_sum_ua [case flow_liberty_typ.lib] [list [list [case flow_power_cal.rpt] [case flow_power_cal_aon.rpt]]]} \
+    54.4848 1e-3
+expect_value current_larger_run_first \
+    {largest_sum_ua [case flow_liberty_typ.lib] [list [list [case flow_power_cal.rpt] [case flow_power_cal_aon.rpt]] \
+        [list [case flow_power_cal_aon.rpt]]]} 54.4848 1e-3
+expect_value current_larger_run_last \
+    {largest_sum_ua [case flow_liberty_typ.lib] [list [list [case flow_power_cal_aon.rpt]] \
+        [list [case flow_power_cal.rpt] [case flow_power_cal_aon.rpt]]]} 54.4848 1e-3
+expect_error current_part_missing \
+    {largest_sum_ua [case flow_liberty_typ.lib] [list [list [case flow_power_cal.rpt] [case flow_power_absent.rpt]]]} \
+    "missing report*"
+expect_error current_no_run {largest_sum_ua [case flow_liberty_typ.lib] {}} "no power run*"
+expect_error current_empty_run {largest_sum_ua [case flow_liberty_typ.lib] [list {}]} "*has no report*"
 expect_error power_missing {total_power [case flow_power_absent.rpt]} "missing report*"
 expect_error power_no_total {total_power [case flow_power_no_total.rpt]} "no total power*"
 expect_error power_garbled {total_power [case flow_power_garbled.rpt]} "unparsed line*"

@@ -1,0 +1,54 @@
+current_design kunoff_search_core
+
+# CLOCK
+# gclk comes from the always-on part's clock gate.
+set clk_period 100.0
+create_clock -name clk -period $clk_period [get_ports gclk]
+set_clock_uncertainty -setup 0.2 [get_clocks clk]
+set_clock_uncertainty -hold 0.05 [get_clocks clk]
+
+# DERATES
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
+
+# DRIVE AND LOAD
+set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
+set_load 0.010 [all_outputs]
+set_max_fanout 8 [current_design]
+
+# LINES TO AND FROM THE ALWAYS-ON PART
+# A line that crosses between the two parts leaves its source part within 40 %
+# of the period and is seen by the other part at 60 %, so 20 % is left for the
+# wire and the skew between the two clock trees. The always-on part's SDC holds
+# the other side of each budget.
+set leave [expr {0.4 * $clk_period}]
+set arrive [expr {0.6 * $clk_period}]
+
+set from_always_on [get_ports {reset_n held_valid held_code[*]}]
+set_input_delay -clock clk -max $arrive $from_always_on
+set_input_delay -clock clk -min 0.0 $from_always_on
+
+set to_always_on [get_ports {msb[*] mid[*] lsb[*] lock ovr word_write word_valid word_code[*]}]
+set_output_delay -clock clk -max [expr {$clk_period - $leave}] $to_always_on
+set_output_delay -clock clk -min 0.0 $to_always_on
+
+# COMPARATOR
+# The comparator strobes on the falling edge of CLK and its SR latch holds CMP
+# until the next strobe, so CMP is launched by the fall. The 5 ns covers its
+# 1.8 ns at the slow corner with room for its wire.
+set_input_delay -clock clk -clock_fall -max 5.0 [get_ports CMP]
+set_input_delay -clock clk -clock_fall -min 0.3 [get_ports CMP]
+
+# CMP_EN must be steady 5 ns ahead of the strobe on the fall. It passes the
+# always-on part's isolation on the way, so it leaves this part within 20 ns
+# of the rise.
+set_output_delay -clock clk -clock_fall -max [expr {0.5 * $clk_period - 20.0}] [get_ports cmp_en]
+set_output_delay -clock clk -clock_fall -min 0.0 [get_ports cmp_en]
+
+# ASYNCHRONOUS INPUTS
+# CAL passes a two-flop synchroniser. AVG has no synchroniser and is read by
+# the search itself, so it must be steady while EN is high. Each keeps a bound
+# of a tenth of the period to its first flop and no hold check.
+set async_inputs [get_ports {CAL AVG}]
+set_max_delay 10.0 -ignore_clock_latency -from $async_inputs
+set_false_path -hold -from $async_inputs
