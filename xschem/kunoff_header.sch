@@ -27,7 +27,7 @@ C {lab_pin.sym} 340 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 340 30 0 1 {name=l10 lab=gate}
 C {lab_pin.sym} 300 0 0 0 {name=l11 lab=off_n}
 C {lab_pin.sym} 340 0 0 1 {name=l12 lab=VDD}
-T {0.25 pF of header gate in about 1 ns} 260 50 0 0 0.2 0.2 {}
+T {0.4 pF of header gate in about 1.5 ns} 260 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 160 0 0 {name=MDN2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 130 0 1 {name=l13 lab=gate}
 C {lab_pin.sym} 340 190 0 1 {name=l14 lab=VSS}
@@ -35,13 +35,13 @@ C {lab_pin.sym} 300 160 0 0 {name=l15 lab=off_n}
 C {lab_pin.sym} 340 160 0 1 {name=l16 lab=VSS}
 T {} 260 210 0 0 0.2 0.2 {}
 T {HEADER} -60 320 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MH l=0.3u w=100u ng=50 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 440 0 0 {name=MH l=0.3u w=150u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 20 470 0 1 {name=l18 lab=VDD_SW}
 C {lab_pin.sym} -20 440 0 0 {name=l19 lab=gate}
 C {lab_pin.sym} 20 440 0 1 {name=l20 lab=VDD}
-T {L = 0.3 um leaks 0.55 nA/um off at ff, 85 C, an eighth of L = 0.13 um} -60 490 0 0 0.2 0.2 {}
-T {about 50 Ohm on at ss, 1.08 V, -40 C; 55 nA off at ff, 1.32 V, 85 C} -60 510 0 0 0.2 0.2 {}
+T {L = 0.3 um leaks 0.47 nA/um off at ff, 1.32 V, 85 C, an eighth of L = 0.13 um, so 150 um stays at 70 nA} -60 490 0 0 0.2 0.2 {}
+T {31 Ohm on at ss, 1.08 V, -40 C: 1.3 mV at 40 uA, rail up in 3 ns into 10 pF, 0.12 V dip for 4 pC at a clock edge} -60 510 0 0 0.2 0.2 {}
 T {RAIL SENSE} -60 640 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 760 0 0 {name=MSP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 730 0 1 {name=l21 lab=VDD}
