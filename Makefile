@@ -16,10 +16,11 @@ RTL      := sim/kunoff_search_cosim.v rtl/kunoff_search_aon.sv rtl/kunoff_search
 LAYOUT   := $(BUILD)/layout/kunoff_comparator.gds
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all netlists cosim layout picture lint test signoff crossings $(BENCHES) cal-offsets cal-mismatch \
+.PHONY: all netlists cosim layout aon picture lint test signoff crossings $(BENCHES) cal-offsets cal-mismatch \
+        switched-sleep \
         datasheet plots clean
 
-all: netlists cosim layout
+all: netlists cosim layout aon
 
 # NETLISTS
 # xschem wants a writable ~/.xschem, so it gets a home of its own under build/.
@@ -40,6 +41,29 @@ $(COSIM): $(RTL)
 	@test -f $@ || { echo "vlnggen failed, see $(BUILD)/verilator/vlnggen.log"; exit 1; }
 	@grep -A1 'lines,29,0' $(BUILD)/verilator/*_obj_dir/outputs.h | grep -q 'status,17,0' \
 	  || { echo "vlnggen put the output vectors in another order than spice/kunoff.sp expects"; exit 1; }
+
+# ALWAYS-ON PART OF THE SEARCH BLOCK
+# The stock flow routes the always-on part alone, and the cells of its final
+# netlist become the SPICE instances that the sleep bench simulates. The
+# flow's own make gets none of this make's flags.
+AON_NETLIST   := $(BUILD)/aon/orfs/results/ihp-sg13g2/kunoff_search_aon/base/6_final.v
+AON_SPICE     := $(BUILD)/aon/kunoff_search_aon.spice
+AON_SOURCES   := rtl/kunoff_search_aon.sv flow/config.mk flow/kunoff_search_aon.sdc \
+                 flow/make_tracks.tcl flow/fastroute.tcl
+STDCELL_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+FLOW_CORES    ?= 2
+
+aon: $(AON_SPICE)
+
+$(AON_NETLIST): $(AON_SOURCES)
+	rm -rf $(BUILD)/aon && mkdir -p $(BUILD)/aon
+	MAKEFLAGS= make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) KUNOFF_PART=aon \
+	  WORK_HOME=$(abspath $(BUILD)/aon/orfs) NUM_CORES=$(FLOW_CORES) finish > $(BUILD)/aon/orfs.log 2>&1 \
+	  || { tail -n 15 $(BUILD)/aon/orfs.log; exit 1; }
+	@test -f $@ || { echo "the flow left no $@, see $(BUILD)/aon/orfs.log"; exit 1; }
+
+$(AON_SPICE): $(AON_NETLIST) flow/spice_instances.tcl benches/sleep.sp
+	tclsh flow/spice_instances.tcl $(AON_NETLIST) kunoff_search_aon $(STDCELL_SPICE) aon_ vdd_aon 0 $@ benches/sleep.sp
 
 # COMPARATOR LAYOUT
 # Magic draws the cell and writes its GDS, then KLayout adds the rppd EXTBlock
@@ -84,6 +108,25 @@ cal-offsets: all
 	signoff sim $(CONFIG) cal --corner typ --samples 5 --at vos=$(OFFSETS) \
 	  -j $(JOBS) --out $(BUILD)/cal_offsets
 
+# The routed switched part of the search block at transistor level, asleep
+# behind its header at the fast corner (about 6,000 MOS).
+CORE_NETLIST := $(BUILD)/core/orfs/results/ihp-sg13g2/kunoff_search_core/base/6_final.v
+CORE_SPICE   := $(BUILD)/core/kunoff_search_core.spice
+
+$(CORE_NETLIST): rtl/kunoff_search_core.sv flow/config.mk flow/kunoff_search_core.sdc \
+                 flow/make_tracks.tcl flow/fastroute.tcl
+	rm -rf $(BUILD)/core && mkdir -p $(BUILD)/core
+	MAKEFLAGS= make -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) KUNOFF_PART=core \
+	  WORK_HOME=$(abspath $(BUILD)/core/orfs) NUM_CORES=$(FLOW_CORES) finish > $(BUILD)/core/orfs.log 2>&1 \
+	  || { tail -n 15 $(BUILD)/core/orfs.log; exit 1; }
+	@test -f $@ || { echo "the flow left no $@, see $(BUILD)/core/orfs.log"; exit 1; }
+
+$(CORE_SPICE): $(CORE_NETLIST) flow/spice_instances.tcl benches/switched_sleep.sp
+	tclsh flow/spice_instances.tcl $(CORE_NETLIST) kunoff_search_core $(STDCELL_SPICE) core_ vdd_sw 0 $@ benches/switched_sleep.sp
+
+switched-sleep: all $(CORE_SPICE)
+	signoff sim $(CONFIG) switched_sleep --corner fast --samples 0 --out $(BUILD)/switched_sleep
+
 # Cal at +-8 mV with a draw of samples other than the five that CI runs.
 cal-mismatch: all
 	signoff sim $(CONFIG) cal --corner $(MISMATCH_CORNERS) --samples $(MISMATCH_SAMPLES) \
@@ -127,6 +170,7 @@ test: test-flow
 
 test-flow:
 	tclsh tests/test_flow.tcl
+	tclsh tests/test_spice_instances.tcl
 
 # MODEL BENCHES
 # Block runs, then the real-number model, one corner (make sweep CORNER=slow).

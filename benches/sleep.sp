@@ -1,71 +1,142 @@
-kunoff supply current asleep with the clock running
+kunoff supply current asleep with the clock running, the whole IP at transistor level
 .include ../spice/kunoff_core.sp
 .include ../spice/kunoff_dac.sp
-.option method=gear reltol=1e-4
+.include ../spice/kunoff_buffer.sp
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include ../build/aon/kunoff_search_aon.spice
+.option method=gear reltol=1e-4 trtol=10
 
 * SUPPLY
-vsupply vdd 0 {vdd}
+* The always-on part and the header each take VDD through a 0 V source of
+* their own, so that their shares of the supply current can be read. The
+* supply ramps up under reset and the transient starts without an operating
+* point, which fails at the slow corner.
+vsupply vdd 0 pwl(0 0 0.1u {vdd})
+valways_on vdd vdd_aon 0
+vheader vdd vdd_header 0
 
 * CLOCK AND CONTROL
-* The clock keeps running at 10 MHz. EN falls at 1 us and the current is averaged
-* from 3 to 5 us, once the bias and the gate lines have discharged.
+* The clock keeps running at 10 MHz. RST_N rises at 0.15 us and EN at
+* 0.217 us, the code word is written at about 0.75 us, and EN falls at
+* 0.917 us. The current is averaged from 2 to 3.5 us, once the bias and the
+* gate lines have discharged.
 vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
-rclock clock_source clk_pad 50
-ven en_pad 0 pwl(0 {vdd} 1u {vdd} 1.001u 0)
-vcmp_en cmp_en 0 0
+rclock clock_source clk 50
+vreset rst_n 0 pwl(0 0 0.15u 0 0.151u {vdd})
+ven en 0 pwl(0 0 0.217u 0 0.218u {vdd} 0.917u {vdd} 0.918u 0)
+
+* SWITCHED PART
+* The header stands for the switched part. The bench holds its rail up while
+* the header turns on (from 0.30 us, between the first and second gated
+* edges) and at 0 V from 1.15 us, so that asleep the header's off current at
+* full voltage flows from the supply and bounds what the switched part can
+* draw. RAIL_UP comes from the header's own rail sense.
+vrail vdd_sw 0 pwl(0 0 0.30u 0 0.31u {vdd} 0.95u {vdd} 1.15u 0)
+xheader vdd_header 0 header_off vdd_sw rail_up kunoff_header
+
+* While awake the bench drives the switched part's lines: the DAC lines at
+* code 1706, then one write of 1706 with its valid flag, launched 5 ns after
+* the clock rise at 0.65 us. Asleep every line sits at 0 V, as from a rail
+* that is down.
+vawake awake 0 pwl(0 0 0.60u 0 0.601u {vdd} 0.95u {vdd} 0.951u 0)
+vword_write core_word_write 0 pwl(0 0 0.655u 0 0.656u {vdd} 0.755u {vdd} 0.756u 0)
+vword_valid core_word_valid awake 0
+vcode10 core_word_code_10 awake 0
+vcode9 core_word_code_9 awake 0
+vcode8 core_word_code_8 0 0
+vcode7 core_word_code_7 awake 0
+vcode6 core_word_code_6 0 0
+vcode5 core_word_code_5 awake 0
+vcode4 core_word_code_4 0 0
+vcode3 core_word_code_3 awake 0
+vcode2 core_word_code_2 0 0
+vcode1 core_word_code_1 awake 0
+vcode0 core_word_code_0 0 0
+vcore_msb0 core_msb_0 awake 0
+vcore_msb1 core_msb_1 awake 0
+vcore_msb2 core_msb_2 awake 0
+vcore_msb3 core_msb_3 awake 0
+vcore_msb4 core_msb_4 awake 0
+vcore_msb5 core_msb_5 awake 0
+vcore_msb6 core_msb_6 awake 0
+vcore_msb7 core_msb_7 awake 0
+vcore_msb8 core_msb_8 awake 0
+vcore_msb9 core_msb_9 awake 0
+vcore_msb10 core_msb_10 awake 0
+vcore_msb11 core_msb_11 awake 0
+vcore_msb12 core_msb_12 awake 0
+vcore_msb13 core_msb_13 0 0
+vcore_msb14 core_msb_14 0 0
+vcore_mid0 core_mid_0 awake 0
+vcore_mid1 core_mid_1 awake 0
+vcore_mid2 core_mid_2 awake 0
+vcore_mid3 core_mid_3 awake 0
+vcore_mid4 core_mid_4 awake 0
+vcore_mid5 core_mid_5 0 0
+vcore_mid6 core_mid_6 0 0
+vcore_mid7 core_mid_7 0 0
+vcore_mid8 core_mid_8 0 0
+vcore_mid9 core_mid_9 0 0
+vcore_mid10 core_mid_10 0 0
+vcore_mid11 core_mid_11 0 0
+vcore_mid12 core_mid_12 0 0
+vcore_mid13 core_mid_13 0 0
+vcore_mid14 core_mid_14 0 0
+vcore_lsb0 core_lsb_0 0 0
+vcore_lsb1 core_lsb_1 awake 0
+vcore_lsb2 core_lsb_2 0 0
+vcore_cmp_en core_cmp_en 0 0
+vcore_lock core_lock 0 0
+vcore_ovr core_ovr 0 0
+
+* ALWAYS-ON PART
+* The cells of the routed always-on part (build/aon/kunoff_search_aon.spice,
+* written by make all from the flow's final netlist) sit at this level on
+* vdd_aon. Their port nets are the nodes named here.
 
 * INPUT
 vcommon common 0 0.50
 rsource_p common inp 1k
 rsource_n common inn 1k
 
-* HELD CODE 1706, STATIC LINES
-vmsb0 msb0 0 {vdd}
-vmsb1 msb1 0 {vdd}
-vmsb2 msb2 0 {vdd}
-vmsb3 msb3 0 {vdd}
-vmsb4 msb4 0 {vdd}
-vmsb5 msb5 0 {vdd}
-vmsb6 msb6 0 {vdd}
-vmsb7 msb7 0 {vdd}
-vmsb8 msb8 0 {vdd}
-vmsb9 msb9 0 {vdd}
-vmsb10 msb10 0 {vdd}
-vmsb11 msb11 0 {vdd}
-vmsb12 msb12 0 {vdd}
-vmsb13 msb13 0 0
-vmsb14 msb14 0 0
-vmid0 mid0 0 {vdd}
-vmid1 mid1 0 {vdd}
-vmid2 mid2 0 {vdd}
-vmid3 mid3 0 {vdd}
-vmid4 mid4 0 {vdd}
-vmid5 mid5 0 0
-vmid6 mid6 0 0
-vmid7 mid7 0 0
-vmid8 mid8 0 0
-vmid9 mid9 0 0
-vmid10 mid10 0 0
-vmid11 mid11 0 0
-vmid12 mid12 0 0
-vmid13 mid13 0 0
-vmid14 mid14 0 0
-vlsb0 lsb0 0 0
-vlsb1 lsb1 0 {vdd}
-vlsb2 lsb2 0 0
-
 * CHANNEL
-xdut vdd 0 inp inn outp outn clk_pad en_pad msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5
-+ msb4 msb3 msb2 msb1 msb0 mid14 mid13 mid12 mid11 mid10 mid9 mid8 mid7 mid6 mid5 mid4 mid3 mid2
-+ mid1 mid0 lsb2 lsb1 lsb0 cmp_en cmp kunoff_core
+* The DAC lines and CMP_EN come from the always-on part's isolation.
+xdut vdd 0 inp inn outp outn clk en msb_14 msb_13 msb_12 msb_11 msb_10 msb_9 msb_8 msb_7 msb_6
++ msb_5 msb_4 msb_3 msb_2 msb_1 msb_0 mid_14 mid_13 mid_12 mid_11 mid_10 mid_9 mid_8 mid_7 mid_6
++ mid_5 mid_4 mid_3 mid_2 mid_1 mid_0 lsb_2 lsb_1 lsb_0 cmp_en cmp kunoff_core
+xcmp_input cmp cmp_in vdd 0 kunoff_buffer
 cload_p outp 0 1p
 cload_n outn 0 1p
 
 .control
-save i(vsupply)
-tran 1n 5u
-meas tran idd avg i(vsupply) from=3u to=5u
-let idd_ua = abs(idd) * 1e6
-print idd_ua
+save v(vdd) i(vsupply) i(valways_on) i(vheader) v(held_valid) v(held_code_10) v(held_code_9) v(held_code_8)
++ v(held_code_7) v(held_code_6) v(held_code_5) v(held_code_4) v(held_code_3) v(held_code_2)
++ v(held_code_1) v(held_code_0)
+tran 10n 3.5u uic
+meas tran idd avg i(vsupply) from=2u to=3.5u
+meas tran idd_aon avg i(valways_on) from=2u to=3.5u
+meas tran idd_hdr avg i(vheader) from=2u to=3.5u
+
+* HELD CODE
+* The figure is printed only if the latches still hold 1706 with its valid
+* flag, so that a write that failed leaves the row without a figure.
+let half = v(vdd)[length(v(vdd)) - 1] / 2
+let valid = v(held_valid)[length(v(held_valid)) - 1] gt half
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10
+  let level = v(held_code_$bit)
+  let code = code + weight * (level[length(level) - 1] gt half)
+  let weight = weight * 2
+end
+print code valid
+if code eq 1706 and valid eq 1
+  let idd_ua = abs(idd) * 1e6
+  let idd_always_on_ua = abs(idd_aon) * 1e6
+  let idd_header_ua = abs(idd_hdr) * 1e6
+  print idd_ua idd_always_on_ua idd_header_ua
+else
+  echo "asleep the latches hold code $&code with valid $&valid, not 1706 with valid 1"
+end
 .endc
 .end
