@@ -94,6 +94,26 @@ vcore_ovr core_ovr 0 0
 * written by make all from the flow's final netlist) sit at this level on
 * vdd_aon. Their port nets are the nodes named here.
 
+* LOADS
+* The lines into the switched part carry its input buffers and their wire,
+* and LOCK, OVR and CODE the IP's output wire, an estimate of 5 fF each.
+xload_gclk gclk 0 cparasitic C=5f
+xload_reset core_reset_n 0 cparasitic C=5f
+xload_valid held_valid 0 cparasitic C=5f
+xload_code10 held_code_10 0 cparasitic C=5f
+xload_code9 held_code_9 0 cparasitic C=5f
+xload_code8 held_code_8 0 cparasitic C=5f
+xload_code7 held_code_7 0 cparasitic C=5f
+xload_code6 held_code_6 0 cparasitic C=5f
+xload_code5 held_code_5 0 cparasitic C=5f
+xload_code4 held_code_4 0 cparasitic C=5f
+xload_code3 held_code_3 0 cparasitic C=5f
+xload_code2 held_code_2 0 cparasitic C=5f
+xload_code1 held_code_1 0 cparasitic C=5f
+xload_code0 held_code_0 0 cparasitic C=5f
+xload_lock lock 0 cparasitic C=5f
+xload_ovr ovr 0 cparasitic C=5f
+
 * INPUT
 vcommon common 0 0.50
 rsource_p common inp 1k
