@@ -4,7 +4,10 @@ kunoff supply current asleep with the clock running, the whole IP at transistor 
 .include ../spice/kunoff_buffer.sp
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include ../build/aon/kunoff_search_aon.spice
-.option method=gear reltol=1e-4 trtol=10
+* A shunt of 1e12 Ohm on every node keeps the always-on cells' floating and
+* subthreshold nodes solvable through the supply ramp and EN's fall. Its
+* pA a volt adds about 1 nA to the figure, on the high side.
+.option method=gear reltol=1e-4 trtol=10 rshunt=1e12
 
 * SUPPLY
 * The always-on part and the header each take VDD through a 0 V source of
@@ -14,6 +17,24 @@ kunoff supply current asleep with the clock running, the whole IP at transistor 
 vsupply vdd 0 pwl(0 0 0.1u {vdd})
 valways_on vdd vdd_aon 0
 vheader vdd vdd_header 0
+
+* STEP MARKS
+* Breakpoints every nanosecond over the supply ramp and every half nanosecond
+* around EN's fall, where the always-on cells switch together from floating
+* or subthreshold nodes and a long step could stop the run with "timestep too
+* small". The source drives nothing.
+vstep_marks step_marks 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n
++ 0 18n 0 19n 0 20n 0 21n 0 22n 0 23n 0 24n 0 25n 0 26n 0 27n 0 28n 0 29n 0 30n 0 31n 0 32n 0 33n
++ 0 34n 0 35n 0 36n 0 37n 0 38n 0 39n 0 40n 0 41n 0 42n 0 43n 0 44n 0 45n 0 46n 0 47n 0 48n 0 49n
++ 0 50n 0 51n 0 52n 0 53n 0 54n 0 55n 0 56n 0 57n 0 58n 0 59n 0 60n 0 61n 0 62n 0 63n 0 64n 0 65n
++ 0 66n 0 67n 0 68n 0 69n 0 70n 0 71n 0 72n 0 73n 0 74n 0 75n 0 76n 0 77n 0 78n 0 79n 0 80n 0 81n
++ 0 82n 0 83n 0 84n 0 85n 0 86n 0 87n 0 88n 0 89n 0 90n 0 91n 0 92n 0 93n 0 94n 0 95n 0 96n 0 97n
++ 0 98n 0 99n 0 100n 0 101n 0 102n 0 103n 0 104n 0 105n 0 106n 0 107n 0 108n 0 109n 0 110n 0 111n
++ 0 112n 0 113n 0 114n 0 115n 0 116n 0 117n 0 118n 0 119n 0 120n 0 910n 0 910.5n 0 911n 0 911.5n 0
++ 912n 0 912.5n 0 913n 0 913.5n 0 914n 0 914.5n 0 915n 0 915.5n 0 916n 0 916.5n 0 917n 0 917.5n 0
++ 918n 0 918.5n 0 919n 0 919.5n 0 920n 0 920.5n 0 921n 0 921.5n 0 922n 0 922.5n 0 923n 0 923.5n 0
++ 924n 0 924.5n 0 925n 0 925.5n 0 926n 0 926.5n 0 927n 0 927.5n 0 928n 0 928.5n 0 929n 0 929.5n 0
++ 930n 0 1u 0)
 
 * CLOCK AND CONTROL
 * The clock keeps running at 10 MHz. RST_N rises at 0.15 us and EN at
