@@ -159,8 +159,8 @@ plots: all
 	JOBS=$(JOBS) tclsh scripts/plots.tcl
 
 # SEARCH BLOCK FLOW
-# The stock OpenROAD flow on kunoff_search with its slack and power figures,
-# as signoff runs it (needs FLOW_HOME).
+# The stock OpenROAD flow on the search block's two parts with their slack and power
+# figures, as signoff runs it (needs FLOW_HOME).
 .PHONY: flow test-flow
 
 flow:

@@ -36,7 +36,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - With CLK running while asleep, the search block's flops and the CLK receiver draw 15 to 20 uA against 3 uA, which a bench of kunoff_core alone would not show.
      - serious
      - kunoff_ctrl gates its CLK receiver with EN, and every flop of the search block but the first EN synchroniser pair sits behind the kit's clock gate.
-     - ``supply_asleep`` with CLK running at 10 MHz, ``flow_idd_sleep`` (the flow's power analysis of the routed search block on its gate-level sleep activity) and the goal ``idd_asleep_ip_ua``, which holds their sum to 3 uA.
+     - ``supply_asleep`` with CLK running at 10 MHz, at every corner and crossing, from the sleep bench of the whole IP at transistor level: the channel, the search block's routed always-on cells and the header that bounds its switched part.
    * - R6
      - At the comparator's input common mode the PMOS pair carries almost none of its current, so gain and offset planned on both pairs were wrong, and the folded branch moved the output common mode with corner.
      - serious
@@ -106,7 +106,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - The README gave the transistor benches' supply currents as the channel's, but the search block draws nothing in them.
      - minor
      - The flow's power analysis gives the search block's current calibrating (typical Liberty corner) and asleep (fast Liberty corner, CLK at 10 MHz, clock gate closed), each on the switching of a gate-level simulation of that state. Seven flops on the free clock first left the IP at 5.56 uA asleep, so the wake and CAL synchronisers moved behind the clock gate.
-     - ``flow_idd_cal`` and ``flow_idd_sleep``, and the goals ``idd_calibrating_ip_ua`` (at most 260 uA) and ``idd_asleep_ip_ua`` (at most 3 uA) on the sums with the transistor figures.
+     - ``flow_idd_cal`` and the goal ``idd_calibrating_ip_ua`` (at most 260 uA) on the sum with the cal bench's figure. Asleep, ``supply_asleep`` holds the search block at transistor level.
    * - K6
      - The block benches stood ideal sources in for the bias: the comparator bench fed ICMP from an ideal current source and loaded CMP with a plain capacitor, and the stages and dac benches held the DAC and comparator diodes at fixed voltages and injected ideal DAC currents. That hides what the bias does over corners.
      - minor

@@ -2,7 +2,7 @@
 
 kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give about 40 dB (the run under Results gives the figures at each corner and crossing). After EN rises, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. The channel is ready with the offset cancelled within 10 us, where an analog servo would take milliseconds. The search block keeps the code through sleep, so a later wake with CAL low needs no new search and the output is back within 15 mV in under 2 us.
 
-Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -40 to 85 C. The comparator is drawn in Magic (`layout/kunoff_comparator.tcl`), clean in the kit's KLayout DRC and matched in LVS, and every bench of the channel simulates its extracted netlist. The other blocks are schematics. The search block is synthesisable SystemVerilog. It runs in ngspice through d_cosim and Verilator, passes a self-checking bench around a real-number model of the channel and a reset test in Icarus, and goes through the kit's stock OpenROAD flow on sg13g2_stdcell. The datasheet, `doc/datasheet.md`, is written by Tcl scripts from the sign-off runs.
+Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -40 to 85 C. The comparator is drawn in Magic (`layout/kunoff_comparator.tcl`), clean in the kit's KLayout DRC and matched in LVS, and every bench of the channel simulates its extracted netlist. The other blocks are schematics. The search block is synthesisable SystemVerilog. It runs in ngspice through d_cosim and Verilator, passes a self-checking bench around a real-number model of the channel and a reset test in Icarus, and its always-on and switched parts each go through the kit's stock OpenROAD flow on sg13g2_stdcell. The datasheet, `doc/datasheet.md`, is written by Tcl scripts from the sign-off runs.
 
 ![Comparator layout](doc/kunoff_comparator.png)
 
@@ -30,7 +30,7 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 The figures below come from the `.ci/run` of commit 3247588 on a fresh clone (27.1 min on 8 cores, with an empty HOME), which gave the same figures as the run of c65355c before it (26.5 min), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows (model, sweep, ripple) come from the real-number model with parameters from block runs of those same netlists, and `model_agreement` compares it with a transistor calibration. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the routed search block with its extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, the ripple row five at typ, and every other row is nominal. The residual row is the specification's binding residual figure, on the extracted comparator. `signoff/kunoff.toml` ended in SIGNOFF PASS, with its three planted faults caught (bias start-up, DAC reference, rail clamp). Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
 
-The supply rows `supply_calibrating` and `supply_asleep` are those of the transistor benches, which leave out the search block. Its own current comes from the flow's power analysis of the routed block (`flow_idd_cal` and `flow_idd_sleep`), and two goals of the project, `idd_calibrating_ip_ua` and `idd_asleep_ip_ua`, hold the sums to the specification's 260 uA and 3 uA.
+The supply row `supply_calibrating` is the cal bench's, which leaves out the search block. The search block's own current while calibrating comes from the flow's power analysis of its routed parts (`flow_idd_cal`), and the goal `idd_calibrating_ip_ua` holds the sum to the specification's 260 uA. The tables below predate the split of the search block. Since then the sleep bench simulates the whole IP at transistor level, the search block's always-on cells and its header included, so `supply_asleep` holds the search block too, and the Liberty row `flow_idd_sleep` and the goal `idd_asleep_ip_ua` are gone. The sleep bench's figures for the split design are under Search block.
 
 ### The channel, `signoff/kunoff.toml`
 
@@ -109,7 +109,7 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the machine image, Magic and KLayout for the layout, Icarus Verilog and Yosys for the logic benches, and OpenROAD-flow-scripts (`FLOW_HOME`) for the flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, ac, sleep, startup, noise, drift, dac, stages, comparator, model, sweep, ripple, logic, reset, flow), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. `make plots` makes the datasheet's curves from runs of its own, and `make datasheet` writes `doc/datasheet.md` from the last `make signoff` and `make cal-mismatch`. Two long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each) and `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets).
+Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, ac, sleep, startup, noise, drift, dac, stages, comparator, model, sweep, ripple, logic, reset, flow), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. `make aon`, part of `make all`, routes the search block's always-on part alone and writes its cells as SPICE instances for the sleep bench (`build/aon/`). `make plots` makes the datasheet's curves from runs of its own, and `make datasheet` writes `doc/datasheet.md` from the last `make signoff` and `make cal-mismatch`. Three long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each), `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets) and `make switched-sleep` (the routed switched part of the search block at transistor level, asleep behind its header at the fast corner).
 
 ## Operation
 
@@ -196,29 +196,40 @@ Each run uses one ngspice thread. The times below are the wall-clock times of si
 | reset | 3 s | | | 1 |
 | flow | 173 s | | | 1 |
 
-In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min and its three faults 2.8 min, and the comparator's configuration about 3 min. The whole `.ci/run` took 26.5 min at c65355c and 27.1 min at 3247588. The last run, at cca9dd0, whose circuits, logic and benches are those of 3247588, took 35.5 min and gave the same verdicts, with every check some 35 % slower (the channel's spec check 25.2 min against 18.6 min). No other job of ours ran on the machine then, and the cause was not found. The 30 min that CI aims at is therefore not held with margin, and `signoff/pending` lists it.
+The sleep bench of the whole IP took 2.0 to 3.1 min a corner at e2cb82c in `signoff sim`, with three runs at a time. In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min and its three faults 2.8 min, and the comparator's configuration about 3 min. The whole `.ci/run` took 26.5 min at c65355c and 27.1 min at 3247588. The last run, at cca9dd0, whose circuits, logic and benches are those of 3247588, took 35.5 min and gave the same verdicts, with every check some 35 % slower (the channel's spec check 25.2 min against 18.6 min). No other job of ours ran on the machine then, and the cause was not found. The 30 min that CI aims at is therefore not held with margin, and `signoff/pending` lists it.
 
 ## Search block
 
 The logic bench (`benches/kunoff_logic_tb.sv`, run by `benches/logic_bench.tcl`) runs `rtl/kunoff_search.sv` inside the real-number model in Icarus, with the model's parameters from block runs of its own at typ. Each of its 46 cases reports its own pass or failure by name. They cover calibrations from -16 to +16 mV with AVG high and low (the code within a few LSB of the model's ideal code, LOCK within 10 us), offsets of +20 and -20 mV beyond the DAC range (LOCK with OVR at the rail), a 60 ns EN low pulse, EN falls at and before the edge that ends a search, CAL lowered while asleep, raised during a search and raised while locked, RST_N at any time, and a held-code wake. The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds RST_N with every other input unknown or toggling and counts the outputs that are X or Z, on the RTL with the kit's `sg13g2_slgcp_1` and on a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
 
-`flow/flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`, `flow/kunoff_search.sdc`) in its run folder, times the routed block with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and takes the block's current from the power analysis on the switching of a gate-level calibration and of 2 us asleep with CLK at 10 MHz (`flow/kunoff_search_activity.v`). In the run above the worst slack was 0.350 ns (slow) and 0.110 ns (fast), both hold, with no router violation, and the block drew 39.7 uA calibrating (typ Liberty) and 2.34 uA asleep (fast Liberty). The whole IP then draws 156.0 uA calibrating and 2.81 uA asleep (goals `idd_calibrating_ip_ua` and `idd_asleep_ip_ua`). AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
+`flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1508 at +8 mV, 540 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit e2cb82c the worst slack was 0.334 ns (slow) and 0.105 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 53.7 uA calibrating (53.672 and 53.669 uA toward the two codes). The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
+
+The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose switched side the bench holds at 0 V, so that the header's off current at full voltage bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from `signoff sim` of the sleep bench at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, at commit e2cb82c, on the schematic with the extracted comparator. A run takes 2 to 3 min.
+
+| Corner | Whole IP (uA) | Always-on part (uA) | Header (uA) |
+|---|---|---|---|
+| typ | 0.172 | 0.154 | 0.0014 |
+| slow | 0.102 | 0.097 | 0.00004 |
+| fast | 1.626 | 1.060 | 0.088 |
+| worst crossing, ff at 1.08 V and 85 C (passives bcs or wcs) | 1.295 | 0.777 | 0.083 |
+
+The whole switched part (7,480 MOS) ran once outside CI behind its header at the fast corner (`make switched-sleep`). Its rail settles at 5 mV and the header and switched part draw 88.7 nA, against the header's bound of 88.2 nA. `doc/design_notes.md` gives every corner, the header's sizes and this run.
 
 ## Files
 
 | Path | Content |
 |---|---|
-| `xschem/` | leaf cells: bias, stage1, stage2, DAC reference and cells, comparator, clock and enable receivers |
+| `xschem/` | leaf cells: bias, stage1, stage2, DAC reference and cells, comparator, clock and enable receivers, and the header of the search block's switched rail |
 | `layout/` | the comparator's Magic script, the EXTBlock step and the picture script |
 | `spice/` | hand-written levels above them: kunoff_dac, kunoff_core, kunoff (with the search block in d_cosim), and kunoff_buffer, the standard-cell stage at the search block's CMP input |
 | `rtl/kunoff_search.sv` | the search block |
 | `model/` | the real-number model, its calibration bench for Icarus, the block runs that give its parameters (`model_params.tcl`), its three benches (`model_bench.tcl`) and their measures |
-| `flow/` | the search block's OpenROAD flow settings and SDC, the flow bench (`flow.tcl`, timing and power at the Liberty corners), its report readers and the activity bench for its power analysis |
+| `flow/` | the OpenROAD flow settings of the search block's two parts and their SDCs, the flow bench (`flow.tcl`, timing and power at the Liberty corners), its report readers, the activity bench for its power analysis and the converter of a routed netlist into SPICE instances (`spice_instances.tcl`) |
 | `sim/` | the d_cosim wrapper and a behavioural stand-in of the kit's clock gate, for simulation only |
-| `benches/` | ngspice decks, `noisy_input.inc` (the seeded noisy input and its `.noise` sizing shared by cal and wake), and the search block's Icarus benches with their drivers and measures (`logic_bench.tcl`, `reset_bench.tcl`, `icarus.tcl`, `icarus_cells.tcl`, `logic_results.tcl`, `unknown_outputs.tcl`) |
+| `benches/` | ngspice decks (among them `sleep.sp`, the whole IP asleep, and `switched_sleep.sp`, the long run of the switched part), `noisy_input.inc` (the seeded noisy input and its `.noise` sizing shared by cal and wake), and the search block's Icarus benches with their drivers and measures (`logic_bench.tcl`, `reset_bench.tcl`, `icarus.tcl`, `icarus_cells.tcl`, `logic_results.tcl`, `unknown_outputs.tcl`) |
 | `scripts/` | what several views share: the wake and start-up settling measures (`settle.tcl`), the datasheet writer with its text, and the plot script |
 | `doc/datasheet.md` | the datasheet, written by `make datasheet`, with the plots `doc/datasheet_*.png` from `make plots` |
-| `tests/` | known-answer tests of every measure (settling, model, logic results, unknown outputs, flow reports, datasheet) and of the model, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
+| `tests/` | known-answer tests of every measure (settling, model, logic results, unknown outputs, flow reports, datasheet), of the netlist converter and of the model, their inputs under `tests/cases/`, and the planted faults under `tests/faults/` |
 | `signoff/` | the sign-off configurations, the copies of the locked limits and the pending list |
 | `doc/design_review.rst` | faults found in the plan, their fixes and what covers them |
 | `doc/design_notes.md` | design failures met, with cause and fix |
