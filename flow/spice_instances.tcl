@@ -1,8 +1,3 @@
-# Writes the cell instances of a gate-level Verilog netlist as SPICE lines
-# against the kit's transistor netlists. Port nets keep their names, so that a
-# deck connects to them directly, and every other net and instance takes the
-# prefix.
-
 # CELL LIBRARY
 # Pin order of every .subckt in a SPICE library, as a dict of cell to pins.
 proc read_subckt_pins {path} {
@@ -214,8 +209,10 @@ proc read_netlist {path module} {
 }
 
 # SPICE LINES
-# Each cell's pins are taken in its .subckt order and its last two pins are
-# the supplies. A pin left open in the netlist gets a node of its own.
+# Port nets keep their names, so that a deck connects to them directly, and
+# every other net and instance takes the prefix. Each cell's pins are taken in
+# its .subckt order and its last two pins are the supplies. A pin left open in
+# the netlist gets a node of its own.
 proc spice_instances {netlist_path module library_path prefix supply ground} {
   set library [read_subckt_pins $library_path]
   set netlist [read_netlist $netlist_path $module]

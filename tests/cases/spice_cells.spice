@@ -1,4 +1,3 @@
-* Pin orders as in the kit's sg13g2_stdcell.spice
 .subckt sg13g2_inv_1 Y A VDD VSS
 XN0 Y A VSS VSS sg13_lv_nmos w=0.74u l=0.13u ng=1
 .ends
