@@ -223,7 +223,7 @@ Since the search block was split, `flow/flow.tcl` takes its always-on part (`kun
 - In ngspice's control language `>` redirects output, so the code check read nothing. The deck uses `gt`.
 - With reltol 1e-3 or 3e-4 the deck stopped at the write and at EN's fall, in the isolation gates, which all switch at once. It keeps 1e-4.
 - The first deck took 3.4 to 4.8 min a corner, against 3 min, with 1,358 MOS (816 of them in the always-on cells) against the channel's 529. The step was limited to 1 ns, and the 0.7 us awake took a third of the run, since the channel's bias, DAC and comparator start up in it. The step limit is now 10 ns, trtol 10, the sequence 0.1 us shorter, and the window 2 to 3.5 us rather than 3 to 5 us. The current still falls by about 1 % a microsecond after EN's fall, so the earlier window reads a little high. KLU and a 20 ns step gained nothing, and trtol 20 read 2 % low.
-- At the fast corner the always-on part draws 1.06 uA, over the 0.9 uA budgeted for the part and CLK into its clock gate, with one code word where the budget counts four. The whole IP stays at 1.63 uA against 3 uA. With CLK stopped after the write, the same deck at e6b13c4 read 0.76 uA for the part, so CLK into the clock gate takes 0.30 uA, as budgeted, and the part's leakage 0.76 uA against 0.6 uA for four words. Single cells at ff, 1.32 V, 85 C with their inputs low (a deck under `build/leak/`) put about 0.26 uA of it in the 50 AND gates of the isolation (5.3 nA each, nearly all in the output inverter, which sees a high input), 0.21 uA in the 12 latches, 0.08 uA in the 4 flops and some 0.15 uA in the fanout, clock and hold buffers. Three more code words would add about 0.7 uA. An isolation gate without the output inverter (a NAND2 with its inputs low leaks 0.5 nA) would need the isolated lines in the other sense. This is not done, and the RTL is where it would be done.
+- At the fast corner the always-on part draws 1.06 uA, over the 0.9 uA budgeted for the part and CLK into its clock gate, with one code word where the budget counts four. The whole IP stays at 1.63 uA against 3 uA. With CLK held low from 1.5 us, a copy of the deck at e6b13c4 read 0.76 uA for the part, so CLK into the clock gate takes 0.30 uA, as budgeted, and the part's leakage 0.76 uA against 0.6 uA for four words. Single cells at ff, 1.32 V, 85 C with their inputs low (a deck under `build/leak/`) put about 0.26 uA of it in the 50 AND gates of the isolation (5.3 nA each, nearly all in the output inverter, which sees a high input), 0.21 uA in the 12 latches, 0.08 uA in the 4 flops and some 0.15 uA in the fanout, clock and hold buffers. Three more code words would add about 0.7 uA. An isolation gate without the output inverter (a NAND2 with its inputs low leaks 0.5 nA) would need the isolated lines in the other sense. This is not done, and the RTL is where it would be done.
 
 ### Header
 
