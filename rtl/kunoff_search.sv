@@ -1,7 +1,7 @@
 // Offset search of the kunoff channel: an always-on part that holds the code through sleep and a switched part that searches.
 module kunoff_search #(
-  parameter int WAKE_CYCLES = 11,  // clocks for the bias and DAC gate line before the first trial
-  parameter int WAKE_HELD   = 12   // clocks from a held-code wake to LOCK
+  parameter int WAKE_CYCLES = 9,   // clocks for the bias and DAC gate line before the first trial
+  parameter int WAKE_HELD   = 10   // clocks from a held-code wake to LOCK
 ) (
   input  logic        CLK,
   input  logic        RST_N,
@@ -26,20 +26,25 @@ module kunoff_search #(
   logic [14:0] core_msb, core_mid;
   logic [2:0]  core_lsb;
   logic        core_cmp_en, core_lock, core_ovr;
-  logic        core_word_write, core_word_valid;
-  logic [10:0] core_word_code;
-  logic [48:0] core_lines, core_driven;
+  logic        core_code_write, core_flag_write, core_flag;
+  logic [10:0] core_code;
+  logic [35:0] dac_lines, dac_driven;
+  logic [13:0] word_lines, word_driven;
 
   // POWER OF THE SWITCHED PART
   // In simulation every line from the switched part is unknown while its rail
   // is down, as in silicon, so a line that misses the isolation shows as X.
+  // The DAC lines and the code-word lines are kept apart, because the DAC
+  // lines follow the held code and one vector would close a false loop.
 `ifdef SYNTHESIS
-  assign core_lines = core_driven;
+  assign dac_lines  = dac_driven;
+  assign word_lines = word_driven;
 `else
-  assign core_lines = RAIL_UP ? core_driven : 'x;
+  assign dac_lines  = RAIL_UP ? dac_driven : 'x;
+  assign word_lines = RAIL_UP ? word_driven : 'x;
 `endif
-  assign {core_msb, core_mid, core_lsb, core_cmp_en, core_lock, core_ovr,
-          core_word_write, core_word_valid, core_word_code} = core_lines;
+  assign {core_msb, core_mid, core_lsb, core_cmp_en, core_lock, core_ovr} = dac_lines;
+  assign {core_code_write, core_flag_write, core_code, core_flag} = word_lines;
 
   // ALWAYS-ON PART
   kunoff_search_aon always_on (
@@ -56,9 +61,10 @@ module kunoff_search #(
     .core_cmp_en     (core_cmp_en),
     .core_lock       (core_lock),
     .core_ovr        (core_ovr),
-    .core_word_write (core_word_write),
-    .core_word_valid (core_word_valid),
-    .core_word_code  (core_word_code),
+    .core_code_write (core_code_write),
+    .core_flag_write (core_flag_write),
+    .core_code       (core_code),
+    .core_flag       (core_flag),
     .held_valid      (held_valid),
     .held_code       (held_code),
     .MSB             (MSB),
@@ -81,15 +87,16 @@ module kunoff_search #(
     .CMP        (CMP),
     .held_valid (held_valid),
     .held_code  (held_code),
-    .msb        (core_driven[48:34]),
-    .mid        (core_driven[33:19]),
-    .lsb        (core_driven[18:16]),
-    .cmp_en     (core_driven[15]),
-    .lock       (core_driven[14]),
-    .ovr        (core_driven[13]),
-    .word_write (core_driven[12]),
-    .word_valid (core_driven[11]),
-    .word_code  (core_driven[10:0])
+    .msb        (dac_driven[35:21]),
+    .mid        (dac_driven[20:6]),
+    .lsb        (dac_driven[5:3]),
+    .cmp_en     (dac_driven[2]),
+    .lock       (dac_driven[1]),
+    .ovr        (dac_driven[0]),
+    .code_write (word_driven[13]),
+    .flag_write (word_driven[12]),
+    .word_code  (word_driven[11:1]),
+    .flag       (word_driven[0])
   );
 
   assign CODE = held_code;

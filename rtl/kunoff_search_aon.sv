@@ -15,9 +15,10 @@ module kunoff_search_aon (
   input  logic        core_cmp_en,
   input  logic        core_lock,
   input  logic        core_ovr,
-  input  logic        core_word_write,
-  input  logic        core_word_valid,
-  input  logic [10:0] core_word_code,
+  input  logic        core_code_write,
+  input  logic        core_flag_write,
+  input  logic [10:0] core_code,
+  input  logic        core_flag,
 
   // to the switched part and the channel
   output logic        held_valid,
@@ -31,7 +32,8 @@ module kunoff_search_aon (
 );
 
   // CLOCK GATE
-  // The only cell that sees EN unsynchronised. Asleep CLK stops here.
+  // Its GATE is the only pin that EN reaches besides the synchronisers' clear.
+  // Asleep CLK stops here.
   sg13g2_slgcp_1 clock_gate (
     .GCLK (gclk),
     .GATE (EN),
@@ -69,9 +71,9 @@ module kunoff_search_aon (
   // ISOLATION
   // Every line from the switched part passes an AND with rail_sync, so it is
   // low while that rail is down or coming up.
-  logic        word_write;
-  logic        word_valid;
-  logic [10:0] word_code;
+  logic        code_write, flag_write;
+  logic [10:0] code_in;
+  logic        flag_in;
 
   assign MSB        = core_msb & {15{rail_sync}};
   assign MID        = core_mid & {15{rail_sync}};
@@ -79,38 +81,55 @@ module kunoff_search_aon (
   assign CMP_EN     = core_cmp_en & rail_sync;
   assign LOCK       = core_lock & rail_sync;
   assign OVR        = core_ovr & rail_sync;
-  assign word_write = core_word_write & rail_sync;
-  assign word_valid = core_word_valid & rail_sync;
-  assign word_code  = core_word_code & {11{rail_sync}};
+  assign code_write = core_code_write & rail_sync;
+  assign flag_write = core_flag_write & rail_sync;
+  assign code_in    = core_code & {11{rail_sync}};
+  assign flag_in    = core_flag & rail_sync;
 
   // HELD CODE WORD
-  // Twelve kit latches behind one clock gate, which opens only from the
-  // switched part's registered write and rail_sync, never from EN itself. The
-  // latches are transparent in the high half of the write clock and close on
-  // its fall, half a period after the write data were launched. Bit 10 is kept
-  // inverted so that RST_N leaves mid-scale.
-  logic        word_clk;
-  logic [11:0] latch_d, latch_q;
+  // Kit latches, transparent in the high half of their gated clock. The code
+  // and its valid flag each have a clock gate of their own, opened only by the
+  // switched part's registered writes. An EN fall isolates the data lines at
+  // once, and the runt of gclk that it can cause at a CLK rise then spoils at
+  // most the group being written: a code under a low flag, or the flag over an
+  // intact code. With one gate for both, a cut write of the flag could have
+  // left it high over zeroed code bits. Bit 10 is kept inverted so that RST_N
+  // leaves mid-scale.
+  logic        code_clk, flag_clk;
+  logic [10:0] code_d, code_q;
 
-  sg13g2_slgcp_1 word_gate (
-    .GCLK (word_clk),
-    .GATE (word_write),
+  sg13g2_slgcp_1 code_gate (
+    .GCLK (code_clk),
+    .GATE (code_write),
     .CLK  (gclk),
     .SCE  (1'b0)
   );
 
-  assign latch_d = {word_valid, ~word_code[10], word_code[9:0]};
+  sg13g2_slgcp_1 flag_gate (
+    .GCLK (flag_clk),
+    .GATE (flag_write),
+    .CLK  (gclk),
+    .SCE  (1'b0)
+  );
 
-  for (genvar i = 0; i < 12; i++) begin : held
+  assign code_d = {~code_in[10], code_in[9:0]};
+
+  for (genvar i = 0; i < 11; i++) begin : held
     sg13g2_dlhrq_1 bit_latch (
-      .Q       (latch_q[i]),
-      .D       (latch_d[i]),
-      .GATE    (word_clk),
+      .Q       (code_q[i]),
+      .D       (code_d[i]),
+      .GATE    (code_clk),
       .RESET_B (RST_N)
     );
   end
 
-  assign held_valid = latch_q[11];
-  assign held_code  = {~latch_q[10], latch_q[9:0]};
+  sg13g2_dlhrq_1 flag_latch (
+    .Q       (held_valid),
+    .D       (flag_in),
+    .GATE    (flag_clk),
+    .RESET_B (RST_N)
+  );
+
+  assign held_code = {~code_q[10], code_q[9:0]};
 
 endmodule

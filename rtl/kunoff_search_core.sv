@@ -1,7 +1,7 @@
 // Switched part of the search block: SAR, linear steps and a 16-decision mean, restarted from the held code word at every wake.
 module kunoff_search_core #(
-  parameter int WAKE_CYCLES = 11,  // clocks for the bias and DAC gate line before the first trial
-  parameter int WAKE_HELD   = 12   // clocks from a held-code wake to LOCK
+  parameter int WAKE_CYCLES = 9,   // clocks for the bias and DAC gate line before the first trial
+  parameter int WAKE_HELD   = 10   // clocks from a held-code wake to LOCK
 ) (
   input  logic        gclk,
   input  logic        reset_n,     // low while the rail is down or coming up
@@ -16,9 +16,10 @@ module kunoff_search_core #(
   output logic        cmp_en,
   output logic        lock,
   output logic        ovr,
-  output logic        word_write,
-  output logic        word_valid,
-  output logic [10:0] word_code
+  output logic        code_write,  // the code latches take word_code at the next edge
+  output logic        flag_write,  // the valid flag takes flag at the next edge
+  output logic [10:0] word_code,
+  output logic        flag
 );
 
   localparam logic [10:0] MID_SCALE = 11'd1024;
@@ -27,6 +28,10 @@ module kunoff_search_core #(
   typedef enum logic [2:0] {
     START, SETTLE, SAR, LINEAR, AVERAGE, LOCKED, HOLD
   } state_t;
+
+  typedef enum logic [1:0] {
+    CODE_SENT, FLAG_SENT, FLAG_LANDED, WORD_IDLE
+  } word_step_t;
 
   // CAL SYNCHRONISER
   // Reset with the rest of this part, so CAL is sampled afresh at every wake.
@@ -46,56 +51,59 @@ module kunoff_search_core #(
 
   // SEARCH
   state_t      state;
-  logic [10:0] code;
+  word_step_t  word_step;
+  logic [10:0] code, shown;
   logic [3:0]  bit_index;
   logic [4:0]  count;
   logic [1:0]  phase;
   logic [1:0]  reversals;
   logic [14:0] sum;
-  logic [1:0]  word_step;  // 0 code written, 1 LOCK raised, 2 valid written, 3 idle
   logic        lock_q, ovr_q, cmp_en_q;
   logic        first_step, last_up, at_rail;
   logic        cal_pending;  // a CAL rise met while the code word was still being written
 
-  logic        up, beyond_rail, reversed, cal_rise;
+  logic        up, beyond_rail, reversed, cal_rise, held_at_rail;
   logic [10:0] stepped, mean;
 
-  assign up          = CMP;
-  assign beyond_rail = (up && code == TOP) || (!up && code == 11'd0);
-  assign stepped     = beyond_rail ? code : (up ? code + 11'd1 : code - 11'd1);
-  assign reversed    = !first_step && (up != last_up);
-  assign cal_rise    = cal_sync && !cal_last;
-  assign mean        = 11'((sum + 15'(code) + 15'd8) >> 4);
+  assign up           = CMP;
+  assign beyond_rail  = (up && code == TOP) || (!up && code == 11'd0);
+  assign stepped      = beyond_rail ? code : (up ? code + 11'd1 : code - 11'd1);
+  assign reversed     = !first_step && (up != last_up);
+  assign cal_rise     = cal_sync && !cal_last;
+  assign mean         = 11'((sum + 15'(code) + 15'd8) >> 4);
+  assign held_at_rail = held_code == 11'd0 || held_code == TOP;
 
-  // Every write of the code word changes its valid flag or its code, never
-  // both, and writes are at least a clock apart. A write that an EN fall cuts
-  // short can then leave a valid flag over a mixed code only if the flag was
-  // already low.
+  // The code latches are written only while the flag is low: a search first
+  // clears the flag, a lock writes the code, the flag is set at the next clock,
+  // and LOCK rises once the flag's latch has closed, so a code whose LOCK was
+  // seen is always held. The code register stands still for the clock after a
+  // code write, while its latches are open.
   always_ff @(posedge gclk or negedge reset_n) begin
     if (!reset_n) begin
-      state      <= START;
-      code       <= MID_SCALE;
-      bit_index  <= 4'd10;
-      count      <= '0;
-      phase      <= '0;
-      reversals  <= '0;
-      sum        <= '0;
-      word_step  <= 2'd3;
-      lock_q     <= 1'b0;
-      ovr_q      <= 1'b0;
-      cmp_en_q   <= 1'b0;
-      first_step <= 1'b1;
-      last_up    <= 1'b0;
-      at_rail    <= 1'b0;
-      word_write <= 1'b0;
-      word_valid <= 1'b0;
-      word_code  <= MID_SCALE;
+      state       <= START;
+      word_step   <= WORD_IDLE;
+      code        <= MID_SCALE;
+      bit_index   <= 4'd10;
+      count       <= '0;
+      phase       <= '0;
+      reversals   <= '0;
+      sum         <= '0;
+      lock_q      <= 1'b0;
+      ovr_q       <= 1'b0;
+      cmp_en_q    <= 1'b0;
+      first_step  <= 1'b1;
+      last_up     <= 1'b0;
+      at_rail     <= 1'b0;
+      code_write  <= 1'b0;
+      flag_write  <= 1'b0;
+      flag        <= 1'b0;
       cal_pending <= 1'b0;
     end else begin
-      word_write <= 1'b0;
+      code_write <= 1'b0;
+      flag_write <= 1'b0;
 
       case (state)
-        // the held code drives the DAC at the first clock; CAL is known at the third
+        // the held code is taken at the first clock; CAL is known at the third
         START: begin
           count <= count + 5'd1;
           if (count == 5'd0 && held_valid)
@@ -106,9 +114,8 @@ module kunoff_search_core #(
               state      <= SETTLE;
               code       <= MID_SCALE;
               bit_index  <= 4'd10;
-              word_code  <= held_code;
-              word_valid <= 1'b0;
-              word_write <= held_valid;
+              flag       <= 1'b0;
+              flag_write <= held_valid;
             end else begin
               state <= HOLD;
             end
@@ -155,9 +162,8 @@ module kunoff_search_core #(
               state      <= LOCKED;
               ovr_q      <= 1'b1;
               cmp_en_q   <= 1'b0;
-              word_step  <= 2'd0;
-              word_code  <= code;
-              word_write <= 1'b1;
+              word_step  <= CODE_SENT;
+              code_write <= 1'b1;
             end else if (reversed && AVG) begin
               state    <= AVERAGE;
               code     <= stepped;
@@ -167,9 +173,8 @@ module kunoff_search_core #(
             end else if (reversed && reversals == 2'd3) begin
               state      <= LOCKED;
               cmp_en_q   <= 1'b0;
-              word_step  <= 2'd0;
-              word_code  <= code;
-              word_write <= 1'b1;
+              word_step  <= CODE_SENT;
+              code_write <= 1'b1;
             end else begin
               code      <= stepped;
               reversals <= reversals + 2'(reversed);
@@ -188,47 +193,50 @@ module kunoff_search_core #(
             code       <= code;
             ovr_q      <= 1'b1;
             cmp_en_q   <= 1'b0;
-            word_step  <= 2'd0;
-            word_code  <= code;
-            word_write <= 1'b1;
+            word_step  <= CODE_SENT;
+            code_write <= 1'b1;
           end else if (count == 5'd15) begin
             state      <= LOCKED;
             code       <= mean;
             cmp_en_q   <= 1'b0;
-            word_step  <= 2'd0;
-            word_code  <= mean;
-            word_write <= 1'b1;
+            word_step  <= CODE_SENT;
+            code_write <= 1'b1;
           end
         end
 
-        // The code is written with the flag low, LOCK rises as it lands, and
-        // the flag is set two clocks later. A search that EN cuts before that
-        // write is run again at the next wake.
+        // A search that EN cuts before the flag has landed is run again at the
+        // next wake. A CAL rise waits for LOCK, so that writes stay a clock apart.
         LOCKED: begin
-          if (word_step != 2'd3)
-            word_step <= word_step + 2'd1;
-          if (word_step == 2'd0)
-            lock_q <= 1'b1;
-          if (word_step == 2'd1) begin
-            word_valid <= 1'b1;
-            word_write <= 1'b1;
-          end
-          if (cal_rise && word_step != 2'd3)
+          case (word_step)
+            CODE_SENT: begin
+              flag       <= 1'b1;
+              flag_write <= 1'b1;
+              word_step  <= FLAG_SENT;
+            end
+            FLAG_SENT: word_step <= FLAG_LANDED;
+            FLAG_LANDED: begin
+              lock_q    <= 1'b1;
+              word_step <= WORD_IDLE;
+            end
+            default: ;
+          endcase
+          if (cal_rise && word_step != WORD_IDLE)
             cal_pending <= 1'b1;
-          if ((cal_rise || cal_pending) && word_step == 2'd3) begin
+          if ((cal_rise || cal_pending) && word_step == WORD_IDLE) begin
             cal_pending <= 1'b0;
-            state      <= SETTLE;
-            count      <= '0;
-            code       <= MID_SCALE;
-            bit_index  <= 4'd10;
-            lock_q     <= 1'b0;
-            ovr_q      <= 1'b0;
-            word_code  <= held_code;
-            word_valid <= 1'b0;
-            word_write <= 1'b1;
+            state       <= SETTLE;
+            count       <= '0;
+            code        <= MID_SCALE;
+            bit_index   <= 4'd10;
+            lock_q      <= 1'b0;
+            ovr_q       <= 1'b0;
+            flag        <= 1'b0;
+            flag_write  <= 1'b1;
           end
         end
 
+        // OVR is not held through sleep, so a held wake raises it when the held
+        // code sits at a rail.
         HOLD: begin
           count <= count + 5'd1;
           if (cal_rise) begin
@@ -236,12 +244,12 @@ module kunoff_search_core #(
             count      <= '0;
             code       <= MID_SCALE;
             bit_index  <= 4'd10;
-            word_code  <= held_code;
-            word_valid <= 1'b0;
-            word_write <= 1'b1;
+            flag       <= 1'b0;
+            flag_write <= 1'b1;
           end else if (count == 5'(WAKE_HELD - 1)) begin
             state  <= LOCKED;
             lock_q <= 1'b1;
+            ovr_q  <= held_at_rail;
           end
         end
 
@@ -251,17 +259,21 @@ module kunoff_search_core #(
   end
 
   // OUTPUTS
-  assign lock   = lock_q;
-  assign ovr    = ovr_q & lock_q;
-  assign cmp_en = cmp_en_q;
+  // Out of reset the DAC shows the held code at once, a clock before the code
+  // register has taken it.
+  assign lock      = lock_q;
+  assign ovr       = ovr_q & lock_q;
+  assign cmp_en    = cmp_en_q;
+  assign word_code = code;
+  assign shown     = (state == START && held_valid) ? held_code : code;
 
   always_comb begin
     for (int i = 0; i < 15; i++) begin
-      msb[i] = (code[10:7] > 4'(i));
-      mid[i] = (code[6:3] > 4'(i));
+      msb[i] = (shown[10:7] > 4'(i));
+      mid[i] = (shown[6:3] > 4'(i));
     end
   end
 
-  assign lsb = code[2:0];
+  assign lsb = shown[2:0];
 
 endmodule
