@@ -49,13 +49,14 @@ proc icarus_cell_models {folder} {
     return [list [dict get $kit udp] $target]
 }
 
-# Gate-level netlist of kunoff_search on sg13g2_stdcell at the typical Liberty corner
+# Gate-level netlist of kunoff_search on sg13g2_stdcell at the typical Liberty
+# corner. SYNTHESIS keeps the simulation model of the switched rail out.
 proc synthesise {rtl folder} {
     set liberty [dict get [kit_cells] liberty]
     set netlist [file join $folder kunoff_search_netlist.v]
     set script [join [list \
         "read_liberty -lib $liberty" \
-        "read_slang $rtl --top kunoff_search" \
+        "read_slang -D SYNTHESIS [join $rtl { }] --top kunoff_search" \
         "hierarchy -check -top kunoff_search" \
         "synth -top kunoff_search -flatten" \
         "dfflibmap -liberty $liberty" \

@@ -4,10 +4,10 @@ module kunoff_reset_tb;
 
   localparam real PERIOD = 100.0;
 
-  logic        CLK, RST_N, EN, CAL, AVG, CMP;
+  logic        CLK, RST_N, EN, CAL, AVG, CMP, RAIL_UP;
   logic [14:0] MSB, MID;
   logic [2:0]  LSB;
-  logic        CMP_EN, LOCK, OVR;
+  logic        CMP_EN, LOCK, OVR, HEADER_OFF;
   logic [10:0] CODE;
 
   kunoff_search dut (.*);
@@ -49,13 +49,31 @@ module kunoff_reset_tb;
     #5.5;
     forever begin
       if (tracing)
-        $fdisplay(trace, "sample %0t %b %b %b %b %b %b %b", $time, MSB, MID, LSB, CMP_EN, LOCK, OVR, CODE);
+        $fdisplay(trace, "sample %0t %b %b %b %b %b %b %b %b", $time, MSB, MID, LSB, CMP_EN, LOCK, OVR, CODE, HEADER_OFF);
       #10;
     end
   end
 
+  // SWITCHED RAIL
+  // Once the inputs are known, RAIL_UP follows HEADER_OFF, 40 ns after its fall
+  // and 2 us after its rise, on the whole-nanosecond grid of the other inputs.
+  logic rail_follows = 1'b0;
+  real  header_since = 0.0;
+
+  always @(HEADER_OFF) header_since = $realtime;
+
+  always begin
+    #1;
+    if (rail_follows) begin
+      if (HEADER_OFF === 1'b0 && $realtime - header_since >= 40.0)
+        RAIL_UP = 1'b1;
+      else if (HEADER_OFF !== 1'b0 && $realtime - header_since >= 2000.0)
+        RAIL_UP = 1'b0;
+    end
+  end
+
   // INPUT STIMULUS
-  // Random levels on EN, CAL, AVG and CMP, each held a random number of nanoseconds.
+  // Random levels on EN, CAL, AVG, CMP and RAIL_UP, each held a random number of nanoseconds.
   task automatic toggle_inputs(input integer span, input bit allow_unknown);
     integer elapsed, hold, pick;
     elapsed = 0;
@@ -63,11 +81,12 @@ module kunoff_reset_tb;
       hold = draw_between(1, 40);
       #(hold);
       elapsed += hold;
-      pick = draw_between(0, 3);
+      pick = draw_between(0, 4);
       case (pick)
-        0: EN  = allow_unknown ? draw_xz01() : draw_01();
-        1: CAL = allow_unknown ? draw_xz01() : draw_01();
-        2: AVG = allow_unknown ? draw_xz01() : draw_01();
+        0: EN      = allow_unknown ? draw_xz01() : draw_01();
+        1: CAL     = allow_unknown ? draw_xz01() : draw_01();
+        2: AVG     = allow_unknown ? draw_xz01() : draw_01();
+        3: RAIL_UP = allow_unknown ? draw_xz01() : draw_01();
         default: CMP = allow_unknown ? draw_xz01() : draw_01();
       endcase
     end
@@ -92,9 +111,9 @@ module kunoff_reset_tb;
     if (trace == 0) begin
       $fatal(1, "cannot write %s", trace_file);
     end
-    $fdisplay(trace, "outputs MSB:15 MID:15 LSB:3 CMP_EN:1 LOCK:1 OVR:1 CODE:11");
+    $fdisplay(trace, "outputs MSB:15 MID:15 LSB:3 CMP_EN:1 LOCK:1 OVR:1 CODE:11 HEADER_OFF:1");
 
-    {RST_N, EN, CAL, AVG, CMP} = 'x;
+    {RST_N, EN, CAL, AVG, CMP, RAIL_UP} = 'x;
 
     // RESET WITH EVERY OTHER INPUT UNKNOWN
     #10 RST_N = 1'b0;
@@ -108,7 +127,8 @@ module kunoff_reset_tb;
 
     // RELEASE WITH KNOWN TOGGLING INPUTS
     // EN is held for microseconds at a time, so most searches run to their end.
-    {EN, CAL, AVG} = 3'b001;
+    {EN, CAL, AVG, RAIL_UP} = 4'b0010;
+    rail_follows = 1'b1;
     deciding = 1'b1;
     #7 RST_N = 1'b1;
     repeat (30) begin

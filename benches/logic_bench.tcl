@@ -5,7 +5,7 @@ source [file join $here icarus.tcl]
 source [file join $here logic_results.tcl]
 
 set root   [file dirname $here]
-set rtl    [file join $root rtl kunoff_search.sv]
+set rtl    [lmap name {kunoff_search_aon kunoff_search_core kunoff_search} {file join $root rtl $name.sv}]
 set model  [file join $root model kunoff_model.sv]
 set bench  [file join $root benches kunoff_logic_tb.sv]
 set params_script [file join $root model model_params.tcl]
@@ -13,7 +13,7 @@ set noise_seed 1
 
 if {[catch {
     set folder [run_folder]
-    foreach path [list $rtl $model $bench $params_script] {
+    foreach path [concat $rtl [list $model $bench $params_script]] {
         if {![file readable $path]} {
             error "no $path"
         }
@@ -34,7 +34,7 @@ if {[catch {
     # Every case runs without noise, then the calibrations again with the
     # model's seeded noise.
     set models [icarus_cell_models $folder]
-    set binary [icarus_compile $folder logic [concat $models [list $rtl $model $bench]]]
+    set binary [icarus_compile $folder logic [concat $models $rtl [list $model $bench]]]
     set common [list +params=$params +vdd=$env(SIGNOFF_VDD)]
 
     set quiet [file join $folder logic_quiet.results]

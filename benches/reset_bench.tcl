@@ -5,13 +5,16 @@ source [file join $here icarus.tcl]
 source [file join $here unknown_outputs.tcl]
 
 set root [file dirname $here]
-set rtl [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root rtl kunoff_search.sv]}]]
+set rtl [lmap name {kunoff_search_aon kunoff_search_core kunoff_search} {file join $root rtl $name.sv}]
+if {[llength $argv] > 0} {
+    set rtl [lmap path $argv {file normalize $path}]
+}
 set bench [file join $root benches kunoff_reset_tb.sv]
 
 # The count is taken from the first fall of RST_N on, over output bits.
 if {[catch {
     set folder [run_folder]
-    foreach path [list $rtl $bench] {
+    foreach path [concat $rtl [list $bench]] {
         if {![file readable $path]} {
             error "no $path"
         }
@@ -20,10 +23,10 @@ if {[catch {
     set netlist [synthesise $rtl $folder]
 
     set results {}
-    foreach {view design} [list rtl $rtl gates $netlist] {
+    foreach {view design} [list rtl $rtl gates [list $netlist]] {
         set trace [file join $folder reset_$view.trace]
         file delete $trace
-        set binary [icarus_compile $folder reset_$view [concat $models [list $design $bench]]]
+        set binary [icarus_compile $folder reset_$view [concat $models $design [list $bench]]]
         icarus_run $folder reset_$view $binary [list +trace=$trace]
         lappend results $view [unknown_outputs $trace]
     }

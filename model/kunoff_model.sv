@@ -134,17 +134,18 @@ module kunoff_model (
   // SWITCHED RAIL
   // The header cell brings the search block's switched rail up within a clock
   // of HEADER_OFF's fall. Asleep the rail decays for microseconds before its
-  // sense drops.
-  localparam real RAIL_RISE = 40.0;    // ns
-  localparam real RAIL_FALL = 2000.0;  // ns
+  // sense drops, or not at all where the cells leak little. A bench may set
+  // either time between its cases.
+  real rail_rise_ns = 40.0;
+  real rail_fall_ns = 2000.0;
   real header_since = 0.0;
 
   always @(header_off) header_since = $realtime;
 
   always #1 begin
-    if (header_off === 1'b0 && $realtime - header_since >= RAIL_RISE)
+    if (header_off === 1'b0 && $realtime - header_since >= rail_rise_ns)
       rail_up = 1'b1;
-    else if (header_off !== 1'b0 && $realtime - header_since >= RAIL_FALL)
+    else if (header_off !== 1'b0 && $realtime - header_since >= rail_fall_ns)
       rail_up = 1'b0;
   end
 
