@@ -11,13 +11,15 @@ xcmp_input cmp cmp_in VDD VSS kunoff_buffer
 
 * SWITCHED RAIL OF THE SEARCH BLOCK
 * The header feeds the switched part's cells. Their rail capacitance is an
-* estimate, and the rhigh bleed discharges it asleep at about the rate that
-* their leakage does at the fast corner, so that every wake raises the rail
-* from low and a header that fails to turn on fails the wake. Their supply
-* current is the flow's power figure, not drawn here.
+* estimate. The always-off NMOS stands in for their leakage, which is what
+* discharges the rail asleep: 4.45 uA at ff, 1.32 V, 85 C and 0.075 uA at
+* typ, against 4.56 uA and 0.079 uA for the routed cells. The rail therefore
+* falls within a short sleep at the fast corner only, and stays up through it
+* at typ and slow, as in silicon. The rest of their supply current is the
+* flow's power figure, not drawn here.
 xheader VDD VSS header_off vdd_switched rail_up kunoff_header
 xwire_switched vdd_switched VSS cparasitic C=10p
-xbleed_switched vdd_switched VSS VSS rhigh w=0.5u l=110u m=1 b=0
+xleak_switched vdd_switched VSS VSS VSS sg13_lv_nmos w=1200u l=0.13u ng=120
 
 * SEARCH BLOCK
 * The search runs in Verilator through d_cosim. Its CLK comes from the pad and not
