@@ -113,9 +113,9 @@ Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (
 
 ## Operation
 
-EN starts the bias, the stages, the DAC and the comparator. A search starts at EN's rise when CAL is high or when no code has been locked since reset, and at CAL's rise while EN is high. After WAKE_CYCLES clocks for the bias and the DAC gate line, the SAR decides bits 10 to 0 at three clocks a bit, then single-LSB steps at two clocks a step run until the decision reverses. With AVG high, 16 further single-LSB decisions follow, one a clock, and their rounded mean is locked. LOCK then rises. A code that runs into 0 or 2047 locks there with OVR.
+EN starts the bias, the stages, the DAC and the comparator, and opens the search block's clock gate. A search starts at EN's rise when CAL is high or when no code is held, and at CAL's rise while EN is high. The search block first turns on the header of its switched part and releases that part from reset once the header cell senses the rail up, at the fourth clock after EN. Three clocks of start and WAKE_CYCLES clocks for the bias and the DAC gate line follow, so the first SAR trial comes 16 clocks after EN. The SAR decides bits 10 to 0 at three clocks a bit, then single-LSB steps at two clocks a step run until the decision reverses. With AVG high, 16 further single-LSB decisions follow, one a clock, and their rounded mean is locked. The code is written into the held word, its valid flag a clock later, and LOCK rises once the flag is stored, three clocks after the lock. A code that runs into 0 or 2047 locks there with OVR.
 
-EN low turns off the analog blocks and the clock receiver and clears the EN synchroniser at once, so LOCK falls and a search in progress is aborted. The code is held, and counts as locked only if EN stayed high for a whole clock after the edge that locked it, so a search that EN cut at its end is run again at the next wake. Asleep, only the first EN synchroniser pair runs on the free clock, and every other flop sits behind the kit's clock gate. At the next EN rise with CAL low and a locked code, the held code drives the DAC at once and LOCK rises WAKE_HELD clocks later. LOCK rises about 1.65 us after EN, because the EN synchronisers and the clock gate add five clocks to WAKE_HELD's 12, and the wake bench holds it within 2 us of EN and at least 0.5 us after the output has settled (rows `wake_relock` and `wake_lock_lead`).
+EN low turns off the analog blocks and the clock receiver, stops the search block's clock and clears its synchronisers at once. LOCK falls, the header turns the switched part off, and every line from it is isolated. A search in progress is lost and runs again at the next wake, while a code whose LOCK has risen is always held. Asleep no flop is clocked, and CLK reaches only the clock gate. At the next EN rise with CAL low and a held code, the held code drives the DAC as soon as the switched part leaves reset, and LOCK rises WAKE_HELD clocks after the start, 17 clocks or about 1.65 us after EN. OVR rises with it when the held code is 0 or 2047. The wake bench holds LOCK within 2 us of EN and at least 0.5 us after the output has settled (rows `wake_relock` and `wake_lock_lead`).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -127,18 +127,18 @@ EN low turns off the analog blocks and the clock receiver and clears the EN sync
 | EN | input | enable, asynchronous |
 | CAL | input | forces a search at EN's rise, or starts one on its own rise |
 | AVG | input | locks the mean of 16 decisions (high in every bench) |
-| LOCK | output | a code is locked and the output has settled |
+| LOCK | output | a code is locked and held, and the output has settled |
 | OVR | output | the code is at a rail |
-| CODE[10:0] | output | the locked code |
+| CODE[10:0] | output | the held code, valid while LOCK is high |
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| WAKE_CYCLES | 11 | clocks from the synchronised EN to the first SAR trial |
-| WAKE_HELD | 12 | clocks from a held-code wake to LOCK |
+| WAKE_CYCLES | 9 | clocks from the switched part's decision to search to the first SAR trial |
+| WAKE_HELD | 10 | clocks from the switched part's decision to hold to LOCK |
 
 ## Model
 
-`model/kunoff_model.sv` is a real-number model of the channel around the same `rtl/kunoff_search.sv`, for Icarus (`iverilog -g2012`). The chain's differential output settles, stage by stage, toward
+`model/kunoff_model.sv` is a real-number model of the channel around the same search block RTL, for Icarus (`iverilog -g2012`). The chain's differential output settles, stage by stage, toward
 
 VOUT = A2 · lim2(A1 · lim1(VIN + vn - vos_chain - ks (VDD - vdd) - Idac(code) / gm1))
 
@@ -200,7 +200,25 @@ In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min a
 
 ## Search block
 
-The logic bench (`benches/kunoff_logic_tb.sv`, run by `benches/logic_bench.tcl`) runs `rtl/kunoff_search.sv` inside the real-number model in Icarus, with the model's parameters from block runs of its own at typ. Each of its 46 cases reports its own pass or failure by name. They cover calibrations from -16 to +16 mV with AVG high and low (the code within a few LSB of the model's ideal code, LOCK within 10 us), offsets of +20 and -20 mV beyond the DAC range (LOCK with OVR at the rail), a 60 ns EN low pulse, EN falls at and before the edge that ends a search, CAL lowered while asleep, raised during a search and raised while locked, RST_N at any time, and a held-code wake. The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds RST_N with every other input unknown or toggling and counts the outputs that are X or Z, on the RTL with the kit's `sg13g2_slgcp_1` and on a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
+The search block is split in two, joined by `rtl/kunoff_search.sv`. The switched part sits on a rail that the header cell (`xschem/kunoff_header.sch`) switches off asleep, when only the always-on part and the header's off current draw.
+
+| Part | File | Supply | Content |
+|---|---|---|---|
+| always-on | `rtl/kunoff_search_aon.sv` | VDD | the clock gate on EN, the EN and rail synchronisers, HEADER_OFF, the isolation of every line from the switched part, the held word |
+| switched | `rtl/kunoff_search_core.sv` | the header's rail | the CAL synchroniser, the search, the held-wake count and the writes of the held word |
+
+EN reaches only the GATE of the kit's clock gate and the clear of the four synchroniser flops. The EN pair turns the header on at the second gated clock, and the rail pair takes RAIL_UP from the header cell's rail sense and releases the switched part at the fourth. Every line from the switched part is ANDed with the rail pair's output, so it is low while the rail is down or coming up. In simulation the top drives every such line to X while RAIL_UP is low, so a line that misses the isolation shows as X in the Icarus benches. The switched part starts again at every wake and takes the held code at its first clock.
+
+| Held word | Cells | Clock gate | Written |
+|---|---|---|---|
+| CODE[10:0] | 11 `sg13g2_dlhrq_1`, bit 10 stored inverted so that RST_N leaves 1024 | `code_gate` | at a lock, while the flag is low |
+| valid flag | 1 `sg13g2_dlhrq_1` | `flag_gate` | cleared when a search starts over a held code, set a clock after the code is written |
+
+Each clock gate opens from a registered write of the switched part, and its latches are transparent in the high half of the gated clock. An EN fall isolates the data lines at once and can leave a runt of the gated clock at a CLK rise. A write that it cuts therefore spoils only the group being written, a code under a low flag or the flag over an intact code, and a held code is never lost or mixed.
+
+The logic bench (`benches/kunoff_logic_tb.sv`, run by `benches/logic_bench.tcl`) runs the three RTL files inside the real-number model in Icarus, with the kit's cell models and the model's parameters from block runs of its own at typ. Each of its 123 cases reports its own pass or failure by name. They cover calibrations from -16 to +16 mV with AVG high and low (the code within a few LSB of the model's ideal code, LOCK within 10 us), offsets of +20 and -20 mV beyond the DAC range (LOCK with OVR at the rail, and again after a held wake), a 60 ns EN low pulse, CAL lowered while asleep, raised during a search and raised while locked, RST_N at any time, and held-code wakes. EN falls and rises at 0, 1, 25, 49, 50, 51, 75 and 99 ns after a CLK rise during a search, around each write of the held word at its end, while locked, during a held wake and as a search clears the flag, and each case checks that the held code comes back unchanged or that a new search runs when the lock had not completed. Further cases take RAIL_UP 150 ns to 1.5 us late, let it fall before it has risen, keep it up through sleep or drop it soon after the header turns off. Over the whole run the bench counts X or Z on the outputs, the header line and the pins of the held word's latches, releases of the switched part with its rail down, and rises of the gated clock asleep. The model's rail times (`rail_rise_ns`, `rail_fall_ns`) are set by the bench for those cases.
+
+The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds RST_N with every other input unknown or toggling, RAIL_UP included, then lets RAIL_UP follow HEADER_OFF, and counts the outputs that are X or Z. It runs the RTL with the kit's `sg13g2_slgcp_1` and `sg13g2_dlhrq_1`, and a netlist that Yosys (`read_slang` with SYNTHESIS defined, so the X model stays out) maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
 
 `flow/flow.tcl` runs the kit's stock OpenROAD flow (`flow/config.mk`, `flow/kunoff_search.sdc`) in its run folder, times the routed block with its extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and takes the block's current from the power analysis on the switching of a gate-level calibration and of 2 us asleep with CLK at 10 MHz (`flow/kunoff_search_activity.v`). In the run above the worst slack was 0.350 ns (slow) and 0.110 ns (fast), both hold, with no router violation, and the block drew 39.7 uA calibrating (typ Liberty) and 2.34 uA asleep (fast Liberty). The whole IP then draws 156.0 uA calibrating and 2.81 uA asleep (goals `idd_calibrating_ip_ua` and `idd_asleep_ip_ua`). AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
 
@@ -211,10 +229,10 @@ The logic bench (`benches/kunoff_logic_tb.sv`, run by `benches/logic_bench.tcl`)
 | `xschem/` | leaf cells: bias, stage1, stage2, DAC reference and cells, comparator, clock and enable receivers |
 | `layout/` | the comparator's Magic script, the EXTBlock step and the picture script |
 | `spice/` | hand-written levels above them: kunoff_dac, kunoff_core, kunoff (with the search block in d_cosim), and kunoff_buffer, the standard-cell stage at the search block's CMP input |
-| `rtl/kunoff_search.sv` | the search block |
+| `rtl/` | the search block: its top (`kunoff_search.sv`), always-on part (`kunoff_search_aon.sv`) and switched part (`kunoff_search_core.sv`) |
 | `model/` | the real-number model, its calibration bench for Icarus, the block runs that give its parameters (`model_params.tcl`), its three benches (`model_bench.tcl`) and their measures |
 | `flow/` | the search block's OpenROAD flow settings and SDC, the flow bench (`flow.tcl`, timing and power at the Liberty corners), its report readers and the activity bench for its power analysis |
-| `sim/` | the d_cosim wrapper and a behavioural stand-in of the kit's clock gate, for simulation only |
+| `sim/` | the d_cosim wrapper and behavioural stand-ins of the kit's clock gate and latch, for simulation only |
 | `benches/` | ngspice decks, `noisy_input.inc` (the seeded noisy input and its `.noise` sizing shared by cal and wake), and the search block's Icarus benches with their drivers and measures (`logic_bench.tcl`, `reset_bench.tcl`, `icarus.tcl`, `icarus_cells.tcl`, `logic_results.tcl`, `unknown_outputs.tcl`) |
 | `scripts/` | what several views share: the wake and start-up settling measures (`settle.tcl`), the datasheet writer with its text, and the plot script |
 | `doc/datasheet.md` | the datasheet, written by `make datasheet`, with the plots `doc/datasheet_*.png` from `make plots` |
