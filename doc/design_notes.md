@@ -190,6 +190,33 @@ The figures here come from `signoff sim signoff/kunoff.toml logic --corner typ` 
 - OVR is the AND of ovr_q with LOCK, so it rises in the same time step as LOCK but after it. The bench read OVR at LOCK's rise and found it low. It now reads the outputs 1 ns after LOCK.
 - The first EN fall check compared the stored code with the codes of a reference run. The model stops the chain as soon as EN falls, so the decisions of the last two clocks differ from the reference and a correct block failed. The check now counts code changes that do not fall on a CLK rise.
 
+## Search block asleep
+
+The search block is split into an always-on part, which keeps the held code in kit latches, and a switched part behind a header. Channel figures here are from `signoff sim signoff/kunoff.toml cal|wake --corner C --samples 0` on the schematics with the extracted comparator, at commit 8b44bf3 unless a line says otherwise, named by their folder under `build/`. Logic figures are from the logic and reset benches at the same commit, or from Icarus runs of the logic testbench by hand on the parameter file of such a run.
+
+- At 3835906 the reset and logic benches read only `rtl/kunoff_search.sv`, so Yosys stopped with "Design elaboration failed" and the reset row gave no figure (`reset_main`). Both benches now read the three RTL files, and synthesis defines SYNTHESIS so that the simulation model of the switched rail stays out.
+- The held word had its 12 latches behind one clock gate, and each write rewrote the field that it did not change. An EN fall drives every isolated data line low at once, and at a CLK rise it can leave a runt of the gated clock. A cut write of the flag, setting or clearing it, could then leave the flag high over code bits that had taken zeros. A zero-delay simulation moves all the lines in one step, so no run showed it, and it was found by reading. The code and the flag now have a clock gate each, so a cut write spoils only the group written: a code under a low flag, or the flag over an intact code. The cases `fall_clearing_*` check that CODE stays unchanged when EN cuts the clearing of the flag. The second gate adds about 18 nA at ff, 1.32 V, 85 C.
+- With LOCK rising as the code landed and the flag written a clock later, the held-code wakes of the logic bench searched again and locked after 70 clocks instead of 17 (`held_wake`, `cal_low_asleep` and every other case that sleeps just after a lock, Icarus by hand). The bench lowers EN 37 ns after the rise that follows LOCK, inside the high half in which the flag's latch is open, and the isolation cleared the flag. LOCK now rises at the clock after the flag's latch has closed, three clocks after the lock, so a code whose LOCK was seen is always held.
+- Cal at typ, +8 mV, locked in 8.15 us at 3835906 against 7.05 us before the split (`cal_main_typ`). The switched part leaves reset four clocks after EN and spends three in its start, so the SAR began two clocks later and met other noise. WAKE_CYCLES is now 9, so the first SAR trial comes 16 clocks after EN as before. The nominal runs lock the same codes with the same residuals as before the split, and LOCK comes 0.3 us later for the three clocks above.
+- idd_ua read 120.1 uA at 3835906 against 116.3 uA before the split, because the rhigh bleed on the switched rail drew 4 uA at typ. An always-off sg13_lv NMOS (1200 um in 120 fingers, L = 0.13 um) now stands in for the switched cells' leakage. At an operating point with the kit's models (ngspice by hand) it leaks 4.45 uA at ff, 1.32 V, 85 C and 0.075 uA at typ, against 4.56 uA and 0.079 uA for the routed cells. The cal bench reads 116.4 uA at typ. At typ the rail loses only about 30 mV in the wake bench's 4 us of sleep, so the header raises a discharged rail at the fast corner only.
+- `make lint` reported a circular path (UNOPTFLAT) once the DAC lines showed the held code, because the top's X model packed every line from the switched part into one vector, and the code-word lines in it feed the latches behind the DAC lines. The two groups are now separate vectors.
+- The switched part loses its OVR flop asleep, so a held wake at a rail raised LOCK without OVR. OVR now follows the held code (0 or 2047) on a held wake, and the cases `held_wake_rail_p20mv` and `held_wake_rail_m20mv` cover it.
+- Out of reset, the DAC lines showed mid-scale for one clock before the code register took the held code. They now show the held code through the switched part's start.
+
+| Corner | Code +8 / -8 mV | Residual +8 / -8 mV (mV) | lock_us | idd_ua | wake_time (us) | wake_relock (us) | wake_lock_lead (us) |
+|---|---|---|---|---|---|---|---|
+| typ | 1508 / 540 | 1.85 / 0.13 | 7.35 | 116.4 | 0.586 / 0.576 | 1.652 | 1.066 / 1.076 |
+| slow | 1504 / 544 | 2.02 / 0.29 | 7.15 | 76.7 | 0.638 / 0.583 | 1.652 | 1.015 / 1.069 |
+| fast | 1523 / 526 | 3.02 / 0.05 | 7.15 | 168.2 | 0.544 / 0.574 | 1.652 | 1.108 / 1.079 |
+
+The folders are `cal_typ_8b44bf3`, `cal_slow_8b44bf3`, `cal_fast_8b44bf3` and `wake_typ_8b44bf3`, `wake_slow_8b44bf3`, `wake_fast_8b44bf3`. The wake settles in about 0.6 us against 0.25 to 0.5 us before the split, since the DAC lines stay isolated low until the switched part leaves reset, some 0.35 to 0.45 us after EN.
+
+The logic bench reads 0 failures over its 123 quiet and 13 noisy cases (`logic_8b44bf3`, 82 s), and the reset bench 0 unknown output bits on the RTL and on the gate netlist (`reset_split`). With the CMP_EN isolation left out in a copy, `unknown_lines` failed with 353 changes to X (237 with the rail down), and with the clock gate's GATE tied high `gclk_asleep` failed with 3538 rises asleep (Icarus by hand). The planted fault `search_rail_clamp_off_by_one.patch`, applied to a copy, fails `rail_m20mv` and `held_wake_rail_m20mv` (`logic_fault` in that copy).
+
+### Leakage of the always-on part
+
+Yosys maps `rtl/kunoff_search_aon.sv` alone (typical Liberty) onto 51 and2_1, 12 dlhrq_1, 4 dfrbpq_1, 3 slgcp_1, 2 inv_1 and 1 nand2_1. Each cell was run at ff, 1.32 V, 85 C from the kit's transistor netlist for 1 us in the state it holds asleep (ngspice by hand): dlhrq_1 20 nA holding 1 and 16 nA holding 0, slgcp_1 17.5 nA, dfrbpq_1 21 to 30 nA, and2_1 5.3 nA with both inputs low and 6.0 nA with one high, nand2_1 0.5 nA with both inputs low. That sums to about 0.64 uA for one code, 0.27 uA of it in the isolation. Four codes would add 36 latches and six gates, some 0.75 uA, so the plan's 0.6 uA for the always-on part with four codes does not hold with the kit's latches, whose 48 would alone draw about 0.86 uA. NAND2 isolation fed by switched lines that sit low asleep would take the isolation to about 0.03 uA. Neither is built yet.
+
 ## Real-number model
 
 Figures in this section come from the model, with parameters from block runs on the schematics and the extracted comparator, unless a line says otherwise.
