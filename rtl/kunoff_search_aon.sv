@@ -92,9 +92,9 @@ module kunoff_search_aon (
   // switched part's registered writes. An EN fall isolates the data lines at
   // once, and the runt of gclk that it can cause at a CLK rise then spoils at
   // most the group being written: a code under a low flag, or the flag over an
-  // intact code. With one gate for both, a cut write of the flag could have
-  // left it high over zeroed code bits. Bit 10 is kept inverted so that RST_N
-  // leaves mid-scale.
+  // intact code. One gate for both would let a cut write of the flag leave it
+  // high over zeroed code bits. Bit 10 is kept inverted so that RST_N leaves
+  // mid-scale.
   logic        code_clk, flag_clk;
   logic [10:0] code_d, code_q;
 
