@@ -10,19 +10,22 @@ kunoff wake with the held code
 vsupply vdd 0 {vdd}
 
 * INPUT
-* The noise stops at 10 us, after the search has locked. The chain puts some 5 mV
-* rms of it on the output, which the 15 mV band of the wake measure would read as
-* settling, so the calibrated value and the wake see the held code's own output.
-vnoise_gate noise_gate 0 dc 1 pwl(0 1 10u 1 10.001u 0)
+* The noise runs through the search and stops as LOCK rises, as in the cal bench.
+* The window keeps it off from the first sleep on, because the chain puts some
+* 5 mV rms of it on the output, which the 15 mV band of the wake measure would
+* read as settling.
+vnoise_window noise_window 0 dc 1 pwl(0 1 8.6u 1 8.601u 0)
+bnoise_gate noise_gate 0 v = v(noise_window) * max(0, 1 - v(lock) / {vdd})
 .include noisy_input.inc
 
 * CLOCK AND CONTROL
-* EN is high for the .noise operating point. In the transient it rises at 1 us
-* for the calibration, falls at 11 us for 4 us of sleep, and rises again with CAL low.
+* EN is high for the .noise operating point. In the transient it rises at 0.3 us
+* for the calibration, which locks by 7.4 us, falls at 8.6 us for 4 us of sleep,
+* and rises again with CAL low. The run ends 5 us after the wake.
 vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clk 50
-ven en 0 dc 0 pwl(0 0 1u 0 1.001u {vdd} 11u {vdd} 11.001u 0 15u 0 15.001u {vdd})
-vreset rst_n 0 dc 0 pulse(0 {vdd} 0.5u 1n 1n 1 2)
+ven en 0 dc 0 pwl(0 0 0.3u 0 0.301u {vdd} 8.6u {vdd} 8.601u 0 12.6u 0 12.601u {vdd})
+vreset rst_n 0 dc 0 pulse(0 {vdd} 0.1u 1n 1n 1 2)
 vcal cal 0 0
 vavg avg 0 {vdd}
 
@@ -40,18 +43,18 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 .control
-save v(outp) v(outn) v(lock) v(en) v(vdd)
+save v(outp) v(outn) v(lock) v(en)
 
 * The settling, the relock time and the lead of LOCK over the settling are
 * measured by scripts/settle.tcl on wake.dat.
-tran 5n 20u
-let half = v(vdd)[0] / 2
+tran 5n 17.6u
+let half = @vsupply[dc] / 2
 meas tran locked when v(lock)=$&half rise=1
-let lock_us = (locked - 1u) * 1e6
+let lock_us = (locked - 0.3u) * 1e6
 print lock_us
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(en) v(lock) vdiff
+wrdata wake.dat v(en) v(lock) vdiff v(outp) v(outn)
 .endc
 .end

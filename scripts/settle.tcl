@@ -144,16 +144,26 @@ proc settle::threshold {name values} {
     return [expr {0.5 * ($low + $high)}]
 }
 
-# Wake: the calibrated value is the mean over the last 0.5 us before EN falls,
-# the band is +-15 mV, and the window after EN's next rise must last 4 us.
-# LOCK must be low at the wake, and its first rise after it gives the relock
-# time and the lead of LOCK over the settling (negative when LOCK comes first).
+# Wake: each calibrated value is the mean over the last 0.5 us before EN falls,
+# and the window after EN's next rise must last 4 us. The wake has settled when
+# the differential output is back within 15 mV of its value and each output
+# within output_band of its own. LOCK's first rise after the wake gives the
+# relock time and the lead of LOCK over the settling (negative when LOCK comes
+# first).
+namespace eval settle {
+    # Each output moves 0.21 V (fast) to 0.27 V (slow) between VDD asleep and
+    # its own value at a good wake. 50 mV leaves four times that margin to an
+    # output still near VDD, and a good wake enters it before the differential
+    # output enters its 15 mV band at every corner.
+    variable output_band 0.050
+}
+
 proc settle::wake {path} {
-    set table [read_table $path {time v(en) v(lock) vdiff}]
+    variable output_band
+    set table [read_table $path {time v(en) v(lock) vdiff v(outp) v(outn)}]
     set times [dict get $table time]
     set enable [dict get $table v(en)]
     set lock [dict get $table v(lock)]
-    set output [dict get $table vdiff]
     set level [threshold EN $enable]
     set lock_level [threshold LOCK $lock]
 
@@ -173,15 +183,31 @@ proc settle::wake {path} {
     if {[lindex $times end] - $wake < 4e-6} {
         error "the window after the wake is [expr {([lindex $times end] - $wake) * 1e6}] us, under 4 us"
     }
+    set locks [crossings $times $lock $lock_level rise]
+    if {[llength $locks] == 0 || [lindex $locks 0] > $sleep} {
+        error "LOCK never rises before EN falls at $sleep s, so no code is held"
+    }
 
-    set calibrated [mean $times $output [expr {$sleep - 0.5e-6}] $sleep]
-    set settle [last_exit $times $output $wake $calibrated 0.015]
+    # SETTLING
+    set settle 0.0
+    foreach {column band name} [list vdiff 0.015 "the differential output" v(outp) $output_band OUTP v(outn) $output_band OUTN] {
+        set values [dict get $table $column]
+        set reference [mean $times $values [expr {$sleep - 0.5e-6}] $sleep]
+        if {[catch {last_exit $times $values $wake $reference $band} last]} {
+            error "$name: $last"
+        }
+        set settle [expr {max($settle, $last)}]
+        if {$column eq "vdiff"} {
+            set calibrated $reference
+        }
+    }
 
+    # RELOCK
     if {[value_at $times $lock $wake] >= $lock_level} {
         error "LOCK is already high when EN rises at $wake s"
     }
     set relock {}
-    foreach rise [crossings $times $lock $lock_level rise] {
+    foreach rise $locks {
         if {$rise > $wake} {
             set relock [expr {$rise - $wake}]
             break

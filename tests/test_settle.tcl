@@ -34,13 +34,29 @@ proc write_wave {path names stop step args} {
     close $handle
 }
 
+# Wake waveform with vdiff written as OUTP - OUTN
+proc write_outputs {path stop enable lock outp outn} {
+    set handle [open $path w]
+    puts $handle "time v(en) v(lock) vdiff v(outp) v(outn)"
+    for {set i 0} {$i * 1e-9 <= $stop + 1e-15} {incr i} {
+        set t [expr {$i * 1e-9}]
+        set positive [pwl_at $outp $t]
+        set negative [pwl_at $outn $t]
+        puts $handle [format "%.9e %.9e %.9e %.9e %.9e %.9e" $t [pwl_at $enable $t] [pwl_at $lock $t] \
+            [expr {$positive - $negative}] $positive $negative]
+    }
+    close $handle
+}
+
+set columns {time v(en) v(lock) vdiff v(outp) v(outn)}
+set still {{0 0.95} {15e-6 0.95}}
 set enable {{0 0} {1e-6 0} {1.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {9e-6 0} {9.001e-6 1.2} {15e-6 1.2}}
 set lock {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {10.65e-6 0} {10.651e-6 1.2} {15e-6 1.2}}
 
 # WAKE: starts in the band, leaves it and returns
 set path [file join $folder wake_return.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock \
-    {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}}
+write_wave $path $columns 15e-6 1e-9 $enable $lock \
+    {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}} $still $still
 set result [settle::wake $path]
 set expected [expr {(10.2e-6 + 0.2e-6 * (0.1 - 0.018) / 0.097 - 9.0005e-6) * 1e6}]
 check wake_return [expr {abs([dict get $result settle_us] - $expected) < 0.005}] "settle_us [dict get $result settle_us], expected $expected"
@@ -53,9 +69,9 @@ check wake_lock_late [expr {abs([dict get $result lock_lead_us] - ($relock - $ex
     "lock_lead_us [dict get $result lock_lead_us], expected [expr {$relock - $expected}]"
 
 set path [file join $folder wake_lock_early.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable \
+write_wave $path $columns 15e-6 1e-9 $enable \
     {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {9.8e-6 0} {9.801e-6 1.2} {15e-6 1.2}} \
-    {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}}
+    {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}} $still $still
 set result [settle::wake $path]
 set relock [expr {(9.8005e-6 - 9.0005e-6) * 1e6}]
 check wake_lock_early [expr {abs([dict get $result lock_lead_us] - ($relock - $expected)) < 0.005}] \
@@ -63,73 +79,141 @@ check wake_lock_early [expr {abs([dict get $result lock_lead_us] - ($relock - $e
 
 # WAKE: two excursions, the later one decides whatever their sizes
 set path [file join $folder wake_big_first.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock \
-    {{0 0} {9.2e-6 0} {9.3e-6 0.3} {9.4e-6 0} {11.0e-6 0} {11.1e-6 -0.02} {11.3e-6 -0.02} {11.4e-6 0} {15e-6 0}}
+write_wave $path $columns 15e-6 1e-9 $enable $lock \
+    {{0 0} {9.2e-6 0} {9.3e-6 0.3} {9.4e-6 0} {11.0e-6 0} {11.1e-6 -0.02} {11.3e-6 -0.02} {11.4e-6 0} {15e-6 0}} $still $still
 set late [expr {(11.3e-6 + 0.1e-6 * 0.005 / 0.02 - 9.0005e-6) * 1e6}]
 set result [settle::wake $path]
 check wake_big_first [expr {abs([dict get $result settle_us] - $late) < 0.005}] "settle_us [dict get $result settle_us], expected $late"
 
 set path [file join $folder wake_big_last.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock \
-    {{0 0} {9.2e-6 0} {9.3e-6 -0.02} {9.4e-6 0} {11.0e-6 0} {11.1e-6 0.3} {11.3e-6 0.3} {11.4e-6 0} {15e-6 0}}
+write_wave $path $columns 15e-6 1e-9 $enable $lock \
+    {{0 0} {9.2e-6 0} {9.3e-6 -0.02} {9.4e-6 0} {11.0e-6 0} {11.1e-6 0.3} {11.3e-6 0.3} {11.4e-6 0} {15e-6 0}} $still $still
 set late [expr {(11.3e-6 + 0.1e-6 * (0.3 - 0.015) / 0.3 - 9.0005e-6) * 1e6}]
 set result [settle::wake $path]
 check wake_big_last [expr {abs([dict get $result settle_us] - $late) < 0.005}] "settle_us [dict get $result settle_us], expected $late"
 
 # WAKE: a glitch before the wake does not count
 set path [file join $folder wake_before.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock \
-    {{0 0} {6e-6 0} {6.1e-6 0.5} {8e-6 0.5} {8.1e-6 0} {15e-6 0}}
+write_wave $path $columns 15e-6 1e-9 $enable $lock \
+    {{0 0} {6e-6 0} {6.1e-6 0.5} {8e-6 0.5} {8.1e-6 0} {15e-6 0}} $still $still
 set result [settle::wake $path]
 check wake_before [expr {[dict get $result settle_us] == 0}] "settle_us [dict get $result settle_us]"
 
 # WAKE: faults that must stop the measure
 set path [file join $folder wake_ends_out.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock {{0 0} {14e-6 0} {14.5e-6 0.05} {15e-6 0.05}}
+write_wave $path $columns 15e-6 1e-9 $enable $lock {{0 0} {14e-6 0} {14.5e-6 0.05} {15e-6 0.05}} $still $still
 expect_error wake_ends_outside {settle::wake $path} "*ends outside*"
 
 set path [file join $folder wake_short.dat]
-write_wave $path {time v(en) v(lock) vdiff} 12e-6 1e-9 $enable $lock {{0 0} {12e-6 0}}
+write_wave $path $columns 12e-6 1e-9 $enable $lock {{0 0} {12e-6 0}} $still $still
 expect_error wake_short_window {settle::wake $path} "*under 4 us*"
 
 set path [file join $folder wake_no_sleep.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 {{0 0} {1e-6 0} {1.001e-6 1.2} {15e-6 1.2}} $lock {{0 0} {15e-6 0}}
+write_wave $path $columns 15e-6 1e-9 {{0 0} {1e-6 0} {1.001e-6 1.2} {15e-6 1.2}} $lock {{0 0} {15e-6 0}} $still $still
 expect_error wake_no_sleep {settle::wake $path} "*never falls*"
 
 set path [file join $folder wake_garbled.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}}
+write_wave $path $columns 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}} $still $still
 set handle [open $path]
 set text [read $handle]
 close $handle
 set handle [open $path w]
-puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 garbled\n"]
+puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 garbled \\5 \\6\n"]
 close $handle
 expect_error wake_garbled {settle::wake $path} "*not a number*"
 
 set path [file join $folder wake_lock_garbled.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}}
+write_wave $path $columns 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}} $still $still
 set handle [open $path]
 set text [read $handle]
 close $handle
 set handle [open $path w]
-puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 nan \\4\n"]
+puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 nan \\4 \\5 \\6\n"]
 close $handle
 expect_error wake_lock_garbled {settle::wake $path} "*not a number*"
 
 set path [file join $folder wake_lock_held.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable {{0 0} {3e-6 0} {3.001e-6 1.2} {15e-6 1.2}} {{0 0} {15e-6 0}}
+write_wave $path $columns 15e-6 1e-9 $enable {{0 0} {3e-6 0} {3.001e-6 1.2} {15e-6 1.2}} {{0 0} {15e-6 0}} $still $still
 expect_error wake_lock_held {settle::wake $path} "*already high*"
 
 set path [file join $folder wake_no_relock.dat]
-write_wave $path {time v(en) v(lock) vdiff} 15e-6 1e-9 $enable {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {15e-6 0}} {{0 0} {15e-6 0}}
+write_wave $path $columns 15e-6 1e-9 $enable {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {15e-6 0}} {{0 0} {15e-6 0}} $still $still
 expect_error wake_no_relock {settle::wake $path} "*never rises after the wake*"
 
+set path [file join $folder wake_no_first_lock.dat]
+write_wave $path $columns 15e-6 1e-9 $enable {{0 0} {10.65e-6 0} {10.651e-6 1.2} {15e-6 1.2}} {{0 0} {15e-6 0}} $still $still
+expect_error wake_no_first_lock {settle::wake $path} "*never rises before EN falls*"
+
+# WAKE OUTPUTS
+# Each output sits at 0.95 V awake and at VDD asleep. The differential output
+# stays inside its band, so only the outputs can decide.
+set asleep {{0 0.95} {5e-6 0.95} {5.001e-6 1.2} {9.0005e-6 1.2}}
+
+set path [file join $folder wake_dead.dat]
+write_outputs $path 15e-6 $enable $lock [concat $asleep {{15e-6 1.2}}] [concat $asleep {{15e-6 1.2}}]
+expect_error wake_dead_channel {settle::wake $path} "OUTP: *ends outside*"
+
+# 1.2 V to 1.0 V, the edge of the 50 mV band, at 0.245 V/us on one side and 0.255 V/us on the other
+set slow_return [concat $asleep {{10.0005e-6 0.955} {15e-6 0.955}}]
+set fast_return [concat $asleep {{10.0005e-6 0.945} {15e-6 0.945}}]
+set expected [expr {0.2 / 0.245}]
+set path [file join $folder wake_outp_last.dat]
+write_outputs $path 15e-6 $enable $lock $slow_return $fast_return
+set result [settle::wake $path]
+check wake_outp_last [expr {abs([dict get $result settle_us] - $expected) < 0.005}] "settle_us [dict get $result settle_us], expected $expected"
+
+set path [file join $folder wake_outn_last.dat]
+write_outputs $path 15e-6 $enable $lock $fast_return $slow_return
+set result [settle::wake $path]
+check wake_outn_last [expr {abs([dict get $result settle_us] - $expected) < 0.005}] "settle_us [dict get $result settle_us], expected $expected"
+
+# Down to 0.85 V at 0.3 us and back up through 0.90 V at 0.5 us
+set undershoot [concat $asleep {{9.3005e-6 0.85} {9.7005e-6 0.95} {15e-6 0.95}}]
+set path [file join $folder wake_undershoot.dat]
+write_outputs $path 15e-6 $enable $lock $undershoot $undershoot
+set result [settle::wake $path]
+check wake_undershoot [expr {abs([dict get $result settle_us] - 0.5) < 0.005}] "settle_us [dict get $result settle_us], expected 0.5"
+
+# Each output against its own value, OUTP at 0.90 V and OUTN at 1.00 V. The
+# differential output enters its band last, 0.085 V into its 0.1 V return.
+set path [file join $folder wake_own_value.dat]
+write_outputs $path 15e-6 $enable $lock \
+    {{0 0.90} {5e-6 0.90} {5.001e-6 1.2} {9.0005e-6 1.2} {9.6005e-6 0.90} {15e-6 0.90}} \
+    {{0 1.00} {5e-6 1.00} {5.001e-6 1.2} {9.0005e-6 1.2} {9.6005e-6 1.00} {15e-6 1.00}}
+set result [settle::wake $path]
+set expected [expr {0.6 * 0.085 / 0.1}]
+check wake_own_value [expr {abs([dict get $result settle_us] - $expected) < 0.005}] "settle_us [dict get $result settle_us], expected $expected"
+
+# One output 52 mV above its value at the end and the other 40 mV
+set high [concat $asleep {{9.5005e-6 1.002} {15e-6 1.002}}]
+set low [concat $asleep {{9.5005e-6 0.99} {15e-6 0.99}}]
+set path [file join $folder wake_outp_out.dat]
+write_outputs $path 15e-6 $enable $lock $high $low
+expect_error wake_outp_ends_outside {settle::wake $path} "OUTP: *ends outside*"
+set path [file join $folder wake_outn_out.dat]
+write_outputs $path 15e-6 $enable $lock $low $high
+expect_error wake_outn_ends_outside {settle::wake $path} "OUTN: *ends outside*"
+
+set path [file join $folder wake_outn_garbled.dat]
+write_outputs $path 15e-6 $enable $lock $fast_return $fast_return
+set handle [open $path]
+set text [read $handle]
+close $handle
+set handle [open $path w]
+puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 \\4 \\5 0.9.5\n"]
+close $handle
+expect_error wake_outn_garbled {settle::wake $path} "*not a number*"
+
+set path [file join $folder wake_no_outp.dat]
+write_wave $path {time v(en) v(lock) vdiff v(outn)} 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}} $still
+expect_error wake_missing_outp {settle::wake $path} "*no column v(outp)*"
+
 set path [file join $folder wake_no_lock.dat]
-write_wave $path {time v(en) vdiff} 15e-6 1e-9 $enable {{0 0} {15e-6 0}}
+write_wave $path {time v(en) vdiff v(outp) v(outn)} 15e-6 1e-9 $enable {{0 0} {15e-6 0}} $still $still
 expect_error wake_missing_lock {settle::wake $path} "*no column v(lock)*"
 
 set path [file join $folder wake_column.dat]
-write_wave $path {time v(en) v(lock) v(outp)} 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}}
+write_wave $path {time v(en) v(lock) v(outp) v(outn)} 15e-6 1e-9 $enable $lock $still $still
 expect_error wake_missing_column {settle::wake $path} "*no column vdiff*"
 
 expect_error wake_missing_file {settle::wake [file join $folder absent.dat]} "*no waveform file*"
