@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing.
+The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing, and those with L ids from the review of the second landing.
 
 .. list-table::
    :header-rows: 1
@@ -127,3 +127,18 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - minor
      - The hot drop stays at 0.33 V or more, and the stages bench checks the DAC cells and the stage1 bleeds for 0.05 V over saturation.
      - ``stages_block``.
+   * - L2
+     - Asleep both outputs sit at VDD, so the differential output is near 0 V, inside the 15 mV band around a calibrated value of a few mV. A channel that did not wake read ``settle_us`` = 0, and ``wake_lock_lead`` passed since LOCK is digital.
+     - serious
+     - The wake bench writes OUTP and OUTN, and the wake measure also holds each output within 50 mV of its own mean over the last 0.5 us before sleep, about a quarter of the 0.21 to 0.27 V that each output moves at a good wake. The wake has settled at the last exit of any of the three signals from its band, and an output that ends outside its band stops the measure. The bench's first calibration is shorter, with EN at 0.3 us and the sleep at 8.6 us.
+     - ``wake_time``, ``wake_relock`` and ``wake_lock_lead``. The planted fault ``vbp_wire_load`` (the VBP wire load written 20p) leaves both outputs up to 0.4 V low for microseconds after the wake while the differential output stays in its band, and ``wake_time`` reads 4.88 us (typ) and 2.64 us (fast) on it, against 0.46 us and 0.57 us from the differential output alone. ``tests/test_settle.tcl`` feeds the measure outputs left at VDD, outputs back with a known settling time decided by either one, an undershoot, outputs at different levels, and missing, garbled and short waveforms.
+   * - L3
+     - gm1 is fitted from the transistor nulls at codes 512 and 1536 and vos_chain from the null at 1024, and ``model_agreement`` ran at +8 mV alone, which locks 28 codes from a fitted null, so the model's poles, limits, noise and comparator never moved its figure.
+     - serious
+     - Rows of our own compare the model's code with the transistors' at +3 mV, between the fit points, and at -12 mV, beyond them, nominal at every corner and with the five samples at typ.
+     - ``model_agreement_off_fit`` and ``model_agreement_off_fit_mismatch``. The planted fault ``model_limit_sign`` (the stage limit's lower clamp with the wrong sign) leaves every code at +8 mV as it was, runs the model to code 2047 at -12 mV, and is caught by ``model_sweep`` at the slow corner (779 mV).
+   * - L4
+     - The lock time's margin with mismatch and over the range is 15 to 18 %, and no row saw it, since ``cal_lock_time`` runs nominal at ±8 mV.
+     - minor
+     - A row of our own holds ``cal.lock_us`` to 10 us with the five samples at every corner, on the cal runs of ``cal_residual``. The faster search that the review also asks for is not made yet.
+     - ``cal_lock_mismatch``.

@@ -152,9 +152,9 @@ proc settle::threshold {name values} {
 # first).
 namespace eval settle {
     # Each output moves 0.21 V (fast) to 0.27 V (slow) between VDD asleep and
-    # its own value at a good wake. 50 mV leaves four times that margin to an
-    # output still near VDD, and a good wake enters it before the differential
-    # output enters its 15 mV band at every corner.
+    # its own value at a good wake, so an output still near VDD is four times
+    # 50 mV away, while a good wake enters 50 mV before the differential output
+    # enters its 15 mV band at every corner.
     variable output_band 0.050
 }
 

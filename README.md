@@ -117,6 +117,8 @@ EN starts the bias, the stages, the DAC and the comparator. A search starts at E
 
 EN low turns off the analog blocks and the clock receiver and clears the EN synchroniser at once, so LOCK falls and a search in progress is aborted. The code is held, and counts as locked only if EN stayed high for a whole clock after the edge that locked it, so a search that EN cut at its end is run again at the next wake. Asleep, only the first EN synchroniser pair runs on the free clock, and every other flop sits behind the kit's clock gate. At the next EN rise with CAL low and a locked code, the held code drives the DAC at once and LOCK rises WAKE_HELD clocks later. LOCK rises about 1.65 us after EN, because the EN synchronisers and the clock gate add five clocks to WAKE_HELD's 12, and the wake bench holds it within 2 us of EN and at least 0.5 us after the output has settled (rows `wake_relock` and `wake_lock_lead`).
 
+The wake bench (`benches/wake.sp`) calibrates, sleeps for 4 us and wakes with CAL low. Asleep both outputs sit at VDD, so the differential output is near 0 V, inside its band, and on its own it would read a channel that never wakes as settled. The measure (`settle.tcl wake`) therefore holds three signals to a band around their own means over the last 0.5 us before sleep: the differential output within 15 mV, and OUTP and OUTN each within 50 mV. Each output moves 0.21 V (fast) to 0.27 V (slow) between VDD and its value at a good wake, and each enters its 50 mV band before the differential output enters its own, so the band changes no figure of a good wake. The wake has settled at the last instant at which any of the three is outside its band, in the 5 us that the bench runs after the wake (the measure asks for 4 us at least), and the measure fails without a figure when a signal ends outside its band or LOCK did not rise before the sleep. The planted fault `tests/faults/vbp_wire_load_picofarads.patch` writes the VBP wire load as 20p, so the outputs come back late after each wake while the differential output stays in its band. On it the measure reads 4.88 us (typ) and 2.64 us (fast), where the differential output alone reads 0.46 us and 0.57 us (`signoff sim signoff/kunoff.toml wake` on a patched copy of commit bb26592, schematics with the extracted comparator).
+
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.08 to 1.32 V |
@@ -162,6 +164,10 @@ The three benches are command benches of `signoff/kunoff.toml`, and each makes i
 | sweep | the model with noise at 33 offsets from -8 to +8 mV and noise seeds 1 to 4, 132 calibrations | `residual_mv`, the worst magnitude of the settled output at the locked code, and `sweep.dat` in the run folder (offset, seed, code, OVR, lock time, residual) |
 | ripple | 16 calibrations at +8 mV with 10 mV amplitude at 100 kHz on VDD, each started at another ripple phase, AVG high, noise seed 1 | `spread_mv`, the spread of the settled outputs at the 16 locked codes |
 
+`model_agreement` runs at +8 mV, where the model locks 28 codes from the null at code 1536 that fixes gm1, so the model's poles, limits, noise and comparator hardly move its figure. Two rows of our own hold the model to 12 LSB of the transistors at +3 mV, between the fit points, and at -12 mV, beyond them: `model_agreement_off_fit` nominal at every corner, and `model_agreement_off_fit_mismatch` with the five samples at typ, since each model run repeats a transistor calibration. At typ the model locks 1204 against the transistors' 1206 at +3 mV and 298 against 300 at -12 mV (`signoff sim signoff/kunoff.toml model --corner typ --at vos=0.003` and `--at vos=-0.012`, commit bb26592, schematics with the extracted comparator). With the first two mismatch samples at -12 mV the model locks 266 and 238 against 266 and 236 (`--samples 2 --at vos=-0.012`, same commit). The slow and fast corners of these rows have not been run outside CI.
+
+The planted model fault `tests/faults/model_limit_sign.patch` gives the stage limit's lower clamp the wrong sign. The model then locks the same codes as before at +8 mV at every corner, while at -12 mV it runs to code 2047 (1747 LSB from the transistors at typ), and the sweep reads 779 mV at the slow corner, where limit2 is 0.78 V against a chain gain of 108 (`signoff sim` of `model` at typ and of `sweep` at all three corners on a patched copy, commit bb26592). Its fault entry names the sweep, which takes a minute a corner against three for the model bench.
+
 ### Model results
 
 All figures here come from the model, with parameters from block runs on the schematics and the extracted comparator, except `transistor_code`, which is the schematic's cal run inside the model bench.
@@ -195,6 +201,8 @@ Each run uses one ngspice thread. The times below are the wall-clock times of si
 | logic | 45 s | | | 1 |
 | reset | 3 s | | | 1 |
 | flow | 173 s | | | 1 |
+
+The wake bench was shortened afterwards without changing what it measures: EN rises at 0.3 us instead of 1 us, the noise stops as LOCK rises, EN falls for the sleep at 8.6 us instead of 11 us, and the run ends 5 us after the wake, 17.6 us in all against 20 us. Run side by side at typ (+8 mV) on this machine, the old bench (commit a9723a1) took 230 s and the new one (commit bb26592) 203 s, each from its deck's writing to its log's last write.
 
 In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min and its three faults 2.8 min, and the comparator's configuration about 3 min. The whole `.ci/run` took 26.5 min at c65355c and 27.1 min at 3247588. The last run, at cca9dd0, whose circuits, logic and benches are those of 3247588, took 35.5 min and gave the same verdicts, with every check some 35 % slower (the channel's spec check 25.2 min against 18.6 min). No other job of ours ran on the machine then, and the cause was not found. The 30 min that CI aims at is therefore not held with margin, and `signoff/pending` lists it.
 

@@ -160,6 +160,16 @@ No sample came near 15 mV. The worst sits some 3.3 sigma above the mean at fast,
 
 `benches/wake_drift.sp` calibrates at the corner's temperature, carries the locked code to a second channel on static lines and wakes that channel 10 C away in a second transient of the same deck (10 C colder where warmer would leave the range). At typ (27 C, woken at 37 C, +8 mV, nominal, commit ba4c8b4's design less the DAC dummies) it locked 1508 with -1.84 mV, and the warm wake settled within 15 mV of that value after 0.41 us and ended 0.89 mV from it (`signoff sim signoff/kunoff.toml wake_drift --corner typ`). No row holds it, and the slow and fast corners were not run.
 
+## Wake measure and its planted fault
+
+Figures here come from `signoff sim signoff/kunoff.toml wake` on the schematics with the extracted comparator, at commit bb26592 or on patched copies of it under `build/`.
+
+- The wake measure first judged the differential output alone, which is near 0 V asleep, so a channel that never woke read as settled. It now also holds OUTP and OUTN within 50 mV of their own values before sleep. A good wake is unchanged by it: 0.247 us (typ), 0.488 us (slow) and 0.504 us (fast) at +8 mV, as before.
+- The first planted faults drew the VBN power-down switch MOFF2 on nbmid, and with its gate on VSS. Both channels woke as usual (0.46 us at typ, 0.36 us and 0.38 us at slow), because VBN runs down through its diode during the 4 us sleep and the start-up kick still fires. The transient starts from an operating point that is itself asleep, so a slip of a power-down net acts alike at the first enable and at every later one. We found no one-line slip that keeps the channel off after the first sleep alone.
+- A channel that stays off to the end of the window makes the measure stop without a figure, and a row without a figure is no catch for a fault. The planted fault is therefore one that wakes late: the VBP wire load written 20p instead of 20f. The bleeds then come on only as VBP slews 20 pF down from VDD, the outputs sit up to 0.4 V low after each EN rise, and `wake_time` reads 4.88 us (typ) and 2.64 us (fast) at both offsets, where the differential output alone reads 0.46 us and 0.57 us. At the slow corner VBP is still too high for the bleeds when the calibration ends, so the outputs sit at 0.70 V (0.81 V clean) before and after the sleep and the row passes.
+- With the window cut to 4.2 us, the patched copy ended 0.12 V outside the output band at typ and gave no figure there. The window stays at 5 us.
+- The noise of the wake bench now stops as LOCK rises, as in the cal bench, and EN rises 0.7 us earlier, so the search sees another stretch of the seeded noise. At typ and +8 mV it locks a code with -0.13 mV where the old bench had -1.85 mV.
+
 ## Search block layout flow
 
 `flow/flow.tcl` (the `flow` bench) runs the kit's stock OpenROAD flow on `rtl/kunoff_search.sv` with `flow/config.mk`, in its own run folder. It then times the routed block in OpenROAD, one Liberty corner a session, with OpenRCX parasitics from the flow's rules (scaled by 1.11 at the slow corner and 0.89 at the fast corner) and the 5 % derates of `flow/kunoff_search.sdc`. The power comes from the same sessions with the switching of the routed netlist in Icarus (`flow/kunoff_search_activity.v`), once from EN to LOCK of a calibration and once over 2 us asleep with CLK at 10 MHz. The figures below are from the routed layout with its extracted parasitics, in `signoff sim signoff/kunoff.toml flow --out build/run_flow_sim` at commit dbcc802, which took about 5 min on three cores.
@@ -197,6 +207,7 @@ Figures in this section come from the model, with parameters from block runs on 
 - The first chain run stopped with `RHS ... invalid` at the supply term, because the gains were vectors of the `.ac` plot and a second `.ac` opens a new plot. The gains and the preamplifier's gain are now carried in `set` variables, as the drift bench does for its search.
 - gm1 read from the pair's devices (166.1 uS at typ) and gm1 from the shift of the null with the DAC current (165.7 uS) agree within 0.3 %, but the model takes the second, because it is the transconductance that the DAC current actually meets and it makes the model's range exact at codes 512 and 1536 (about -8 and +8 mV). The model then locks 1508 at +8 mV at typ, as the schematic's cal run does.
 - The first planted fault drew the DAC reference diode with twice its fingers. The cells then carry half their current and the range is ±8.5 mV at typ, still over the ±8 mV of the sweep, so the sweep read 3.38 mV and did not catch it. The diode drawn at L = 0.5 um gave 107.7 mV at typ but only 2.73 mV at slow, where the range stayed ±8.0 mV, and at L = 0.13 um it gave 492 mV at fast but 2.75 mV at slow (range ±15.4 mV), because a short diode tracks the 2 um cell fingers differently at each corner. The planted fault is now the diode drawn with four times its fingers, which scales every cell alike, and the sweep reads 346 mV (typ), 371 mV (slow) and 334 mV (fast) with ranges of ±4.4 to ±4.6 mV. Each figure comes from `signoff sim signoff/kunoff.toml sweep --corner C` on a copy under `build/fault/` with the fault applied, the last ones from the patch of commit 948f023.
+- A pole slip is no use as a planted model fault. tau1 and tau2 taken 2 pi times too long left 72 of the sweep's 132 calibrations at typ without LOCK within 300 clocks, and every calibration at +8, +3 and -12 mV, so the model bench fails without a figure (the model's own bench run by hand on a copy of the typ parameter file). The comparator offset is 7e-12 V at nominal, so a slip of its sign moves no nominal code. The planted fault is the stage limit's lower clamp with the wrong sign. It moves no code at +8 mV, runs every corner to code 2047 at -12 mV, and gives 779 mV in the sweep at the slow corner only, since limit2 there (0.78 V) is below the chain's output for the sweep's -8 mV trial (about 0.87 V) while at typ (0.93 V) and fast (1.03 V) it is above it.
 - The ripple bench misses its stretch row at typ with the five mismatch samples (3.02 to 4.79 mV against 2 mV). The spread comes from the input noise through the 16-decision mean, while the supply terms from the block runs are too small for 10 mV of ripple to move a code (details in the README's model section). Reaching 2 mV needs less input noise or a longer mean, and neither is tried.
 
 ## Datasheet
