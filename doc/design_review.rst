@@ -35,8 +35,8 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - R5
      - With CLK running while asleep, the search block's flops and the CLK receiver draw 15 to 20 uA against 3 uA, which a bench of kunoff_core alone would not show.
      - serious
-     - kunoff_ctrl gates its CLK receiver with EN, and every flop of the search block but the first EN synchroniser pair sits behind the kit's clock gate.
-     - ``supply_asleep`` with CLK running at 10 MHz, ``flow_idd_sleep`` (the flow's power analysis of the routed search block on its gate-level sleep activity) and the goal ``idd_asleep_ip_ua``, which holds their sum to 3 uA.
+     - kunoff_ctrl gates its CLK receiver with EN, and every flop of the search block sits behind the kit's clock gate, whose GATE is EN itself, so asleep CLK reaches that gate alone (see L1).
+     - ``supply_asleep`` with CLK running at 10 MHz, on the sleep bench that holds the whole IP at transistor level.
    * - R6
      - At the comparator's input common mode the PMOS pair carries almost none of its current, so gain and offset planned on both pairs were wrong, and the folded branch moved the output common mode with corner.
      - serious
@@ -75,12 +75,12 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - S3
      - EN's asynchronous clear reached the state and code flops directly, so an EN fall at the edge that ends a search could store a mix of old and new code bits as a locked code.
      - serious
-     - EN low clears the first synchroniser pair and masks LOCK at once, and the state logic and the clock gate see EN only through a second clocked pair. A locked code is held for the next wake only if the first pair was still high at the edge that locked it, so a search that EN cut at or just before that edge is run again.
+     - EN low clears the synchronisers, isolates the switched part and masks LOCK at once, and the search logic sees EN only through the synchronised rail release. The held code and its valid flag are written by separate clock gates opened from registered writes, the code under a low flag and the flag two clocks later, so a search that EN cut before the flag landed is run again.
      - The logic bench's ``en_fall_*`` cases (``logic_bench``), which found the search cut within two clocks of its end held as a locked code (see the design notes).
    * - S4
      - With only EN's synchroniser clocked in sleep, a CAL that fell while asleep was still seen high at the wake, and a held-code wake started a new search.
      - minor
-     - CAL's synchroniser sits behind the clock gate, which opens on the first EN pair two clocks before the state logic acts, so CAL is sampled afresh at every wake.
+     - CAL's synchroniser sits in the switched part, which is reset at every sleep and decides between a search and the held code only once CAL has passed it, so CAL is sampled afresh at every wake.
      - The logic bench's cases ``cal_low_asleep`` and ``cal_low_before_wake`` (``logic_bench``).
    * - K1
      - At 1.08 V and 85 C the gain fell to 32.1 dB (ff), 35.8 dB (tt) and 36.7 dB (ss), because stage1's pair had 0.11 V to 0.18 V from drain to tail. The three sign-off corners pair hot with high supply and never showed it.
@@ -105,8 +105,8 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - K5
      - The README gave the transistor benches' supply currents as the channel's, but the search block draws nothing in them.
      - minor
-     - The flow's power analysis gives the search block's current calibrating (typical Liberty corner) and asleep (fast Liberty corner, CLK at 10 MHz, clock gate closed), each on the switching of a gate-level simulation of that state. Seven flops on the free clock first left the IP at 5.56 uA asleep, so the wake and CAL synchronisers moved behind the clock gate.
-     - ``flow_idd_cal`` and ``flow_idd_sleep``, and the goals ``idd_calibrating_ip_ua`` (at most 260 uA) and ``idd_asleep_ip_ua`` (at most 3 uA) on the sums with the transistor figures.
+     - Calibrating, the flow's power analysis gives the search block's current at the typical Liberty corner on the switching of a gate-level calibration. Asleep, the Liberty figure could not see the hot fast corner, so the sleep bench now holds the whole IP at transistor level (see L1).
+     - ``flow_idd_cal`` and the goal ``idd_calibrating_ip_ua`` (at most 260 uA) on the sum with the transistor figure, and ``supply_asleep``.
    * - K6
      - The block benches stood ideal sources in for the bias: the comparator bench fed ICMP from an ideal current source and loaded CMP with a plain capacitor, and the stages and dac benches held the DAC and comparator diodes at fixed voltages and injected ideal DAC currents. That hides what the bias does over corners.
      - minor
