@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing.
+The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing, and those with L ids from the review of the second landing.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +35,8 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - R5
      - With CLK running while asleep, the search block's flops and the CLK receiver draw 15 to 20 uA against 3 uA, which a bench of kunoff_core alone would not show.
      - serious
-     - kunoff_ctrl gates its CLK receiver with EN, and every flop of the search block but the first EN synchroniser pair sits behind the kit's clock gate.
-     - ``supply_asleep`` with CLK running at 10 MHz, at every corner and crossing, from the sleep bench of the whole IP at transistor level: the channel, the search block's routed always-on cells and the header that bounds its switched part.
+     - kunoff_ctrl gates its CLK receiver with EN, and every flop of the search block sits behind the kit's clock gate, whose GATE is EN itself, so asleep CLK reaches that gate alone (see L1).
+     - ``supply_asleep`` with CLK running at 10 MHz, on the sleep bench that holds the whole IP at transistor level.
    * - R6
      - At the comparator's input common mode the PMOS pair carries almost none of its current, so gain and offset planned on both pairs were wrong, and the folded branch moved the output common mode with corner.
      - serious
@@ -75,12 +75,12 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - S3
      - EN's asynchronous clear reached the state and code flops directly, so an EN fall at the edge that ends a search could store a mix of old and new code bits as a locked code.
      - serious
-     - EN low clears the first synchroniser pair and masks LOCK at once, and the state logic and the clock gate see EN only through a second clocked pair. A locked code is held for the next wake only if the first pair was still high at the edge that locked it, so a search that EN cut at or just before that edge is run again.
+     - EN low clears the synchronisers, isolates the switched part and masks LOCK at once, and the search logic sees EN only through the synchronised rail release. The held code and its valid flag are written by separate clock gates opened from registered writes, the code under a low flag and the flag two clocks later, so a search that EN cut before the flag landed is run again.
      - The logic bench's ``en_fall_*`` cases (``logic_bench``), which found the search cut within two clocks of its end held as a locked code (see the design notes).
    * - S4
      - With only EN's synchroniser clocked in sleep, a CAL that fell while asleep was still seen high at the wake, and a held-code wake started a new search.
      - minor
-     - CAL's synchroniser sits behind the clock gate, which opens on the first EN pair two clocks before the state logic acts, so CAL is sampled afresh at every wake.
+     - CAL's synchroniser sits in the switched part, which is reset at every sleep and decides between a search and the held code only once CAL has passed it, so CAL is sampled afresh at every wake.
      - The logic bench's cases ``cal_low_asleep`` and ``cal_low_before_wake`` (``logic_bench``).
    * - K1
      - At 1.08 V and 85 C the gain fell to 32.1 dB (ff), 35.8 dB (tt) and 36.7 dB (ss), because stage1's pair had 0.11 V to 0.18 V from drain to tail. The three sign-off corners pair hot with high supply and never showed it.
@@ -105,8 +105,8 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - K5
      - The README gave the transistor benches' supply currents as the channel's, but the search block draws nothing in them.
      - minor
-     - The flow's power analysis gives the search block's current calibrating (typical Liberty corner) and asleep (fast Liberty corner, CLK at 10 MHz, clock gate closed), each on the switching of a gate-level simulation of that state. Seven flops on the free clock first left the IP at 5.56 uA asleep, so the wake and CAL synchronisers moved behind the clock gate.
-     - ``flow_idd_cal`` and the goal ``idd_calibrating_ip_ua`` (at most 260 uA) on the sum with the cal bench's figure. Asleep, ``supply_asleep`` holds the search block at transistor level.
+     - Calibrating, the flow's power analysis gives the search block's current at the typical Liberty corner on the switching of a gate-level calibration. Asleep, the Liberty figure could not see the hot fast corner, so the sleep bench now holds the whole IP at transistor level (see L1).
+     - ``flow_idd_cal`` and the goal ``idd_calibrating_ip_ua`` (at most 260 uA) on the sum with the transistor figure, and ``supply_asleep``.
    * - K6
      - The block benches stood ideal sources in for the bias: the comparator bench fed ICMP from an ideal current source and loaded CMP with a plain capacitor, and the stages and dac benches held the DAC and comparator diodes at fixed voltages and injected ideal DAC currents. That hides what the bias does over corners.
      - minor
@@ -127,3 +127,18 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - minor
      - The hot drop stays at 0.33 V or more, and the stages bench checks the DAC cells and the stage1 bleeds for 0.05 V over saturation.
      - ``stages_block``.
+   * - L2
+     - Asleep both outputs sit at VDD, so the differential output is near 0 V, inside the 15 mV band around a calibrated value of a few mV. A channel that did not wake read ``settle_us`` = 0, and ``wake_lock_lead`` passed since LOCK is digital.
+     - serious
+     - The wake bench writes OUTP and OUTN, and the wake measure also holds each output within 50 mV of its own mean over the last 0.5 us before sleep, about a quarter of the 0.21 to 0.27 V that each output moves at a good wake. The wake has settled at the last exit of any of the three signals from its band, and an output that ends outside its band stops the measure. The bench's first calibration is shorter, with EN at 0.3 us and the sleep at 8.6 us.
+     - ``wake_time``, ``wake_relock`` and ``wake_lock_lead``. The planted fault ``vbp_wire_load`` (the VBP wire load written 20p) leaves both outputs up to 0.4 V low for microseconds after the wake while the differential output stays in its band, and ``wake_time`` reads 4.88 us (typ) and 2.64 us (fast) on it, against 0.46 us and 0.57 us from the differential output alone. ``tests/test_settle.tcl`` feeds the measure outputs left at VDD, outputs back with a known settling time decided by either one, an undershoot, outputs at different levels, and missing, garbled and short waveforms.
+   * - L3
+     - gm1 is fitted from the transistor nulls at codes 512 and 1536 and vos_chain from the null at 1024, and ``model_agreement`` ran at +8 mV alone, which locks 28 codes from a fitted null, so the model's poles, limits, noise and comparator never moved its figure.
+     - serious
+     - Rows of our own compare the model's code with the transistors' at +3 mV, between the fit points, and at -12 mV, beyond them, nominal at every corner and with the five samples at typ.
+     - ``model_agreement_off_fit`` and ``model_agreement_off_fit_mismatch``. The planted fault ``model_limit_sign`` (the stage limit's lower clamp with the wrong sign) leaves every code at +8 mV as it was, runs the model to code 2047 at -12 mV, and is caught by ``model_sweep`` at the slow corner (779 mV).
+   * - L4
+     - The lock time's margin with mismatch and over the range is 15 to 18 %, and no row saw it, since ``cal_lock_time`` runs nominal at ±8 mV.
+     - minor
+     - A row of our own holds ``cal.lock_us`` to 10 us with the five samples at every corner, on the cal runs of ``cal_residual``. The faster search that the review also asks for is not made yet.
+     - ``cal_lock_mismatch``.

@@ -113,9 +113,11 @@ Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (
 
 ## Operation
 
-EN starts the bias, the stages, the DAC and the comparator. A search starts at EN's rise when CAL is high or when no code has been locked since reset, and at CAL's rise while EN is high. After WAKE_CYCLES clocks for the bias and the DAC gate line, the SAR decides bits 10 to 0 at three clocks a bit, then single-LSB steps at two clocks a step run until the decision reverses. With AVG high, 16 further single-LSB decisions follow, one a clock, and their rounded mean is locked. LOCK then rises. A code that runs into 0 or 2047 locks there with OVR.
+EN starts the bias, the stages, the DAC and the comparator, and opens the search block's clock gate. A search starts at EN's rise when CAL is high or when no code is held, and at CAL's rise while EN is high. The search block first turns on the header of its switched part and releases that part from reset once the header cell senses the rail up, at the fourth clock after EN. Three clocks of start and WAKE_CYCLES clocks for the bias and the DAC gate line follow, so the first SAR trial comes 16 clocks after EN. The SAR decides bits 10 to 0 at three clocks a bit, then single-LSB steps at two clocks a step run until the decision reverses. With AVG high, 16 further single-LSB decisions follow, one a clock, and their rounded mean is locked. The code is written into the held word, its valid flag a clock later, and LOCK rises once the flag is stored, three clocks after the lock. A code that runs into 0 or 2047 locks there with OVR.
 
-EN low turns off the analog blocks and the clock receiver and clears the EN synchroniser at once, so LOCK falls and a search in progress is aborted. The code is held, and counts as locked only if EN stayed high for a whole clock after the edge that locked it, so a search that EN cut at its end is run again at the next wake. Asleep, only the first EN synchroniser pair runs on the free clock, and every other flop sits behind the kit's clock gate. At the next EN rise with CAL low and a locked code, the held code drives the DAC at once and LOCK rises WAKE_HELD clocks later. LOCK rises about 1.65 us after EN, because the EN synchronisers and the clock gate add five clocks to WAKE_HELD's 12, and the wake bench holds it within 2 us of EN and at least 0.5 us after the output has settled (rows `wake_relock` and `wake_lock_lead`).
+EN low turns off the analog blocks and the clock receiver, stops the search block's clock and clears its synchronisers at once. LOCK falls, the header turns the switched part off, and every line from it is isolated. A search in progress is lost and runs again at the next wake, while a code whose LOCK has risen is always held. Asleep no flop is clocked, and CLK reaches only the clock gate. At the next EN rise with CAL low and a held code, the held code drives the DAC as soon as the switched part leaves reset, and LOCK rises WAKE_HELD clocks after the start, 17 clocks or about 1.65 us after EN. OVR rises with it when the held code is 0 or 2047. The wake bench holds LOCK within 2 us of EN and at least 0.5 us after the output has settled (rows `wake_relock` and `wake_lock_lead`).
+
+The wake bench (`benches/wake.sp`) calibrates, sleeps for 4 us and wakes with CAL low. Asleep both outputs sit at VDD, so the differential output is near 0 V, inside its band, and on its own it would read a channel that never wakes as settled. The measure (`settle.tcl wake`) therefore holds three signals to a band around their own means over the last 0.5 us before sleep: the differential output within 15 mV, and OUTP and OUTN each within 50 mV. Each output moves 0.21 V (fast) to 0.27 V (slow) between VDD and its value at a good wake, and each enters its 50 mV band before the differential output enters its own, so the band changes no figure of a good wake. The wake has settled at the last instant at which any of the three is outside its band, in the 5 us that the bench runs after the wake (the measure asks for 4 us at least), and the measure fails without a figure when a signal ends outside its band or LOCK did not rise before the sleep. The planted fault `tests/faults/vbp_wire_load_picofarads.patch` writes the VBP wire load as 20p, so the outputs come back late after each wake while the differential output stays in its band. On it the measure reads 4.88 us (typ) and 2.64 us (fast), where the differential output alone reads 0.46 us and 0.57 us (`signoff sim signoff/kunoff.toml wake` on a patched copy of commit bb26592, schematics with the extracted comparator).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -127,18 +129,18 @@ EN low turns off the analog blocks and the clock receiver and clears the EN sync
 | EN | input | enable, asynchronous |
 | CAL | input | forces a search at EN's rise, or starts one on its own rise |
 | AVG | input | locks the mean of 16 decisions (high in every bench) |
-| LOCK | output | a code is locked and the output has settled |
+| LOCK | output | a code is locked and held, and the output has settled |
 | OVR | output | the code is at a rail |
-| CODE[10:0] | output | the locked code |
+| CODE[10:0] | output | the held code, valid while LOCK is high |
 
 | Parameter | Default | Meaning |
 |---|---|---|
-| WAKE_CYCLES | 11 | clocks from the synchronised EN to the first SAR trial |
-| WAKE_HELD | 12 | clocks from a held-code wake to LOCK |
+| WAKE_CYCLES | 9 | clocks from the switched part's decision to search to the first SAR trial |
+| WAKE_HELD | 10 | clocks from the switched part's decision to hold to LOCK |
 
 ## Model
 
-`model/kunoff_model.sv` is a real-number model of the channel around the same `rtl/kunoff_search.sv`, for Icarus (`iverilog -g2012`). The chain's differential output settles, stage by stage, toward
+`model/kunoff_model.sv` is a real-number model of the channel around the same search block RTL, for Icarus (`iverilog -g2012`). The chain's differential output settles, stage by stage, toward
 
 VOUT = A2 · lim2(A1 · lim1(VIN + vn - vos_chain - ks (VDD - vdd) - Idac(code) / gm1))
 
@@ -161,6 +163,10 @@ The three benches are command benches of `signoff/kunoff.toml`, and each makes i
 | model | the model's calibration at the row's offset (noise seed 1), and `benches/cal.sp` on transistors at the same corner and offset | `code_error_lsb`, `dac_range_mv` (± range at the input), `dac_lsb_uv` |
 | sweep | the model with noise at 33 offsets from -8 to +8 mV and noise seeds 1 to 4, 132 calibrations | `residual_mv`, the worst magnitude of the settled output at the locked code, and `sweep.dat` in the run folder (offset, seed, code, OVR, lock time, residual) |
 | ripple | 16 calibrations at +8 mV with 10 mV amplitude at 100 kHz on VDD, each started at another ripple phase, AVG high, noise seed 1 | `spread_mv`, the spread of the settled outputs at the 16 locked codes |
+
+`model_agreement` runs at +8 mV, where the model locks 28 codes from the null at code 1536 that fixes gm1, so the model's poles, limits, noise and comparator hardly move its figure. Two rows of our own hold the model to 12 LSB of the transistors at +3 mV, between the fit points, and at -12 mV, beyond them: `model_agreement_off_fit` nominal at every corner, and `model_agreement_off_fit_mismatch` with the five samples at typ, since each model run repeats a transistor calibration. At typ the model locks 1204 against the transistors' 1206 at +3 mV and 298 against 300 at -12 mV (`signoff sim signoff/kunoff.toml model --corner typ --at vos=0.003` and `--at vos=-0.012`, commit bb26592, schematics with the extracted comparator). With the first two mismatch samples at -12 mV the model locks 266 and 238 against 266 and 236 (`--samples 2 --at vos=-0.012`, same commit). The slow and fast corners of these rows have not been run outside CI.
+
+The planted model fault `tests/faults/model_limit_sign.patch` gives the stage limit's lower clamp the wrong sign. The model then locks the same codes as before at +8 mV at every corner, while at -12 mV it runs to code 2047 (1747 LSB from the transistors at typ), and the sweep reads 779 mV at the slow corner, where limit2 is 0.78 V against a chain gain of 108 (`signoff sim` of `model` at typ and of `sweep` at all three corners on a patched copy, commit bb26592). Its fault entry names the sweep, which takes a minute a corner against three for the model bench.
 
 ### Model results
 
@@ -196,11 +202,31 @@ Each run uses one ngspice thread. The times below are the wall-clock times of si
 | reset | 3 s | | | 1 |
 | flow | 173 s | | | 1 |
 
-The sleep bench of the whole IP took 2.0 to 3.1 min a corner at e2cb82c in `signoff sim`, with three runs at a time. In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min and its three faults 2.8 min, and the comparator's configuration about 3 min. The whole `.ci/run` took 26.5 min at c65355c and 27.1 min at 3247588. The last run, at cca9dd0, whose circuits, logic and benches are those of 3247588, took 35.5 min and gave the same verdicts, with every check some 35 % slower (the channel's spec check 25.2 min against 18.6 min). No other job of ours ran on the machine then, and the cause was not found. The 30 min that CI aims at is therefore not held with margin, and `signoff/pending` lists it.
+The wake bench was shortened afterwards without changing what it measures: EN rises at 0.3 us instead of 1 us, the noise stops as LOCK rises, EN falls for the sleep at 8.6 us instead of 11 us, and the run ends 5 us after the wake, 17.6 us in all against 20 us. Run side by side at typ (+8 mV) on this machine, the old bench (commit a9723a1) took 230 s and the new one (commit bb26592) 203 s, each from its deck's writing to its log's last write. The sleep bench of the whole IP took 2.0 to 3.1 min a corner at e2cb82c in `signoff sim`, with three runs at a time.
+
+In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min and its three faults 2.8 min, and the comparator's configuration about 3 min. The whole `.ci/run` took 26.5 min at c65355c and 27.1 min at 3247588. The last run, at cca9dd0, whose circuits, logic and benches are those of 3247588, took 35.5 min and gave the same verdicts, with every check some 35 % slower (the channel's spec check 25.2 min against 18.6 min). No other job of ours ran on the machine then, and the cause was not found. The 30 min that CI aims at is therefore not held with margin, and `signoff/pending` lists it.
 
 ## Search block
 
-The logic bench (`benches/kunoff_logic_tb.sv`, run by `benches/logic_bench.tcl`) runs `rtl/kunoff_search.sv` inside the real-number model in Icarus, with the model's parameters from block runs of its own at typ. Each of its 46 cases reports its own pass or failure by name. They cover calibrations from -16 to +16 mV with AVG high and low (the code within a few LSB of the model's ideal code, LOCK within 10 us), offsets of +20 and -20 mV beyond the DAC range (LOCK with OVR at the rail), a 60 ns EN low pulse, EN falls at and before the edge that ends a search, CAL lowered while asleep, raised during a search and raised while locked, RST_N at any time, and a held-code wake. The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds RST_N with every other input unknown or toggling and counts the outputs that are X or Z, on the RTL with the kit's `sg13g2_slgcp_1` and on a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
+The search block is split in two, joined by `rtl/kunoff_search.sv`. The switched part sits on a rail that the header cell (`xschem/kunoff_header.sch`) switches off asleep, when only the always-on part and the header's off current draw.
+
+| Part | File | Supply | Content |
+|---|---|---|---|
+| always-on | `rtl/kunoff_search_aon.sv` | VDD | the clock gate on EN, the EN and rail synchronisers, HEADER_OFF, the isolation of every line from the switched part, the held word |
+| switched | `rtl/kunoff_search_core.sv` | the header's rail | the CAL synchroniser, the search, the held-wake count and the writes of the held word |
+
+EN reaches only the GATE of the kit's clock gate and the clear of the four synchroniser flops. The EN pair turns the header on at the second gated clock, and the rail pair takes RAIL_UP from the header cell's rail sense and releases the switched part at the fourth. Every line from the switched part is ANDed with the rail pair's output, so it is low while the rail is down or coming up. In simulation the top drives every such line to X while RAIL_UP is low, so a line that misses the isolation shows as X in the Icarus benches. The switched part starts again at every wake and takes the held code at its first clock.
+
+| Held word | Cells | Clock gate | Written |
+|---|---|---|---|
+| CODE[10:0] | 11 `sg13g2_dlhrq_1`, bit 10 stored inverted so that RST_N leaves 1024 | `code_gate` | at a lock, while the flag is low |
+| valid flag | 1 `sg13g2_dlhrq_1` | `flag_gate` | cleared when a search starts over a held code, set a clock after the code is written |
+
+Each clock gate opens from a registered write of the switched part, and its latches are transparent in the high half of the gated clock. An EN fall isolates the data lines at once and can leave a runt of the gated clock at a CLK rise. A write that it cuts therefore spoils only the group being written, a code under a low flag or the flag over an intact code, and a held code is never lost or mixed.
+
+The logic bench (`benches/kunoff_logic_tb.sv`, run by `benches/logic_bench.tcl`) runs the three RTL files inside the real-number model in Icarus, with the kit's cell models and the model's parameters from block runs of its own at typ. Each of its 123 cases reports its own pass or failure by name. They cover calibrations from -16 to +16 mV with AVG high and low (the code within a few LSB of the model's ideal code, LOCK within 10 us), offsets of +20 and -20 mV beyond the DAC range (LOCK with OVR at the rail, and again after a held wake), a 60 ns EN low pulse, CAL lowered while asleep, raised during a search and raised while locked, RST_N at any time, and held-code wakes. EN falls and rises at 0, 1, 25, 49, 50, 51, 75 and 99 ns after a CLK rise during a search, around each write of the held word at its end, while locked, during a held wake and as a search clears the flag, and each case checks that the held code comes back unchanged or that a new search runs when the lock had not completed. Further cases take RAIL_UP 150 ns to 1.5 us late, let it fall before it has risen, keep it up through sleep or drop it soon after the header turns off. Over the whole run the bench counts X or Z on the outputs, the header line and the pins of the held word's latches, releases of the switched part with its rail down, and rises of the gated clock asleep. The model's rail times (`rail_rise_ns`, `rail_fall_ns`) are set by the bench for those cases.
+
+The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds RST_N with every other input unknown or toggling, RAIL_UP included, then lets RAIL_UP follow HEADER_OFF, and counts the outputs that are X or Z. It runs the RTL with the kit's `sg13g2_slgcp_1` and `sg13g2_dlhrq_1`, and a netlist that Yosys (`read_slang` with SYNTHESIS defined, so the X model stays out) maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
 
 `flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1508 at +8 mV, 540 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit e2cb82c the worst slack was 0.334 ns (slow) and 0.105 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 53.7 uA calibrating (53.672 and 53.669 uA toward the two codes). The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
 
@@ -222,10 +248,10 @@ The whole switched part (7,480 MOS) ran once outside CI behind its header at the
 | `xschem/` | leaf cells: bias, stage1, stage2, DAC reference and cells, comparator, clock and enable receivers, and the header of the search block's switched rail |
 | `layout/` | the comparator's Magic script, the EXTBlock step and the picture script |
 | `spice/` | hand-written levels above them: kunoff_dac, kunoff_core, kunoff (with the search block in d_cosim), and kunoff_buffer, the standard-cell stage at the search block's CMP input |
-| `rtl/kunoff_search.sv` | the search block |
+| `rtl/` | the search block: its top (`kunoff_search.sv`), always-on part (`kunoff_search_aon.sv`) and switched part (`kunoff_search_core.sv`) |
 | `model/` | the real-number model, its calibration bench for Icarus, the block runs that give its parameters (`model_params.tcl`), its three benches (`model_bench.tcl`) and their measures |
 | `flow/` | the OpenROAD flow settings of the search block's two parts and their SDCs, the flow bench (`flow.tcl`, timing and power at the Liberty corners), its report readers, the activity bench for its power analysis and the converter of a routed netlist into SPICE instances (`spice_instances.tcl`) |
-| `sim/` | the d_cosim wrapper and a behavioural stand-in of the kit's clock gate, for simulation only |
+| `sim/` | the d_cosim wrapper and behavioural stand-ins of the kit's clock gate and latch, for simulation only |
 | `benches/` | ngspice decks (among them `sleep.sp`, the whole IP asleep, and `switched_sleep.sp`, the long run of the switched part), `noisy_input.inc` (the seeded noisy input and its `.noise` sizing shared by cal and wake), and the search block's Icarus benches with their drivers and measures (`logic_bench.tcl`, `reset_bench.tcl`, `icarus.tcl`, `icarus_cells.tcl`, `logic_results.tcl`, `unknown_outputs.tcl`) |
 | `scripts/` | what several views share: the wake and start-up settling measures (`settle.tcl`), the datasheet writer with its text, and the plot script |
 | `doc/datasheet.md` | the datasheet, written by `make datasheet`, with the plots `doc/datasheet_*.png` from `make plots` |
