@@ -56,23 +56,25 @@ vrail vdd_sw 0 pwl(0 0 0.30u 0 0.31u {vdd} 0.95u {vdd} 1.15u 0)
 xheader vdd_header 0 header_off vdd_sw rail_up kunoff_header
 
 * While awake the bench drives the switched part's lines: the DAC lines at
-* code 1706, then one write of 1706 with its valid flag, launched 5 ns after
-* the clock rise at 0.65 us. Asleep every line sits at 0 V, as from a rail
-* that is down.
+* code 1706, then one write of 1706 and of its valid flag together, both
+* strobes launched 5 ns after the clock rise at 0.65 us. Asleep every line
+* sits at 0 V, as from a rail that is down.
 vawake awake 0 pwl(0 0 0.60u 0 0.601u {vdd} 0.95u {vdd} 0.951u 0)
-vword_write core_word_write 0 pwl(0 0 0.655u 0 0.656u {vdd} 0.755u {vdd} 0.756u 0)
-vword_valid core_word_valid awake 0
-vcode10 core_word_code_10 awake 0
-vcode9 core_word_code_9 awake 0
-vcode8 core_word_code_8 0 0
-vcode7 core_word_code_7 awake 0
-vcode6 core_word_code_6 0 0
-vcode5 core_word_code_5 awake 0
-vcode4 core_word_code_4 0 0
-vcode3 core_word_code_3 awake 0
-vcode2 core_word_code_2 0 0
-vcode1 core_word_code_1 awake 0
-vcode0 core_word_code_0 0 0
+vwrite write 0 pwl(0 0 0.655u 0 0.656u {vdd} 0.755u {vdd} 0.756u 0)
+vcode_write core_code_write write 0
+vflag_write core_flag_write write 0
+vflag core_flag awake 0
+vcode10 core_code_10 awake 0
+vcode9 core_code_9 awake 0
+vcode8 core_code_8 0 0
+vcode7 core_code_7 awake 0
+vcode6 core_code_6 0 0
+vcode5 core_code_5 awake 0
+vcode4 core_code_4 0 0
+vcode3 core_code_3 awake 0
+vcode2 core_code_2 0 0
+vcode1 core_code_1 awake 0
+vcode0 core_code_0 0 0
 vcore_msb0 core_msb_0 awake 0
 vcore_msb1 core_msb_1 awake 0
 vcore_msb2 core_msb_2 awake 0

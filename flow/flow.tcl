@@ -69,7 +69,7 @@ foreach part $parts {
 # The always-on part must hold the kit's clock gates and latches, not the
 # simulation stand-ins, and the free clock must reach its clock gate alone.
 set aon_text [join [read_lines [dict get $netlist aon]] \n]
-foreach instance {clock_gate word_gate} {
+foreach instance {clock_gate code_gate flag_gate} {
   if {![regexp "\\msg13g2_slgcp_1\\s+$instance\\M" $aon_text]} {
     error "no sg13g2_slgcp_1 $instance in [dict get $netlist aon]"
   }

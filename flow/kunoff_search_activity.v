@@ -20,8 +20,8 @@ module kunoff_search_activity;
   wire [14:0] core_msb, core_mid;
   wire [2:0]  core_lsb;
   wire        core_cmp_en, core_lock, core_ovr;
-  wire        core_word_write, core_word_valid;
-  wire [10:0] core_word_code;
+  wire        core_code_write, core_flag_write, core_flag;
+  wire [10:0] core_code;
 
   reg [8*8-1:0]   phase;
   reg [8*256-1:0] vcd;
@@ -34,8 +34,8 @@ module kunoff_search_activity;
     .gclk (gclk), .core_reset_n (core_reset_n),
     .core_msb (core_msb), .core_mid (core_mid), .core_lsb (core_lsb),
     .core_cmp_en (core_cmp_en), .core_lock (core_lock), .core_ovr (core_ovr),
-    .core_word_write (core_word_write), .core_word_valid (core_word_valid),
-    .core_word_code (core_word_code),
+    .core_code_write (core_code_write), .core_flag_write (core_flag_write),
+    .core_code (core_code), .core_flag (core_flag),
     .held_valid (held_valid), .held_code (held_code),
     .MSB (MSB), .MID (MID), .LSB (LSB), .CMP_EN (CMP_EN), .LOCK (LOCK), .OVR (OVR)
   );
@@ -45,8 +45,8 @@ module kunoff_search_activity;
     .held_valid (held_valid), .held_code (held_code),
     .msb (core_msb), .mid (core_mid), .lsb (core_lsb),
     .cmp_en (core_cmp_en), .lock (core_lock), .ovr (core_ovr),
-    .word_write (core_word_write), .word_valid (core_word_valid),
-    .word_code (core_word_code)
+    .code_write (core_code_write), .flag_write (core_flag_write),
+    .word_code (core_code), .flag (core_flag)
   );
 
   assign CODE = held_code;

@@ -27,8 +27,8 @@ set leave [expr {0.4 * $clk_period}]
 set arrive [expr {0.6 * $clk_period}]
 set gclk_pin [get_pins clock_gate/GCLK]
 
-set word_lines [get_ports {core_word_valid core_word_code[*]}]
-set from_core [get_ports {core_msb[*] core_mid[*] core_lsb[*] core_lock core_ovr core_word_write}]
+set word_lines [get_ports {core_code[*] core_flag}]
+set from_core [get_ports {core_msb[*] core_mid[*] core_lsb[*] core_lock core_ovr core_code_write core_flag_write}]
 foreach lines [list $from_core $word_lines] {
   set_input_delay -clock clk -reference_pin $gclk_pin -max $arrive $lines
   set_input_delay -clock clk -reference_pin $gclk_pin -min 0.0 $lines
@@ -39,10 +39,11 @@ set_output_delay -clock clk -reference_pin $gclk_pin -max [expr {$clk_period - $
 set_output_delay -clock clk -reference_pin $gclk_pin -min 0.0 $to_core
 
 # WRITE OF THE HELD CODE WORD
-# The word gate opens only in the clock after a write strobe, and rail_sync
-# has then been high for a clock at least, so every input of the latches is a
-# whole clock old when they open. The next write comes a clock later still.
-set latch_data [get_pins held*bit_latch/D]
+# The code and flag gates open only in the clock after a write strobe, and
+# rail_sync has then been high for a clock at least, so every input of the
+# latches is a whole clock old when they open. The switched part holds the
+# written code or flag through that clock.
+set latch_data [get_pins {held*bit_latch/D flag_latch/D}]
 set_multicycle_path -setup 2 -to $latch_data
 set_multicycle_path -hold 1 -to $latch_data
 

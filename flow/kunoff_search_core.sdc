@@ -28,7 +28,7 @@ set from_always_on [get_ports {reset_n held_valid held_code[*]}]
 set_input_delay -clock clk -max $arrive $from_always_on
 set_input_delay -clock clk -min 0.0 $from_always_on
 
-set to_always_on [get_ports {msb[*] mid[*] lsb[*] lock ovr word_write word_valid word_code[*]}]
+set to_always_on [get_ports {msb[*] mid[*] lsb[*] lock ovr code_write flag_write word_code[*] flag}]
 set_output_delay -clock clk -max [expr {$clk_period - $leave}] $to_always_on
 set_output_delay -clock clk -min 0.0 $to_always_on
 
