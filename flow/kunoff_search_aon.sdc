@@ -34,9 +34,14 @@ foreach lines [list $from_core $word_lines] {
   set_input_delay -clock clk -reference_pin $gclk_pin -min 0.0 $lines
 }
 
-set to_core [get_ports {core_reset_n held_valid held_code[*]}]
-set_output_delay -clock clk -reference_pin $gclk_pin -max [expr {$clk_period - $leave}] $to_core
-set_output_delay -clock clk -reference_pin $gclk_pin -min 0.0 $to_core
+set_output_delay -clock clk -reference_pin $gclk_pin -max [expr {$clk_period - $leave}] [get_ports core_reset_n]
+set_output_delay -clock clk -reference_pin $gclk_pin -min 0.0 [get_ports core_reset_n]
+
+# The held code and flag leave within 20 %, so that the switched part can pass
+# them on to the DAC lines at release within its own 40 %.
+set held_word [get_ports {held_valid held_code[*]}]
+set_output_delay -clock clk -reference_pin $gclk_pin -max [expr {0.8 * $clk_period}] $held_word
+set_output_delay -clock clk -reference_pin $gclk_pin -min 0.0 $held_word
 
 # WRITE OF THE HELD CODE WORD
 # The code and flag gates open only in the clock after a write strobe, and

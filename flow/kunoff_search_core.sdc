@@ -24,9 +24,16 @@ set_max_fanout 8 [current_design]
 set leave [expr {0.4 * $clk_period}]
 set arrive [expr {0.6 * $clk_period}]
 
-set from_always_on [get_ports {reset_n held_valid held_code[*]}]
-set_input_delay -clock clk -max $arrive $from_always_on
-set_input_delay -clock clk -min 0.0 $from_always_on
+set_input_delay -clock clk -max $arrive [get_ports reset_n]
+set_input_delay -clock clk -min 0.0 [get_ports reset_n]
+
+# The held word's latches change only as their gated clock opens, so the held
+# code and flag leave the always-on part within 20 % of the period and arrive
+# here at 30 %. That leaves room to pass them on to the DAC lines at release
+# within this part's 40 %.
+set held_word [get_ports {held_valid held_code[*]}]
+set_input_delay -clock clk -max [expr {0.3 * $clk_period}] $held_word
+set_input_delay -clock clk -min 0.0 $held_word
 
 set to_always_on [get_ports {msb[*] mid[*] lsb[*] lock ovr code_write flag_write word_code[*] flag}]
 set_output_delay -clock clk -max [expr {$clk_period - $leave}] $to_always_on
