@@ -202,7 +202,7 @@ Each run uses one ngspice thread. The times below are the wall-clock times of si
 | reset | 3 s | | | 1 |
 | flow | 173 s | | | 1 |
 
-The wake bench was shortened afterwards without changing what it measures: EN rises at 0.3 us instead of 1 us, the noise stops as LOCK rises, EN falls for the sleep at 8.6 us instead of 11 us, and the run ends 5 us after the wake, 17.6 us in all against 20 us. Run side by side at typ (+8 mV) on this machine, the old bench (commit a9723a1) took 230 s and the new one (commit bb26592) 203 s, each from its deck's writing to its log's last write. The sleep bench of the whole IP took 2.0 to 3.1 min a corner at e2cb82c in `signoff sim`, with three runs at a time.
+The wake bench was shortened afterwards without changing what it measures: EN rises at 0.3 us instead of 1 us, the noise stops as LOCK rises, EN falls for the sleep at 8.6 us instead of 11 us, and the run ends 5 us after the wake, 17.6 us in all against 20 us. Run side by side at typ (+8 mV) on this machine, the old bench (commit a9723a1) took 230 s and the new one (commit bb26592) 203 s, each from its deck's writing to its log's last write. The sleep bench of the whole IP took 2.2 to 2.9 min a corner at 44f973b in `signoff sim`, with three runs at a time.
 
 In the same run the crossings' spec check took 4.5 min, the channel's 18.4 min and its three faults 2.8 min, and the comparator's configuration about 3 min. The whole `.ci/run` took 26.5 min at c65355c and 27.1 min at 3247588. The last run, at cca9dd0, whose circuits, logic and benches are those of 3247588, took 35.5 min and gave the same verdicts, with every check some 35 % slower (the channel's spec check 25.2 min against 18.6 min). No other job of ours ran on the machine then, and the cause was not found. The 30 min that CI aims at is therefore not held with margin, and `signoff/pending` lists it.
 
@@ -228,18 +228,18 @@ The logic bench (`benches/kunoff_logic_tb.sv`, run by `benches/logic_bench.tcl`)
 
 The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds RST_N with every other input unknown or toggling, RAIL_UP included, then lets RAIL_UP follow HEADER_OFF, and counts the outputs that are X or Z. It runs the RTL with the kit's `sg13g2_slgcp_1` and `sg13g2_dlhrq_1`, and a netlist that Yosys (`read_slang` with SYNTHESIS defined, so the X model stays out) maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
 
-`flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1508 at +8 mV, 540 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit e2cb82c the worst slack was 0.334 ns (slow) and 0.105 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 53.7 uA calibrating (53.672 and 53.669 uA toward the two codes). The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
+`flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1508 at +8 mV, 540 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit 4699cd1 the worst slack was 0.317 ns (slow) and 0.100 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 49.8 uA calibrating (49.82 and 49.70 uA toward the two codes). The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
 
-The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose switched side the bench holds at 0 V, so that the header's off current at full voltage bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from `signoff sim` of the sleep bench at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, at commit e2cb82c, on the schematic with the extracted comparator. A run takes 2 to 3 min.
+The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose switched side the bench holds at 0 V, so that the header's off current at full voltage bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from `signoff sim` of the sleep bench at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, at commit 44f973b, on the schematic with the extracted comparator. A run takes 2 to 3 min.
 
 | Corner | Whole IP (uA) | Always-on part (uA) | Header (uA) |
 |---|---|---|---|
-| typ | 0.172 | 0.154 | 0.0014 |
+| typ | 0.173 | 0.155 | 0.0014 |
 | slow | 0.102 | 0.097 | 0.00004 |
-| fast | 1.626 | 1.060 | 0.088 |
-| worst crossing, ff at 1.08 V and 85 C (passives bcs or wcs) | 1.295 | 0.777 | 0.083 |
+| fast | 1.669 | 1.103 | 0.088 |
+| worst crossing, ff at 1.08 V and 85 C (passives bcs or wcs) | 1.330 | 0.812 | 0.083 |
 
-The whole switched part (7,480 MOS) ran once outside CI behind its header at the fast corner (`make switched-sleep`). Its rail settles at 5 mV and the header and switched part draw 88.7 nA, against the header's bound of 88.2 nA. `doc/design_notes.md` gives every corner, the header's sizes and this run.
+The whole switched part (6,850 MOS) ran once outside CI behind its header at the fast corner (`make switched-sleep`). Its rail settles at 5.6 mV and the header and switched part draw 88.8 nA, against the header's bound of 88.2 nA. `doc/design_notes.md` gives every corner, the header's sizes and this run.
 
 ## Files
 

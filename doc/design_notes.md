@@ -191,49 +191,50 @@ The worst setup slack is 7.68 ns (slow), on the 10 ns bound of AVG into the sear
 
 ## Search block in two parts
 
-Since the search block was split, `flow/flow.tcl` takes its always-on part (`kunoff_search_aon`) and its switched part (`kunoff_search_core`) through the stock flow as two blocks, each with its own SDC (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`). A line that crosses between the parts leaves its source part within 40 ns and is seen by the other part at 60 ns, so 20 ns of the 100 ns period are left for the wire and the skew between the two trees. The figures below are from `signoff sim signoff/kunoff.toml flow --out build/flow_final` at commit e2cb82c, which took 5.0 min on 8 cores, on the routed parts with their extracted parasitics.
+Since the search block was split, `flow/flow.tcl` takes its always-on part (`kunoff_search_aon`) and its switched part (`kunoff_search_core`) through the stock flow as two blocks, each with its own SDC (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`). A line that crosses between the parts leaves its source part within 40 ns and is seen by the other part at 60 ns, so 20 ns of the 100 ns period are left for the wire and the skew between the two trees. The figures below are from `signoff sim signoff/kunoff.toml flow --out build/flow_n` at commit 4699cd1, which took 4.8 min on 8 cores, on the routed parts with their extracted parasitics.
 
 | Figure | Value | Liberty corner |
 |---|---|---|
-| slack_slow_ns | 0.334 ns, hold, core_mid[11] to MID[11] in the always-on part (setup 7.38 ns, in the switched part) | slow (1.08 V, 125 C) |
-| slack_fast_ns | 0.105 ns, hold, core_msb[4] to MSB[4] in the always-on part | fast (1.32 V, -40 C) |
+| slack_slow_ns | 0.317 ns, hold, core_msb[1] to MSB[1] in the always-on part (setup 6.69 ns, in the switched part) | slow (1.08 V, 125 C) |
+| slack_fast_ns | 0.100 ns, hold, core_msb[1] to MSB[1] in the always-on part | fast (1.32 V, -40 C) |
 | route_violations | 0 in either part | |
-| idd_cal_ua | 53.67 uA (49.63 uA switched part, 4.05 uA always-on part), the larger of the two calibrations | typ (1.20 V, 25 C) |
-| idd_cal_1508_ua, idd_cal_540_ua | 53.672 uA, 53.669 uA | typ |
-| idd_sleep_always_on_ua | 0.159 uA | fast |
-| idd_sleep_always_on_hot_ua | 0.175 uA | slow |
+| idd_cal_ua | 49.82 uA (45.37 uA switched part, 4.46 uA always-on part), the larger of the two calibrations | typ (1.20 V, 25 C) |
+| idd_cal_1508_ua, idd_cal_540_ua | 49.822 uA, 49.701 uA | typ |
+| idd_sleep_always_on_ua | 0.162 uA | fast |
+| idd_sleep_always_on_hot_ua | 0.181 uA | slow |
 
-- The first flow of the always-on part gave 184 cells for some 70 cells of logic: 101 port buffers, 38 hold buffers, and 14 cells sized up for an 11 ns setup violation that could not be repaired. The ports face only the switched part, so the part now has `DONT_BUFFER_PORTS`. The lines from the switched part were timed from the ideal clock, while the flops that launch them sit behind the clock gate, so hold repair delayed them. Their delays now refer to the clock gate's output (`-reference_pin`). The violation came from the latches of the held code word, which STA took as open in the clock that launches their data, so the data borrowed half a period. The word gate opens only in the clock after a write, so every path into the latches' D gets two clocks for setup and keeps its hold check at the launch edge (a multicycle path). The part now has 92 cells, 3 of them hold buffers, and the free clock reaches the clock gate alone, which `flow/flow.tcl` checks in the routed netlist (CTS skips the one-sink net).
+- The first flow of the always-on part gave 184 cells for some 70 cells of logic: 101 port buffers, 38 hold buffers, and 14 cells sized up for an 11 ns setup violation that could not be repaired. The ports face only the switched part, so the part now has `DONT_BUFFER_PORTS`. The lines from the switched part were timed from the ideal clock, while the flops that launch them sit behind the clock gate, so hold repair delayed them. Their delays now refer to the clock gate's output (`-reference_pin`). The violation came from the latches of the held code word, which STA took as open in the clock that launches their data, so the data borrowed half a period. The latches' gates open only in the clock after a write, so every path into the latches' D gets two clocks for setup and keeps its hold check at the launch edge (a multicycle path). The part now has 97 cells, 4 of them hold buffers, and the free clock reaches the clock gate alone, which `flow/flow.tcl` checks in the routed netlist (CTS skips the one-sink net).
 - The first activity run of the two routed parts never reached LOCK. The switched rail's model in `flow/kunoff_search_activity.v` took RAIL_UP down 2 us after every rise of HEADER_OFF through a delayed assignment, and the rise at reset landed in the middle of the calibration and reset the switched part. An edge of HEADER_OFF now cancels the pending one.
 - The activity bench's comparator read CODE, which is now the held code word and no longer the trial code, so every search would have been steered from the old code. It now reads the code that the DAC lines set, as the channel does.
-- The calibration current rose from 39.7 to 53.7 uA with the split. The switched part holds 71 flops and the always-on part 4, against 56 in the block before, mostly the code word, its valid flag and its write step, which the switched part now registers, and the flops' clock pins draw most of the power. With the channel's 116.3 uA (typ, first cal run at 3835906) the IP draws some 170 uA calibrating against 260 uA.
-- The activity bench locked code 1543 while the design locks 1508 at +8 mV and 540 at -8 mV. It now runs toward both, and the flow takes the larger current. They differ by 0.003 uA, because the clock tree and the flops, which run alike at every code, draw nearly all of it.
+- Once the held code came onto the DAC lines at release, the switched part passed held_code and held_valid straight on to its DAC outputs, and the two budgets of 40 % left that path 21.7 ns short at the slow corner (`build/flow_m`, at c49d565). The held word's latches change only as their gated clock opens, so the held word now leaves the always-on part within 20 % of the period and reaches the switched part at 30 %.
+- The calibration current rose from 39.7 to 49.8 uA with the split. The two parts hold 67 flops against 56 in the block before, and the flops' clock pins and the clock trees draw most of the power. With the channel's 116.4 uA (typ, cal at 8b44bf3) the IP draws about 166 uA calibrating against 260 uA.
+- The activity bench locked code 1543 while the design locks 1508 at +8 mV and 540 at -8 mV. It now runs toward both, and the flow takes the larger current. They differ by 0.12 uA, because the clock tree and the flops, which run alike at every code, draw nearly all of it.
 
 ### Sleep bench at transistor level
 
-`benches/sleep.sp` simulates the whole IP asleep: the channel, the routed always-on cells as the kit's transistor netlists of their cells (`build/aon/kunoff_search_aon.spice`, which `make all` writes from the always-on part's final netlist with `flow/spice_instances.tcl`), and the header cell, whose switched side the bench holds at 0 V, so that its off current at full voltage bounds what the switched part can draw. The bench writes code 1706 with its valid flag, drops EN and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. The figure is printed only if the latches still hold 1706 with the flag set. The table gives the figures of `signoff sim signoff/kunoff.toml sleep --corner C` and `signoff sim signoff/crossings.toml sleep --corner C` at commit e2cb82c (schematic, extracted comparator). The run times are wall-clock times with three of these runs at a time, and the three cold crossings shared the machine with three more cal runs.
+`benches/sleep.sp` simulates the whole IP asleep: the channel, the routed always-on cells as the kit's transistor netlists of their cells (`build/aon/kunoff_search_aon.spice`, which `make all` writes from the always-on part's final netlist with `flow/spice_instances.tcl`), and the header cell, whose switched side the bench holds at 0 V, so that its off current at full voltage bounds what the switched part can draw. The bench writes code 1706 with its valid flag, drops EN and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. The figure is printed only if the latches still hold 1706 with the flag set. The table gives the figures of `signoff sim signoff/kunoff.toml sleep --corner C` and `signoff sim signoff/crossings.toml sleep --corner C` at commit 44f973b (schematic, extracted comparator). The run times are wall-clock times with three of these runs at a time, and typ, slow and fast shared the machine with a flow run on eight threads.
 
 | Corner | Whole IP (uA) | Always-on part (uA) | Header (uA) | Run time |
 |---|---|---|---|---|
-| typ (tt, 1.20 V, 27 C) | 0.172 | 0.154 | 0.0014 | 2.1 min |
-| slow (ss, 1.08 V, -40 C, wcs) | 0.102 | 0.097 | 0.00004 | 2.1 min |
-| fast (ff, 1.32 V, 85 C, bcs) | 1.626 | 1.060 | 0.088 | 2.3 min |
-| ff, 1.08 V, 85 C, bcs | 1.295 | 0.777 | 0.083 | 2.1 min |
-| tt, 1.08 V, 85 C | 0.364 | 0.220 | 0.021 | 2.0 min |
-| ss, 1.08 V, 85 C, wcs | 0.156 | 0.114 | 0.0053 | 2.1 min |
-| ff, 1.08 V, -40 C, bcs | 0.138 | 0.130 | 0.0005 | 3.1 min |
-| ss, 1.32 V, -40 C, wcs | 0.137 | 0.132 | 0.0001 | 3.1 min |
-| tt, 1.20 V, -40 C | 0.135 | 0.129 | 0.0002 | 3.0 min |
-| tt, 1.20 V, 85 C | 0.419 | 0.269 | 0.021 | 2.5 min |
-| ss, 1.08 V, -40 C, bcs | 0.102 | 0.097 | 0.00004 | 2.5 min |
-| ff, 1.08 V, 85 C, wcs | 1.295 | 0.777 | 0.083 | 2.4 min |
+| typ (tt, 1.20 V, 27 C) | 0.173 | 0.155 | 0.0014 | 2.9 min |
+| slow (ss, 1.08 V, -40 C, wcs) | 0.102 | 0.097 | 0.00004 | 2.7 min |
+| fast (ff, 1.32 V, 85 C, bcs) | 1.669 | 1.103 | 0.088 | 2.9 min |
+| ff, 1.08 V, 85 C, bcs | 1.330 | 0.812 | 0.083 | 2.3 min |
+| tt, 1.08 V, 85 C | 0.370 | 0.226 | 0.021 | 2.2 min |
+| ss, 1.08 V, 85 C, wcs | 0.157 | 0.115 | 0.0053 | 2.5 min |
+| ff, 1.08 V, -40 C, bcs | 0.139 | 0.131 | 0.0005 | 2.4 min |
+| ss, 1.32 V, -40 C, wcs | 0.137 | 0.132 | 0.0001 | 2.6 min |
+| tt, 1.20 V, -40 C | 0.135 | 0.129 | 0.0002 | 2.4 min |
+| tt, 1.20 V, 85 C | 0.425 | 0.276 | 0.021 | 2.4 min |
+| ss, 1.08 V, -40 C, bcs | 0.102 | 0.097 | 0.00004 | 2.4 min |
+| ff, 1.08 V, 85 C, wcs | 1.330 | 0.812 | 0.083 | 2.3 min |
 
 - The first deck stopped at its operating point at the slow corner, with every node of the always-on cells at NaN after gmin and source stepping. The supply now ramps up from 0 V under reset and the transient starts without an operating point (`uic`). Later runs still stopped with "timestep too small" at the supply ramp (slow, and ss, 1.32 V, -40 C) and at EN's fall (fast), where the always-on cells switch together from floating or subthreshold nodes. A shunt of 1e12 Ohm on every node (about 1 nA on the high side) and breakpoints every nanosecond over the ramp and every half nanosecond around EN's fall let every corner run.
 - At tt, 1.20 V, -40 C a run stopped at the first gated clock edge on core_reset_n, an output that drove nothing in the bench. The lines into the switched part, LOCK, OVR and CODE now carry 5 fF each of estimated wire and input load.
 - In ngspice's control language `>` redirects output, so the code check read nothing. The deck uses `gt`.
 - With reltol 1e-3 or 3e-4 the deck stopped at the write and at EN's fall, in the isolation gates, which all switch at once. It keeps 1e-4.
 - The first deck took 3.4 to 4.8 min a corner, against 3 min, with 1,358 MOS (816 of them in the always-on cells) against the channel's 529. The step was limited to 1 ns, and the 0.7 us awake took a third of the run, since the channel's bias, DAC and comparator start up in it. The step limit is now 10 ns, trtol 10, the sequence 0.1 us shorter, and the window 2 to 3.5 us rather than 3 to 5 us. The current still falls by about 1 % a microsecond after EN's fall, so the earlier window reads a little high. KLU and a 20 ns step gained nothing, and trtol 20 read 2 % low.
-- At the fast corner the always-on part draws 1.06 uA, over the 0.9 uA budgeted for the part and CLK into its clock gate, with one code word where the budget counts four. The whole IP stays at 1.63 uA against 3 uA. With CLK held low from 1.5 us, a copy of the deck at e6b13c4 read 0.76 uA for the part, so CLK into the clock gate takes 0.30 uA, as budgeted, and the part's leakage 0.76 uA against 0.6 uA for four words. Single cells at ff, 1.32 V, 85 C with their inputs low (a deck under `build/leak/`) put about 0.26 uA of it in the 50 AND gates of the isolation (5.3 nA each, nearly all in the output inverter, which sees a high input), 0.21 uA in the 12 latches, 0.08 uA in the 4 flops and some 0.15 uA in the fanout, clock and hold buffers. Three more code words would add about 0.7 uA. An isolation gate without the output inverter (a NAND2 with its inputs low leaks 0.5 nA) would need the isolated lines in the other sense. This is not done, and the RTL is where it would be done.
+- At the fast corner the always-on part draws 1.10 uA, over the 0.9 uA budgeted for the part and CLK into its clock gates, with one code word where the budget counts four. The whole IP stays at 1.67 uA against 3 uA. With CLK held low from 1.5 us, a copy of the deck at e6b13c4, before the code and flag had clock gates of their own, read 0.76 uA for the part against 1.06 uA with CLK running, so CLK into the clock gate takes 0.30 uA, as budgeted, and the part's leakage 0.76 uA against 0.6 uA for four words. Single cells at ff, 1.32 V, 85 C with their inputs low (a deck under `build/leak/`) put about 0.26 uA of it in the 50 AND gates of the isolation, now 51 (5.3 nA each, nearly all in the output inverter, which sees a high input), 0.21 uA in the 12 latches, 0.08 uA in the 4 flops and some 0.15 uA in the fanout, clock and hold buffers. Three more code words would add about 0.7 uA. An isolation gate without the output inverter (a NAND2 with its inputs low leaks 0.5 nA) would need the isolated lines in the other sense. This is not done, and the RTL is where it would be done.
 
 ### Header
 
@@ -243,15 +244,15 @@ The header (`xschem/kunoff_header.sch`) was checked with a short deck of its own
 
 ### Switched part asleep
 
-The switched part's routed netlist (974 cells, 7,480 MOS) ran once at transistor level behind its header, with the header off, the part in reset, gclk low and the held code 1706 on its inputs, at ff, 1.32 V, 85 C, on the schematic header. The run is `make switched-sleep` at commit e2cb82c, which routes the switched part as the flow bench does, writes its cells as SPICE instances and runs `signoff sim signoff/kunoff.toml switched_sleep --corner fast --samples 0 --out build/switched_sleep`. The deck starts from the operating point and holds it through 20 us of transient. It took 4.2 min, nearly all of it the flow, since the part sits still asleep and the transient takes long steps.
+The switched part's routed netlist (888 cells, 6,850 MOS) ran once at transistor level behind its header, with the header off, the part in reset, gclk low and the held code 1706 on its inputs, at ff, 1.32 V, 85 C, on the schematic header. The run is `make switched-sleep` at commit 4699cd1, which routes the switched part as the flow bench does, writes its cells as SPICE instances and runs `signoff sim signoff/kunoff.toml switched_sleep --corner fast --samples 0 --out build/switched_sleep`. The deck starts from the operating point and holds it through 20 us of transient. It took 3.8 min, nearly all of it the flow, since the part sits still asleep and the transient takes long steps.
 
 | Figure at ff, 1.32 V, 85 C | Value |
 |---|---|
-| supply current of the header and the switched part, mean over 10 to 20 us | 88.7 nA |
+| supply current of the header and the switched part, mean over 10 to 20 us | 88.8 nA |
 | the header's bound, its switched side at 0 V (the sleep bench's idd_header_ua) | 88.2 nA |
-| switched rail | 5.06 mV, no drift over 10 us |
+| switched rail | 5.59 mV, no drift over 10 us |
 
-At full rail the search block's cells leak microamperes at this corner (4.54 uA for the whole block before the split, in the Review of the second landing, finding L1), far more than the header lets through, so the rail falls to a few millivolts and the switched part draws what the header passes. The current is 0.5 nA (0.6 %) above the bound, so the bound holds within 1 % rather than strictly. The cause of that half nanoampere was not looked into. Against the sleep budget at the fast corner: channel 0.48 uA (0.5 uA), always-on part with CLK into its clock gate 1.06 uA (0.6 uA and 0.3 uA, with one code word against four), switched part 0.088 uA bounded by its header (0.1 uA), whole IP 1.63 uA (1.5 uA, against the limit of 3 uA).
+At full rail the search block's cells leak microamperes at this corner (4.54 uA for the whole block before the split, in the Review of the second landing, finding L1), far more than the header lets through, so the rail falls to a few millivolts and the switched part draws what the header passes. The current is 0.6 nA (0.7 %) above the bound, so the bound holds within 1 % rather than strictly. The cause of that fraction of a nanoampere was not looked into. Against the sleep budget at the fast corner: channel 0.48 uA (0.5 uA), always-on part with CLK into its clock gates 1.10 uA (0.6 uA and 0.3 uA, with one code word against four), switched part 0.088 uA bounded by its header (0.1 uA), whole IP 1.67 uA (1.5 uA, against the limit of 3 uA).
 
 ## Search block benches
 
