@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing, and those with L ids from the review of the second landing.
+The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing, those with L ids from the review of the second landing, and those with M ids from the review of the plan for the work beyond the specification. L5 is covered once the DAC is drawn, and M1, M2 and M5 once the modes are built, so their cover is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -127,6 +127,11 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - minor
      - The hot drop stays at 0.33 V or more, and the stages bench checks the DAC cells and the stage1 bleeds for 0.05 V over saturation.
      - ``stages_block``.
+   * - L1
+     - Asleep at ff, 1.32 V, 85 C the routed search block leaked about 4.6 uA at transistor level and its free clock cost more, so the whole IP drew about 6.7 uA against 3 uA. The flow's power report could not show it, since the kit's fast Liberty corner is cold.
+     - serious
+     - The search block is split. An always-on part holds the code and its valid flag in kit latches behind clock gates opened only by registered writes, the EN and rail synchronisers, and AND isolation of every line from the switched part. The switched part sits behind a header of sg13_lv PMOS (150 um, L = 0.3 um) that EN turns on, and is held in reset until its rail is sensed up and synchronised. CLK reaches only the clock gate asleep. The sleep bench simulates the channel, the routed always-on cells as the kit's transistor netlists and the header at full voltage.
+     - ``supply_asleep`` at every corner and crossing (1.67 uA at fast, 1.33 uA at ff, 1.08 V, 85 C, on the sleep runs recorded in the design notes), the logic bench's EN-phase, rail and X cases, and the once-run of the whole switched part at transistor level asleep at fast (88.8 nA against the header's 88.2 nA bound).
    * - L2
      - Asleep both outputs sit at VDD, so the differential output is near 0 V, inside the 15 mV band around a calibrated value of a few mV. A channel that did not wake read ``settle_us`` = 0, and ``wake_lock_lead`` passed since LOCK is digital.
      - serious
@@ -142,3 +147,38 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - minor
      - A row of our own holds ``cal.lock_us`` to 10 us with the five samples at every corner, on the cal runs of ``cal_residual``. The faster search that the review also asks for is not made yet.
      - ``cal_lock_mismatch``.
+   * - L5
+     - In the 16-decision mean the comparator strobes 50 ns after each DAC step, when half of a 1-LSB step has reached the output, and a drawn DAC couples its switch lines into stage1's outputs as well.
+     - minor
+     - Once the DAC is drawn, cal runs over the range near the carries on the extracted DAC, and averaging decisions that cross a 128-unit carry get a second clock where a code is trapped.
+     - Not covered yet: it comes with the drawn DAC (``dac_layout`` in ``signoff/pending``).
+   * - L6
+     - The flow's activity bench locked code 1543 while the design locks 1508 at +8 mV.
+     - minor
+     - The activity bench calibrates toward both codes that the cal bench locks at typ (1508 at +8 mV, 540 at -8 mV), and the larger current is the figure.
+     - ``flow_idd_cal`` and the goal ``idd_calibrating_ip_ua``. The two currents differ by 0.12 uA (49.82 and 49.70 uA, flow bench at 4699cd1).
+   * - M1
+     - A 46 dB step by switching stage2's gm moves gds with it, needs three to four times the current and loses the load drop and stage1's pole at ff, 1.08 V, 85 C.
+     - serious
+     - Steps of 3 dB from 34 to 43 dB, each added segment's bleed fed from a copy of its own tail, and stage1's pole budgeted at each step.
+     - Not covered yet: it comes with the programmable gain (``programmable_gain`` in ``signoff/pending``).
+   * - M2
+     - The residual budget's input-referred terms grow with the gain step and the comparator's does not, 16.5 mV at 46 dB.
+     - serious
+     - The top step is 43 dB, where the budget is 13.2 mV.
+     - Not covered yet: it comes with the programmable gain.
+   * - M3
+     - A transistor-level transient of the whole search block (some 6,000 MOS) would take 10 to 14 minutes a corner, and a short window under-reads a switched rail that takes microseconds to collapse.
+     - serious
+     - The sleep bench simulates the channel, the always-on cells and the clock gate, and bounds the switched part by its header's off current at full voltage. The whole switched netlist runs once, outside CI.
+     - ``supply_asleep`` (2.2 to 2.9 min a corner), and ``make switched-sleep`` (888 cells, 6,850 MOS, at ff, 1.32 V, 85 C), recorded in the design notes.
+   * - M4
+     - Four codes of 11 bits in flops and hold muxes would leak about 1.5 uA at ff, 85 C, and the clock gate takes 13 to 20 fJ an edge, not the 0.1 uA budgeted.
+     - serious
+     - The code word sits in kit latches behind clock gates (one for the code, one for its flag, so that an EN edge cannot spoil both), the clock is budgeted at 0.3 uA and the whole IP at 1.5 uA.
+     - ``supply_asleep``. With one code the always-on part draws 1.10 uA at fast (0.30 uA of it CLK into the clock gate), over its 0.9 uA, and the whole IP 1.67 uA, over the 1.5 uA aim and within 3 uA. The 51 isolation ANDs take about 0.26 uA, so four codes need a cheaper isolation (see the design notes).
+   * - M5
+     - Two clocks for every averaging decision (the fallback for trapped carries) add 16 clocks while the faster search must remove some.
+     - minor
+     - A second clock only for the averaging decisions that cross a 128-unit carry.
+     - Not covered yet: it comes with the faster search and the drawn DAC.
