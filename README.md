@@ -28,39 +28,41 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 3247588 on a fresh clone (27.1 min on 8 cores, with an empty HOME), which gave the same figures as the run of c65355c before it (26.5 min), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows (model, sweep, ripple) come from the real-number model with parameters from block runs of those same netlists, and `model_agreement` compares it with a transistor calibration. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the routed search block with its extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual row takes five fixed-seed mismatch samples at each corner with the kit's mismatch models, the ripple row five at typ, and every other row is nominal. The residual row is the specification's binding residual figure, on the extracted comparator. `signoff/kunoff.toml` ended in SIGNOFF PASS, with its three planted faults caught (bias start-up, DAC reference, rail clamp). Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
+The figures below come from the `.ci/run` of commit a4dbce3 on a fresh clone (8 cores, with an empty HOME), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows come from the real-number model with parameters from block runs of those same netlists, and the model agreement rows compare it with a transistor calibration at +8 mV, +3 mV and -12 mV. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the search block's two routed parts with their extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual and lock rows with mismatch take five fixed-seed samples at each corner with the kit's mismatch models, the ripple row and one model row five at typ, and every other row is nominal. `signoff/kunoff.toml` ended in SIGNOFF PASS with its five planted faults caught (bias start-up, late wake, DAC reference, model limit, rail clamp). Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
 
-The supply row `supply_calibrating` is the cal bench's, which leaves out the search block. The search block's own current while calibrating comes from the flow's power analysis of its routed parts (`flow_idd_cal`), and the goal `idd_calibrating_ip_ua` holds the sum to the specification's 260 uA. The tables below predate the split of the search block. Since then the sleep bench simulates the whole IP at transistor level, the search block's always-on cells and its header included, so `supply_asleep` holds the search block too, and the Liberty row `flow_idd_sleep` and the goal `idd_asleep_ip_ua` are gone. The sleep bench's figures for the split design are under Search block.
+Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep bench's whole IP at transistor level: the channel, the search block's routed always-on cells as the kit's transistor netlists, and its switched part bounded by the header's off current at full voltage (1.67 uA at fast, of which 1.10 uA is the always-on part with CLK running and 0.09 uA the header). Calibrating, `supply_calibrating` is the cal bench's channel, and the search block's own current comes from the flow's power analysis of its routed parts (`flow_idd_cal`, typical Liberty corner); The goal `idd_calibrating_ip_ua` holds their sum, 166.3 uA, to the specification's 260 uA.
 
 ### The channel, `signoff/kunoff.toml`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 8.4964 | mV | fast vos=-0.008 sample 2 | 0.20913 | 8.4964 | met on the schematic |
+| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 6.8755 | mV | slow vos=0.008 sample 4 | 0.0091366 | 6.8755 | met on the schematic |
 | Calibration at the typical corner, ±8 mV input offset | at most 15 | 1.8452 | mV | typ vos=0.008 | 0.13182 | 1.8452 | met on the schematic |
-| Calibration at every corner, ±8 mV input offset | at most 15 | 3.0187 | mV | fast vos=0.008 | 0.051973 | 3.0187 | met on the schematic |
-| Enable to a locked code within the residual | at most 10 | 7.0523 | us | typ vos=0.008 | 6.8523 | 7.0523 | met on the schematic |
-| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.5024 | us | fast vos=-0.008 | 0.24714 | 0.5024 | met on the schematic |
+| Calibration at every corner, ±8 mV input offset | at most 15 | 3.0187 | mV | fast vos=0.008 | 0.05198 | 3.0187 | met on the schematic |
+| Enable to a locked code within the residual | at most 10 | 7.3524 | us | typ vos=0.008 | 7.1523 | 7.3524 | met on the schematic |
+| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.64168 | us | slow vos=0.008 | 0.54373 | 0.64168 | met on the schematic |
 | Channel gain | at least 37, at most 43 | 40.71 | dB | slow | 39.516 | 40.71 | met on the schematic |
 | -3 dB bandwidth into 1 pF | at least 2 | 2.4028 | MHz | slow | 2.4028 | 3.1484 | met on the schematic |
-| Supply current while calibrating | at most 260 | 116.29 | uA | typ vos=0.008 | 116.28 | 116.29 | met on the schematic |
-| Supply current asleep, code held | at most 3 | 0.46935 | uA | fast | 0.002327 | 0.46935 | met on the schematic |
+| Supply current while calibrating | at most 260 | 116.43 | uA | typ vos=0.008 | 116.41 | 116.43 | met on the schematic |
+| Supply current asleep, code held | at most 3 | 1.6694 | uA | fast | 0.10228 | 1.6694 | met on the schematic |
 | Bias within 2 % of its final current after EN | at most 1 | 0.11581 | us | slow | 0.06021 | 0.11581 | met on the schematic |
 | Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | typ | 1 | 1 | met on the schematic |
 | Model final code against the transistor run | at most 12 | 2 | LSB | fast vos=0.008 | 0 | 2 | met on the schematic |
-| Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.9716 | mV | typ | 2.985 | 3.9716 | met on the schematic |
+| Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.7069 | mV | slow | 3.1619 | 3.7069 | met on the schematic |
 | Self-checking bench of the search block around the model | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3504 | ns | typ | 0.3504 | 0.3504 | met |
-| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.1104 | ns | typ | 0.1104 | 0.1104 | met |
+| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3169 | ns | typ | 0.3169 | 0.3169 | met |
+| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.1 | ns | typ | 0.1 | 0.1 | met |
 | Violations left by the router | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 | 4.7892 | mV | typ sample 3 | 3.02 | 4.7892 | missed on the schematic (stretch) |
+| Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 | 5.1593 | mV | typ sample 1 | 3.02 | 5.1593 | missed on the schematic (stretch) |
 | Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 27.438 | uV | fast | 22.173 | 27.438 | met on the schematic (stretch) |
 | Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 1.1 | mV | typ vos=0.008 | 0.52155 | 1.1 | met on the schematic |
 | LOCK after a wake with the held code, from EN | at most 2 | 1.6524 | us | slow vos=0.008 | 1.6523 | 1.6524 | met on the schematic |
-| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 1.1499 | us | fast vos=-0.008 | 1.1499 | 1.4052 | met on the schematic |
-| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis | at most 260 | 39.699 | uA | typ | 39.699 | 39.699 | met (stretch) |
-| Supply current of the search block asleep with CLK running, fast Liberty corner, flow's power analysis | at most 3 | 2.3392 | uA | typ | 2.3392 | 2.3392 | met (stretch) |
+| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 1.0107 | us | slow vos=0.008 | 1.0107 | 1.1086 | met on the schematic |
+| Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 8.5524 | us | slow vos=-0.008 sample 1 | 7.1523 | 8.5524 | met on the schematic |
+| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis | at most 260 | 49.822 | uA | typ | 49.822 | 49.822 | met (stretch) |
+| Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 3 | LSB | slow vos=-0.012 | 0 | 3 | met on the schematic |
+| Model final code against the transistor run, +3 and -12 mV input offset, fixed-seed mismatch | at most 12 | 3 | LSB | typ vos=0.003 sample 4 | 0 | 3 | met on the schematic |
 
 In the same run, the nominal cal runs at the typical corner lock codes 540 (-8 mV) and 1508 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, an earlier design run once outside CI with `signoff sim`).
 
@@ -82,7 +84,7 @@ The block benches run at nine crossings of the ranges that the three sign-off co
 | Channel gain within 1.5 dB of the specification's limits | at least 38.5, at most 41.5 | 41.954 | dB | ss_high_cold | 38.28 | 41.954 | missed on the schematic |
 | -3 dB bandwidth into 1 pF | at least 2 | 2.4456 | MHz | ss_high_cold | 2.4456 | 3.1634 | met on the schematic |
 | Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 30.207 | uV | ss_low_hot | 20.278 | 30.207 | met on the schematic (stretch) |
-| Supply current asleep, code held | at most 3 | 0.43199 | uA | ff_passives_wcs | 0.0023326 | 0.43199 | met on the schematic |
+| Supply current asleep, code held | at most 3 | 1.33 | uA | ff_passives_wcs | 0.10229 | 1.33 | met on the schematic |
 | Bias within 2 % of its final current after EN | at most 1 | 0.13856 | us | ss_low_hot | 0.066603 | 0.13856 | met on the schematic |
 | Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | ff_low_hot | 1 | 1 | met on the schematic |
 | Offset DAC in the channel: DNL at the 127/128 and 1023/1024 steps within 2 LSB, gate line within 0.5 % in 1.4 us | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
@@ -183,6 +185,8 @@ The rows come from `signoff sim signoff/kunoff.toml model --corner C` and `signo
 The ripple bench at typ with the five mismatch samples (`signoff sim signoff/kunoff.toml ripple --corner typ`, commit 0d425fd) gives a spread of 3.02 to 4.79 mV, so the stretch row `ripple_spread` (at most 2 mV) is missed. The spread is the input noise's, about two to three output LSB (1.7 mV each at typ) over 16 calibrations, and not the ripple's. The measured supply terms are small (ks from -8.5e-5 to 3.8e-5 over the samples, 10 mV of ripple giving under 1 uV at the input against a 16.6 uV LSB). With ks and kc doubled in a copy of the parameter file of sample 3 (`vvp` of the ripple bench run by hand on that file, outside CI), the same bench moved one of the 16 codes (1506 to 1505) and left the spread at 4.79 mV, and for sample 4 it stayed at 3.02 mV. With them 100 times larger the spread reads 12.87 mV (sample 3) and 6.47 mV (sample 4), so the supply path is live but doubling does not move the figure.
 
 ## Bench run times
+
+The whole `.ci/run` of a4dbce3 took 58.0 min on 8 cores: the crossings' spec check 6.6 min, the channel's 28.0 min, its five faults 21.4 min (21 min of it the late-wake fault's six wake runs, one corner at a time) and the comparator's configuration under 1 min, which misses the 50 min budget and stands in `signoff/pending` as ci_time. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
 
 Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit c65355c, from each run folder's creation to its log's last write, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples. The model bench's time is nearly all its transistor calibration, and the flow's is ORFS with its detailed routing.
 
