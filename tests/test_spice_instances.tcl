@@ -15,6 +15,30 @@ proc convert {netlist {library spice_cells.spice}} {
     return [spice_instances [case $netlist] blk [case $library] blk_ vdd_blk 0]
 }
 
+# BAD NETLISTS
+# Each is spice_block.v with one line edited, written beside the run.
+set folder [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] spice_test_[pid]]
+file mkdir $folder
+
+proc edited {name old new} {
+    global folder
+    set handle [open [case spice_block.v]]
+    set text [read $handle]
+    close $handle
+    if {[string first $old $text] < 0} {
+        error "spice_block.v has no '$old'"
+    }
+    set path [file join $folder $name.v]
+    set handle [open $path w]
+    puts -nonewline $handle [string map [list $old $new] $text]
+    close $handle
+    return $path
+}
+
+proc convert_edited {name old new} {
+    return [spice_instances [edited $name $old $new] blk [case spice_cells.spice] blk_ vdd_blk 0]
+}
+
 # KNOWN ANSWER
 # The bus bit, the escaped names, the open pin, the constant and the assign.
 set expected {
@@ -45,12 +69,12 @@ if {[catch {read_subckt_pins [case spice_cells.spice]} pins]} {
 }
 
 # FAILURES
-expect_error unknown_cell {convert spice_unknown_cell.v} "cell sg13g2_nand5_1 of instance u0.gate is not in*"
-expect_error garbled_line {convert spice_garbled.v} "unparsed pin connection*"
-expect_error collision {convert spice_collision.v} "nets * both become node blk_u0_n_0*"
-expect_error pin_not_in_cell {convert spice_bad_pin.v} "*connects pin SCE, which cell sg13g2_dfrbp_1 does not have*"
-expect_error pin_left_out {convert spice_missing_pin.v} "instance half leaves pin B of sg13g2_nand2_1 out*"
-expect_error supplies_not_last {convert spice_swapped_supply.v} "cell sg13g2_swapped_1 * does not end with VDD VSS*"
+expect_error unknown_cell {convert_edited unknown_cell {sg13g2_nand2_1 \u0.gate} {sg13g2_nand5_1 \u0.gate}} "cell sg13g2_nand5_1 of instance u0.gate is not in*"
+expect_error garbled_line {convert_edited garbled {(.A(\u0.n[0] ),} {(.A(\u0.n[0] ) .B,}} "unparsed pin connection*"
+expect_error collision {convert_edited collision { sg13g2_inv_1 _1_} " wire u0_n_0;\n sg13g2_inv_1 twin (.A(EN), .Y(u0_n_0));\n sg13g2_inv_1 _1_"} "nets * both become node blk_u0_n_0*"
+expect_error pin_not_in_cell {convert_edited bad_pin {.Q_N());} ".SCE(EN),\n    .Q_N());"} "*connects pin SCE, which cell sg13g2_dfrbp_1 does not have*"
+expect_error pin_left_out {convert_edited missing_pin {.Q_N());} {.Q_N()); sg13g2_nand2_1 half (.A(EN), .Y(n1));}} "instance half leaves pin B of sg13g2_nand2_1 out*"
+expect_error supplies_not_last {convert_edited swapped_supply {sg13g2_inv_1 _1_} {sg13g2_swapped_1 _1_}} "cell sg13g2_swapped_1 * does not end with VDD VSS*"
 expect_error missing_netlist {convert spice_absent.v} "missing netlist*"
 expect_error missing_library {convert spice_block.v spice_absent.spice} "missing cell library*"
 expect_error other_module {spice_instances [case spice_block.v] absent [case spice_cells.spice] blk_ vdd_blk 0} \
@@ -71,4 +95,5 @@ check enable_loads [expr {[free_clock_loads [case spice_block.v] blk EN] eq {q1.
     "got [free_clock_loads [case spice_block.v] blk EN]"
 expect_error clock_no_port {free_clock_loads [case spice_block.v] blk GCLK} "no port GCLK*"
 
+file delete -force $folder
 finish

@@ -274,6 +274,7 @@ The search block is split into an always-on part, which keeps the held code in k
 - With LOCK rising as the code landed and the flag written a clock later, the held-code wakes of the logic bench searched again and locked after 70 clocks instead of 17 (`held_wake`, `cal_low_asleep` and every other case that sleeps just after a lock, Icarus by hand). The bench lowers EN 37 ns after the rise that follows LOCK, inside the high half in which the flag's latch is open, and the isolation cleared the flag. LOCK now rises at the clock after the flag's latch has closed, three clocks after the lock, so a code whose LOCK was seen is always held.
 - Cal at typ, +8 mV, locked in 8.15 us at 3835906 against 7.05 us before the split (`cal_main_typ`). The switched part leaves reset four clocks after EN and spends three in its start, so the SAR began two clocks later and met other noise. WAKE_CYCLES is now 9, so the first SAR trial comes 16 clocks after EN as before. The nominal runs lock the same codes with the same residuals as before the split, and LOCK comes 0.3 us later for the three clocks above.
 - idd_ua read 120.1 uA at 3835906 against 116.3 uA before the split, because the rhigh bleed on the switched rail drew 4 uA at typ. An always-off sg13_lv NMOS (1200 um in 120 fingers, L = 0.13 um) now stands in for the switched cells' leakage. At an operating point with the kit's models (ngspice by hand) it leaks 4.45 uA at ff, 1.32 V, 85 C and 0.075 uA at typ, against 4.56 uA and 0.079 uA for the routed cells. The cal bench reads 116.4 uA at typ. At typ the rail loses only about 30 mV in the wake bench's 4 us of sleep, so the header raises a discharged rail at the fast corner only. There, in a copy of the wake deck of `wake_fast_8b44bf3` (+8 mV) with the rail's nodes saved (ngspice by hand), RAIL_UP fell 1.07 us after HEADER_OFF rose, with the rail near 0.9 V, the rail stood at 0.21 V when EN rose again, and RAIL_UP was back 1.2 ns after HEADER_OFF fell at the second clock.
+- The model's own test (`tests/test_model.tcl`) first read OVR and CODE as X at 3835906. The always-on flops clear on the fall of EN & RST_N, and with EN held low from time 0 in Icarus that net never falls, so the flops stayed unknown until the gated clock ran and LOCK read X just after EN. In silicon the clear is a level. The model bench and the logic bench now start EN unknown and lower it, with a falling RST_N, so the clear sees an edge as the reset test's stimulus already did.
 - `make lint` reported a circular path (UNOPTFLAT) once the DAC lines showed the held code, because the top's X model packed every line from the switched part into one vector, and the code-word lines in it feed the latches behind the DAC lines. The two groups are now separate vectors.
 - The switched part loses its OVR flop asleep, so a held wake at a rail raised LOCK without OVR. OVR now follows the held code (0 or 2047) on a held wake, and the cases `held_wake_rail_p20mv` and `held_wake_rail_m20mv` cover it.
 - Out of reset, the DAC lines showed mid-scale for one clock before the code register took the held code. They now show the held code through the switched part's start.
