@@ -168,9 +168,12 @@ flow:
 
 test: test-flow
 
-test-flow:
+test-flow: $(AON_NETLIST)
 	tclsh tests/test_flow.tcl
 	tclsh tests/test_spice_instances.tcl
+	tclsh tests/test_isolation.tcl
+	tclsh tests/test_sleep_deck.tcl
+	tclsh flow/isolation.tcl $(AON_NETLIST) kunoff_search_aon 'core_*' core_reset_n
 
 # MODEL BENCHES
 # Block runs, then the real-number model, one corner (make sweep CORNER=slow).

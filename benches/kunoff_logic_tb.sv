@@ -618,8 +618,9 @@ module kunoff_logic_tb;
                                       dac_quiet, locked, rises_at_lock - rises_at_en, CODE, held, writes_since_mark()));
   endtask
 
-  // RAIL_UP that stays high through sleep, as where the switched cells leak
-  // little, and one that drops soon after the header turns off
+  // RAIL_UP that stays high through sleep, as from a rail sense that never
+  // trips, and one that drops 100 ns after the header turns off, later than
+  // the clamp brings the rail down
   task automatic case_rail_asleep(input real vin, input real fall_ns, input string name);
     bit          locked;
     real         lock_time;
@@ -631,7 +632,7 @@ module kunoff_logic_tb;
     mark;
     wake;
     judge_held_wake(name, held, 1'b0);
-    dut.rail_fall_ns = 2000.0;
+    dut.rail_fall_ns = 20.0;
   endtask
 
   // CAL

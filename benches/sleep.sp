@@ -47,70 +47,74 @@ vreset rst_n 0 pwl(0 0 0.15u 0 0.151u {vdd})
 ven en 0 pwl(0 0 0.217u 0 0.218u {vdd} 0.917u {vdd} 0.918u 0)
 
 * SWITCHED PART
-* The header stands for the switched part. The bench holds its rail up while
-* the header turns on (from 0.30 us, between the first and second gated
-* edges) and at 0 V from 1.15 us, so that asleep the header's off current at
-* full voltage flows from the supply and bounds what the switched part can
-* draw. RAIL_UP comes from the header's own rail sense.
-vrail vdd_sw 0 pwl(0 0 0.30u 0 0.31u {vdd} 0.95u {vdd} 1.15u 0)
+* The header feeds the switched part's rail. The switched cells stand in as
+* in the channel's decks: 10 pF of rail and an always-off NMOS for their
+* leakage. Nothing holds the rail, so asleep it goes where the header leaves
+* it. RAIL_UP comes from the header's own rail sense.
 xheader vdd_header 0 header_off vdd_sw rail_up kunoff_header
+xwire_switched vdd_sw 0 cparasitic C=10p
+xleak_switched vdd_sw 0 0 0 sg13_lv_nmos w=1200u l=0.13u ng=120
 
-* While awake the bench drives the switched part's lines: the DAC lines at
-* code 1706, then one write of 1706 and of its valid flag together, both
-* strobes launched 5 ns after the clock rise at 0.65 us. Asleep every line
-* sits at 0 V, as from a rail that is down.
+* LINES FROM THE SWITCHED PART
+* Each line leaves a kit buffer on the switched rail, so it follows that rail
+* as the switched part's own cells would. The bench drives the buffers'
+* inputs: the DAC lines at code 1706 while awake, then one write of 1706 and
+* of its valid flag, both strobes launched 5 ns after the clock rise at
+* 0.65 us. The code word comes inverted, as the latches' D word (bit 10
+* inverted) to NAND isolation. Asleep every input sits at 0 V, as in a
+* switched part held in reset.
 vawake awake 0 pwl(0 0 0.60u 0 0.601u {vdd} 0.95u {vdd} 0.951u 0)
 vwrite write 0 pwl(0 0 0.655u 0 0.656u {vdd} 0.755u {vdd} 0.756u 0)
-vcode_write core_code_write write 0
-vflag_write core_flag_write write 0
-vflag core_flag awake 0
-vcode10 core_code_10 awake 0
-vcode9 core_code_9 awake 0
-vcode8 core_code_8 0 0
-vcode7 core_code_7 awake 0
-vcode6 core_code_6 0 0
-vcode5 core_code_5 awake 0
-vcode4 core_code_4 0 0
-vcode3 core_code_3 awake 0
-vcode2 core_code_2 0 0
-vcode1 core_code_1 awake 0
-vcode0 core_code_0 0 0
-vcore_msb0 core_msb_0 awake 0
-vcore_msb1 core_msb_1 awake 0
-vcore_msb2 core_msb_2 awake 0
-vcore_msb3 core_msb_3 awake 0
-vcore_msb4 core_msb_4 awake 0
-vcore_msb5 core_msb_5 awake 0
-vcore_msb6 core_msb_6 awake 0
-vcore_msb7 core_msb_7 awake 0
-vcore_msb8 core_msb_8 awake 0
-vcore_msb9 core_msb_9 awake 0
-vcore_msb10 core_msb_10 awake 0
-vcore_msb11 core_msb_11 awake 0
-vcore_msb12 core_msb_12 awake 0
-vcore_msb13 core_msb_13 0 0
-vcore_msb14 core_msb_14 0 0
-vcore_mid0 core_mid_0 awake 0
-vcore_mid1 core_mid_1 awake 0
-vcore_mid2 core_mid_2 awake 0
-vcore_mid3 core_mid_3 awake 0
-vcore_mid4 core_mid_4 awake 0
-vcore_mid5 core_mid_5 0 0
-vcore_mid6 core_mid_6 0 0
-vcore_mid7 core_mid_7 0 0
-vcore_mid8 core_mid_8 0 0
-vcore_mid9 core_mid_9 0 0
-vcore_mid10 core_mid_10 0 0
-vcore_mid11 core_mid_11 0 0
-vcore_mid12 core_mid_12 0 0
-vcore_mid13 core_mid_13 0 0
-vcore_mid14 core_mid_14 0 0
-vcore_lsb0 core_lsb_0 0 0
-vcore_lsb1 core_lsb_1 awake 0
-vcore_lsb2 core_lsb_2 0 0
-vcore_cmp_en core_cmp_en 0 0
-vcore_lock core_lock 0 0
-vcore_ovr core_ovr 0 0
+xdrive_code_write core_code_write write vdd_sw 0 sg13g2_buf_1
+xdrive_flag_write core_flag_write write vdd_sw 0 sg13g2_buf_1
+xdrive_flag core_flag awake vdd_sw 0 sg13g2_buf_1
+xdrive_lock core_lock 0 vdd_sw 0 sg13g2_buf_1
+xdrive_ovr core_ovr 0 vdd_sw 0 sg13g2_buf_1
+xdrive_code10 core_code_n_10 awake vdd_sw 0 sg13g2_buf_1
+xdrive_code9 core_code_n_9 0 vdd_sw 0 sg13g2_buf_1
+xdrive_code8 core_code_n_8 awake vdd_sw 0 sg13g2_buf_1
+xdrive_code7 core_code_n_7 0 vdd_sw 0 sg13g2_buf_1
+xdrive_code6 core_code_n_6 awake vdd_sw 0 sg13g2_buf_1
+xdrive_code5 core_code_n_5 0 vdd_sw 0 sg13g2_buf_1
+xdrive_code4 core_code_n_4 awake vdd_sw 0 sg13g2_buf_1
+xdrive_code3 core_code_n_3 0 vdd_sw 0 sg13g2_buf_1
+xdrive_code2 core_code_n_2 awake vdd_sw 0 sg13g2_buf_1
+xdrive_code1 core_code_n_1 0 vdd_sw 0 sg13g2_buf_1
+xdrive_code0 core_code_n_0 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb0 msb_0 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb1 msb_1 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb2 msb_2 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb3 msb_3 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb4 msb_4 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb5 msb_5 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb6 msb_6 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb7 msb_7 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb8 msb_8 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb9 msb_9 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb10 msb_10 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb11 msb_11 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb12 msb_12 awake vdd_sw 0 sg13g2_buf_1
+xdrive_msb13 msb_13 0 vdd_sw 0 sg13g2_buf_1
+xdrive_msb14 msb_14 0 vdd_sw 0 sg13g2_buf_1
+xdrive_mid0 mid_0 awake vdd_sw 0 sg13g2_buf_1
+xdrive_mid1 mid_1 awake vdd_sw 0 sg13g2_buf_1
+xdrive_mid2 mid_2 awake vdd_sw 0 sg13g2_buf_1
+xdrive_mid3 mid_3 awake vdd_sw 0 sg13g2_buf_1
+xdrive_mid4 mid_4 awake vdd_sw 0 sg13g2_buf_1
+xdrive_mid5 mid_5 0 vdd_sw 0 sg13g2_buf_1
+xdrive_mid6 mid_6 0 vdd_sw 0 sg13g2_buf_1
+xdrive_mid7 mid_7 0 vdd_sw 0 sg13g2_buf_1
+xdrive_mid8 mid_8 0 vdd_sw 0 sg13g2_buf_1
+xdrive_mid9 mid_9 0 vdd_sw 0 sg13g2_buf_1
+xdrive_mid10 mid_10 0 vdd_sw 0 sg13g2_buf_1
+xdrive_mid11 mid_11 0 vdd_sw 0 sg13g2_buf_1
+xdrive_mid12 mid_12 0 vdd_sw 0 sg13g2_buf_1
+xdrive_mid13 mid_13 0 vdd_sw 0 sg13g2_buf_1
+xdrive_mid14 mid_14 0 vdd_sw 0 sg13g2_buf_1
+xdrive_lsb0 lsb_0 0 vdd_sw 0 sg13g2_buf_1
+xdrive_lsb1 lsb_1 awake vdd_sw 0 sg13g2_buf_1
+xdrive_lsb2 lsb_2 0 vdd_sw 0 sg13g2_buf_1
+xdrive_cmp_en cmp_en 0 vdd_sw 0 sg13g2_buf_1
 
 * ALWAYS-ON PART
 * The cells of the routed always-on part (build/aon/kunoff_search_aon.spice,
@@ -143,7 +147,6 @@ rsource_p common inp 1k
 rsource_n common inn 1k
 
 * CHANNEL
-* The DAC lines and CMP_EN come from the always-on part's isolation.
 xdut vdd 0 inp inn outp outn clk en msb_14 msb_13 msb_12 msb_11 msb_10 msb_9 msb_8 msb_7 msb_6
 + msb_5 msb_4 msb_3 msb_2 msb_1 msb_0 mid_14 mid_13 mid_12 mid_11 mid_10 mid_9 mid_8 mid_7 mid_6
 + mid_5 mid_4 mid_3 mid_2 mid_1 mid_0 lsb_2 lsb_1 lsb_0 cmp_en cmp kunoff_core

@@ -32,6 +32,8 @@ ifeq ($(KUNOFF_PART),aon)
 export DIE_AREA          = 0 0 140 140
 export CORE_AREA         = 20 20 120 120
 export DONT_BUFFER_PORTS = 1
+export ABC_AREA          = 1
+export DONT_USE_CELLS    = sg13g2_nand2_2 sg13g2_and2_2 sg13g2_inv_2 sg13g2_buf_2
 else
 export CORE_UTILIZATION = 35
 endif
@@ -44,9 +46,13 @@ export PLACE_DENSITY = 0.60
 # skew in data paths, which are quiet asleep.
 export CTS_CLUSTER_SIZE = 8
 export CTS_BUF_DISTANCE = 100
+CTS_BUFFER = sg13g2_buf_2
+ifeq ($(KUNOFF_PART),aon)
+CTS_BUFFER = sg13g2_buf_1
+endif
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets \
   -sink_clustering_size $(CTS_CLUSTER_SIZE) -distance_between_buffers $(CTS_BUF_DISTANCE) \
-  -buf_list sg13g2_buf_2 -no_insertion_delay -dont_use_dummy_load
+  -buf_list $(CTS_BUFFER) -no_insertion_delay -dont_use_dummy_load
 
 # ROUTING
 # The platform's tracks miss the cells' grid, so tracks and the global

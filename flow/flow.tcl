@@ -2,6 +2,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root flow flow_reports.tcl]
 source [file join $root flow flow_cells.tcl]
 source [file join $root flow spice_instances.tcl]
+source [file join $root flow isolation.tcl]
 
 # ENVIRONMENT
 if {[llength $argv] > 1} {
@@ -67,7 +68,8 @@ foreach part $parts {
 }
 
 # The always-on part must hold the kit's clock gates and latches, not the
-# simulation stand-ins, and the free clock must reach its clock gate alone.
+# simulation stand-ins, the free clock must reach its clock gate alone, and
+# every line from the switched part must meet its isolation first.
 set aon_text [join [read_lines [dict get $netlist aon]] \n]
 foreach instance {clock_gate code_gate flag_gate} {
   if {![regexp "\\msg13g2_slgcp_1\\s+$instance\\M" $aon_text]} {
@@ -80,6 +82,10 @@ if {[regexp -all {\msg13g2_dlhrq_1\s} $aon_text] != 12} {
 set loads [free_clock_loads [dict get $netlist aon] kunoff_search_aon CLK]
 if {$loads ne {clock_gate.CLK}} {
   error "CLK reaches [join $loads {, }] in [dict get $netlist aon], not the clock gate alone"
+}
+lassign [isolation_misses [dict get $netlist aon] kunoff_search_aon core_* core_reset_n] misses
+if {[llength $misses]} {
+  error "lines from the switched part miss their isolation in [dict get $netlist aon]: [join $misses {; }]"
 }
 
 proc openroad_session {name part corner extra} {

@@ -17,11 +17,9 @@ module kunoff_search_activity;
 
   wire        gclk, core_reset_n, held_valid;
   wire [10:0] held_code;
-  wire [14:0] core_msb, core_mid;
-  wire [2:0]  core_lsb;
-  wire        core_cmp_en, core_lock, core_ovr;
+  wire        core_lock, core_ovr;
   wire        core_code_write, core_flag_write, core_flag;
-  wire [10:0] core_code;
+  wire [10:0] core_code_n;
 
   reg [8*8-1:0]   phase;
   reg [8*256-1:0] vcd;
@@ -32,21 +30,20 @@ module kunoff_search_activity;
   kunoff_search_aon always_on (
     .CLK (CLK), .RST_N (RST_N), .EN (EN), .RAIL_UP (RAIL_UP), .HEADER_OFF (HEADER_OFF),
     .gclk (gclk), .core_reset_n (core_reset_n),
-    .core_msb (core_msb), .core_mid (core_mid), .core_lsb (core_lsb),
-    .core_cmp_en (core_cmp_en), .core_lock (core_lock), .core_ovr (core_ovr),
+    .core_lock (core_lock), .core_ovr (core_ovr),
     .core_code_write (core_code_write), .core_flag_write (core_flag_write),
-    .core_code (core_code), .core_flag (core_flag),
+    .core_code_n (core_code_n), .core_flag (core_flag),
     .held_valid (held_valid), .held_code (held_code),
-    .MSB (MSB), .MID (MID), .LSB (LSB), .CMP_EN (CMP_EN), .LOCK (LOCK), .OVR (OVR)
+    .LOCK (LOCK), .OVR (OVR)
   );
 
   kunoff_search_core switched (
     .gclk (gclk), .reset_n (core_reset_n), .CAL (CAL), .AVG (AVG), .CMP (CMP),
     .held_valid (held_valid), .held_code (held_code),
-    .msb (core_msb), .mid (core_mid), .lsb (core_lsb),
-    .cmp_en (core_cmp_en), .lock (core_lock), .ovr (core_ovr),
+    .msb (MSB), .mid (MID), .lsb (LSB),
+    .cmp_en (CMP_EN), .lock (core_lock), .ovr (core_ovr),
     .code_write (core_code_write), .flag_write (core_flag_write),
-    .word_code (core_code), .flag (core_flag)
+    .word_code_n (core_code_n), .flag (core_flag)
   );
 
   assign CODE = held_code;
@@ -54,7 +51,8 @@ module kunoff_search_activity;
   always #50 CLK = ~CLK;
 
   // SWITCHED RAIL
-  // Up 40 ns after the header turns on, down 2 us after it turns off.
+  // Up 40 ns after the header turns on, and down 20 ns after it turns off, as
+  // the header's clamp pulls the rail to 0 V.
   always @(negedge HEADER_OFF) begin : rail_rise
     disable rail_fall;
     #40 RAIL_UP = 1'b1;
@@ -62,7 +60,7 @@ module kunoff_search_activity;
 
   always @(posedge HEADER_OFF) begin : rail_fall
     disable rail_rise;
-    #2000 RAIL_UP = 1'b0;
+    #20 RAIL_UP = 1'b0;
   end
 
   // COMPARATOR

@@ -15,23 +15,26 @@ set_timing_derate -late 1.05
 # DRIVE AND LOAD
 set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
-set_max_fanout 8 [current_design]
+set_max_fanout 20 [current_design]
 
 # LINES TO AND FROM THE SWITCHED PART
 # A line that crosses between the two parts leaves its source part within 40 %
 # of the period and is seen by the other part at 60 %, so 20 % is left for the
 # wire and the skew between the two clock trees. The switched part's SDC holds
 # the other side of each budget. The switched part runs on gclk, so its lines
-# are timed from the clock gate's output.
+# are timed from the clock gate's output. They change no earlier than 1 ns
+# after it, which the switched part's hold repair ensures. Hold buffers here
+# would sit ahead of the isolation on a line of the switched part.
 set leave [expr {0.4 * $clk_period}]
 set arrive [expr {0.6 * $clk_period}]
+set earliest 1.0
 set gclk_pin [get_pins clock_gate/GCLK]
 
-set word_lines [get_ports {core_code[*] core_flag}]
-set from_core [get_ports {core_msb[*] core_mid[*] core_lsb[*] core_lock core_ovr core_code_write core_flag_write}]
+set word_lines [get_ports {core_code_n[*] core_flag}]
+set from_core [get_ports {core_lock core_ovr core_code_write core_flag_write}]
 foreach lines [list $from_core $word_lines] {
   set_input_delay -clock clk -reference_pin $gclk_pin -max $arrive $lines
-  set_input_delay -clock clk -reference_pin $gclk_pin -min 0.0 $lines
+  set_input_delay -clock clk -reference_pin $gclk_pin -min $earliest $lines
 }
 
 set_output_delay -clock clk -reference_pin $gclk_pin -max [expr {$clk_period - $leave}] [get_ports core_reset_n]
@@ -52,16 +55,9 @@ set latch_data [get_pins {held*bit_latch/D flag_latch/D}]
 set_multicycle_path -setup 2 -to $latch_data
 set_multicycle_path -hold 1 -to $latch_data
 
-# The switched part launches cmp_en on the rise within 20 ns, so that CMP_EN
-# is steady 5 ns ahead of the comparator's strobe on the fall.
-set_input_delay -clock clk -reference_pin $gclk_pin -max 20.0 [get_ports core_cmp_en]
-set_input_delay -clock clk -reference_pin $gclk_pin -min 0.0 [get_ports core_cmp_en]
-set_output_delay -clock clk -clock_fall -max 5.0 [get_ports CMP_EN]
-set_output_delay -clock clk -clock_fall -min 0.0 [get_ports CMP_EN]
-
-# The DAC lines and the status outputs change on the rise and are read
-# within the following period.
-set rise_outputs [get_ports {MSB[*] MID[*] LSB[*] LOCK OVR}]
+# The status outputs change on the rise and are read within the following
+# period.
+set rise_outputs [get_ports {LOCK OVR}]
 set_output_delay -clock clk -max 10.0 $rise_outputs
 set_output_delay -clock clk -min 0.0 $rise_outputs
 

@@ -35,9 +35,17 @@ set held_word [get_ports {held_valid held_code[*]}]
 set_input_delay -clock clk -max [expr {0.3 * $clk_period}] $held_word
 set_input_delay -clock clk -min 0.0 $held_word
 
-set to_always_on [get_ports {msb[*] mid[*] lsb[*] lock ovr code_write flag_write word_code[*] flag}]
+# Lines into the always-on part change no earlier than 1 ns after gclk, so
+# that hold repair there need not delay them ahead of their isolation.
+set to_always_on [get_ports {lock ovr code_write flag_write word_code_n[*] flag}]
 set_output_delay -clock clk -max [expr {$clk_period - $leave}] $to_always_on
-set_output_delay -clock clk -min 0.0 $to_always_on
+set_output_delay -clock clk -min -1.0 $to_always_on
+
+# The DAC lines go straight to the channel. They change on the rise and are
+# read within the following period.
+set dac_lines [get_ports {msb[*] mid[*] lsb[*]}]
+set_output_delay -clock clk -max 10.0 $dac_lines
+set_output_delay -clock clk -min 0.0 $dac_lines
 
 # COMPARATOR
 # The comparator strobes on the falling edge of CLK and its SR latch holds CMP
@@ -46,10 +54,9 @@ set_output_delay -clock clk -min 0.0 $to_always_on
 set_input_delay -clock clk -clock_fall -max 5.0 [get_ports CMP]
 set_input_delay -clock clk -clock_fall -min 0.3 [get_ports CMP]
 
-# CMP_EN must be steady 5 ns ahead of the strobe on the fall. It passes the
-# always-on part's isolation on the way, so it leaves this part within 20 ns
-# of the rise.
-set_output_delay -clock clk -clock_fall -max [expr {0.5 * $clk_period - 20.0}] [get_ports cmp_en]
+# CMP_EN goes straight to the comparator and must be steady 5 ns ahead of its
+# strobe on the fall.
+set_output_delay -clock clk -clock_fall -max 5.0 [get_ports cmp_en]
 set_output_delay -clock clk -clock_fall -min 0.0 [get_ports cmp_en]
 
 # ASYNCHRONOUS INPUTS

@@ -133,11 +133,10 @@ module kunoff_model (
 
   // SWITCHED RAIL
   // The header cell brings the search block's switched rail up within a clock
-  // of HEADER_OFF's fall. Asleep the rail decays for microseconds before its
-  // sense drops, or not at all where the cells leak little. A bench may set
-  // either time between its cases.
+  // of HEADER_OFF's fall, and its clamp takes the rail to 0 V soon after the
+  // rise. A bench may set either time between its cases.
   real rail_rise_ns = 40.0;
-  real rail_fall_ns = 2000.0;
+  real rail_fall_ns = 20.0;
   real header_since = 0.0;
 
   always @(header_off) header_since = $realtime;

@@ -23,28 +23,30 @@ module kunoff_search #(
   logic        gclk, core_reset_n;
   logic        held_valid;
   logic [10:0] held_code;
-  logic [14:0] core_msb, core_mid;
-  logic [2:0]  core_lsb;
-  logic        core_cmp_en, core_lock, core_ovr;
+  logic        core_lock, core_ovr;
   logic        core_code_write, core_flag_write, core_flag;
-  logic [10:0] core_code;
-  logic [35:0] dac_lines, dac_driven;
-  logic [13:0] word_lines, word_driven;
+  logic [10:0] core_code_n;
+  logic        rail;
+  logic [33:0] dac_lines, dac_driven;
+  logic [15:0] word_lines, word_driven;
 
   // POWER OF THE SWITCHED PART
-  // In simulation every line from the switched part is unknown while its rail
-  // is down, as in silicon, so a line that misses the isolation shows as X.
-  // The DAC lines and the code-word lines are kept apart, because the DAC
-  // lines follow the held code and one vector would close a false loop.
+  // In simulation a line from the switched part follows its rail. It is
+  // driven while RAIL_UP is high, low while the header's clamp holds the rail
+  // at 0 V (HEADER_OFF high, RAIL_UP low), and unknown where its cell drives it
+  // high while the rail comes up, as in silicon. A line that misses the
+  // isolation then shows as X. The DAC lines and the code-word lines are kept
+  // apart, because the DAC lines follow the held code and one vector would
+  // close a false loop.
 `ifdef SYNTHESIS
-  assign dac_lines  = dac_driven;
-  assign word_lines = word_driven;
+  assign rail = 1'b1;
 `else
-  assign dac_lines  = RAIL_UP ? dac_driven : 'x;
-  assign word_lines = RAIL_UP ? word_driven : 'x;
+  assign rail = (RAIL_UP === 1'b1) ? 1'b1 : ((HEADER_OFF === 1'b1 && RAIL_UP === 1'b0) ? 1'b0 : 1'bx);
 `endif
-  assign {core_msb, core_mid, core_lsb, core_cmp_en, core_lock, core_ovr} = dac_lines;
-  assign {core_code_write, core_flag_write, core_code, core_flag} = word_lines;
+  assign dac_lines  = dac_driven & {34{rail}};
+  assign word_lines = word_driven & {16{rail}};
+  assign {MSB, MID, LSB, CMP_EN} = dac_lines;
+  assign {core_lock, core_ovr, core_code_write, core_flag_write, core_code_n, core_flag} = word_lines;
 
   // ALWAYS-ON PART
   kunoff_search_aon always_on (
@@ -55,22 +57,14 @@ module kunoff_search #(
     .HEADER_OFF      (HEADER_OFF),
     .gclk            (gclk),
     .core_reset_n    (core_reset_n),
-    .core_msb        (core_msb),
-    .core_mid        (core_mid),
-    .core_lsb        (core_lsb),
-    .core_cmp_en     (core_cmp_en),
     .core_lock       (core_lock),
     .core_ovr        (core_ovr),
     .core_code_write (core_code_write),
     .core_flag_write (core_flag_write),
-    .core_code       (core_code),
+    .core_code_n     (core_code_n),
     .core_flag       (core_flag),
     .held_valid      (held_valid),
     .held_code       (held_code),
-    .MSB             (MSB),
-    .MID             (MID),
-    .LSB             (LSB),
-    .CMP_EN          (CMP_EN),
     .LOCK            (LOCK),
     .OVR             (OVR)
   );
@@ -80,23 +74,23 @@ module kunoff_search #(
     .WAKE_CYCLES (WAKE_CYCLES),
     .WAKE_HELD   (WAKE_HELD)
   ) switched (
-    .gclk       (gclk),
-    .reset_n    (core_reset_n),
-    .CAL        (CAL),
-    .AVG        (AVG),
-    .CMP        (CMP),
-    .held_valid (held_valid),
-    .held_code  (held_code),
-    .msb        (dac_driven[35:21]),
-    .mid        (dac_driven[20:6]),
-    .lsb        (dac_driven[5:3]),
-    .cmp_en     (dac_driven[2]),
-    .lock       (dac_driven[1]),
-    .ovr        (dac_driven[0]),
-    .code_write (word_driven[13]),
-    .flag_write (word_driven[12]),
-    .word_code  (word_driven[11:1]),
-    .flag       (word_driven[0])
+    .gclk        (gclk),
+    .reset_n     (core_reset_n),
+    .CAL         (CAL),
+    .AVG         (AVG),
+    .CMP         (CMP),
+    .held_valid  (held_valid),
+    .held_code   (held_code),
+    .msb         (dac_driven[33:19]),
+    .mid         (dac_driven[18:4]),
+    .lsb         (dac_driven[3:1]),
+    .cmp_en      (dac_driven[0]),
+    .lock        (word_driven[15]),
+    .ovr         (word_driven[14]),
+    .code_write  (word_driven[13]),
+    .flag_write  (word_driven[12]),
+    .word_code_n (word_driven[11:1]),
+    .flag        (word_driven[0])
   );
 
   assign CODE = held_code;

@@ -8,25 +8,17 @@ module kunoff_search_aon (
   output logic        gclk,
   output logic        core_reset_n,
 
-  // from the switched part, unknown while its rail is down
-  input  logic [14:0] core_msb,
-  input  logic [14:0] core_mid,
-  input  logic [2:0]  core_lsb,
-  input  logic        core_cmp_en,
+  // from the switched part, unknown while its rail is on its way up or down
   input  logic        core_lock,
   input  logic        core_ovr,
   input  logic        core_code_write,
   input  logic        core_flag_write,
-  input  logic [10:0] core_code,
+  input  logic [10:0] core_code_n,      // the latches' D word, inverted
   input  logic        core_flag,
 
-  // to the switched part and the channel
+  // to the switched part and the IP's outputs
   output logic        held_valid,
   output logic [10:0] held_code,
-  output logic [14:0] MSB,
-  output logic [14:0] MID,
-  output logic [2:0]  LSB,
-  output logic        CMP_EN,
   output logic        LOCK,
   output logic        OVR
 );
@@ -69,21 +61,22 @@ module kunoff_search_aon (
   assign core_reset_n = rail_sync;
 
   // ISOLATION
-  // Every line from the switched part passes an AND with rail_sync, so it is
-  // low while that rail is down or coming up.
+  // Every line from the switched part meets a gate with rail_sync as its first
+  // cell, so it is steady while that rail is down or coming up. The DAC lines
+  // and CMP_EN do not pass here: they reach only the channel's DAC cells and
+  // comparator, which are off asleep, and the header clamps the rail at 0 V.
+  // The code word comes inverted and is isolated by NANDs, which leak about a
+  // tenth of an AND with both inputs low. Asleep the latches' D inputs sit high,
+  // so a write cut by EN can leave ones only in a code under a low flag.
   logic        code_write, flag_write;
-  logic [10:0] code_in;
+  logic [10:0] code_d;
   logic        flag_in;
 
-  assign MSB        = core_msb & {15{rail_sync}};
-  assign MID        = core_mid & {15{rail_sync}};
-  assign LSB        = core_lsb & {3{rail_sync}};
-  assign CMP_EN     = core_cmp_en & rail_sync;
   assign LOCK       = core_lock & rail_sync;
   assign OVR        = core_ovr & rail_sync;
   assign code_write = core_code_write & rail_sync;
   assign flag_write = core_flag_write & rail_sync;
-  assign code_in    = core_code & {11{rail_sync}};
+  assign code_d     = ~(core_code_n & {11{rail_sync}});
   assign flag_in    = core_flag & rail_sync;
 
   // HELD CODE WORD
@@ -93,10 +86,10 @@ module kunoff_search_aon (
   // once, and the runt of gclk that it can cause at a CLK rise then spoils at
   // most the group being written: a code under a low flag, or the flag over an
   // intact code. One gate for both would let a cut write of the flag leave it
-  // high over zeroed code bits. Bit 10 is kept inverted so that RST_N leaves
+  // high over spoiled code bits. Bit 10 is kept inverted so that RST_N leaves
   // mid-scale.
   logic        code_clk, flag_clk;
-  logic [10:0] code_d, code_q;
+  logic [10:0] code_q;
 
   sg13g2_slgcp_1 code_gate (
     .GCLK (code_clk),
@@ -111,8 +104,6 @@ module kunoff_search_aon (
     .CLK  (gclk),
     .SCE  (1'b0)
   );
-
-  assign code_d = {~code_in[10], code_in[9:0]};
 
   for (genvar i = 0; i < 11; i++) begin : held
     sg13g2_dlhrq_1 bit_latch (

@@ -16,9 +16,9 @@ module kunoff_search_core #(
   output logic        cmp_en,
   output logic        lock,
   output logic        ovr,
-  output logic        code_write,  // the code latches take word_code at the next edge
+  output logic        code_write,  // the code latches take word_code_n at the next edge
   output logic        flag_write,  // the valid flag takes flag at the next edge
-  output logic [10:0] word_code,
+  output logic [10:0] word_code_n, // the latches' D word (bit 10 inverted), inverted
   output logic        flag
 );
 
@@ -259,13 +259,15 @@ module kunoff_search_core #(
   end
 
   // OUTPUTS
-  // Out of reset the DAC shows the held code at once, a clock before the code
-  // register has taken it.
-  assign lock      = lock_q;
-  assign ovr       = ovr_q & lock_q;
-  assign cmp_en    = cmp_en_q;
-  assign word_code = code;
-  assign shown     = (state == START && held_valid) ? held_code : code;
+  // The DAC lines and CMP_EN go to the channel without isolation, so they are
+  // low in reset, and a line stays low while the rail comes up. Out of reset
+  // the DAC shows the held code at once, a clock before the code register has
+  // taken it.
+  assign lock        = lock_q;
+  assign ovr         = ovr_q & lock_q;
+  assign cmp_en      = cmp_en_q;
+  assign word_code_n = {code[10], ~code[9:0]};
+  assign shown       = !reset_n ? '0 : ((state == START && held_valid) ? held_code : code);
 
   always_comb begin
     for (int i = 0; i < 15; i++) begin
