@@ -247,10 +247,125 @@ proc settle::startup {path} {
     return $result
 }
 
+# Header: HEADER_OFF's first rise starts the sleep and its next fall ends it.
+# The rail must be up at the rise, under the clamp's level when HEADER_OFF
+# falls, and back up after it. The supply current asleep is the largest
+# magnitude from asleep_start after the rise to edge_lead before the fall.
+# Each edge's peak is taken from edge_lead before its crossing, to
+# asleep_start after the rise and to the end of the run after the fall.
+namespace eval settle {
+    variable clamp_level 0.005   ;# V, rail under the clamp
+    variable sleep_required 0.1  ;# s, the slowest decay of an unclamped rail is 63 ms
+    variable asleep_start 1e-6   ;# s
+    variable wake_window 0.5e-6  ;# s
+    variable edge_lead 10e-9     ;# s, the header's input inverter starts to switch
+}
+
+# Largest magnitude over [start, stop], with the ends interpolated.
+proc settle::peak {times values start stop} {
+    set largest [expr {abs([value_at $times $values $start])}]
+    set largest [expr {max($largest, abs([value_at $times $values $stop]))}]
+    foreach time $times value $values {
+        if {$time > $start && $time < $stop} {
+            set largest [expr {max($largest, abs($value))}]
+        }
+    }
+    return $largest
+}
+
+proc settle::header {path} {
+    variable clamp_level
+    variable sleep_required
+    variable asleep_start
+    variable wake_window
+    variable edge_lead
+    set table [read_table $path {time v(header_off) v(vdd_switched) idd}]
+    set times [dict get $table time]
+    set control [dict get $table v(header_off)]
+    set rail [dict get $table v(vdd_switched)]
+    set current [dict get $table idd]
+    set level [threshold HEADER_OFF $control]
+    set supply [tcl::mathfunc::max {*}$control]
+
+    # EDGES
+    set rises [crossings $times $control $level rise]
+    if {[llength $rises] == 0} {
+        error "HEADER_OFF never rises"
+    }
+    set sleep [lindex $rises 0]
+    set wake {}
+    foreach fall [crossings $times $control $level fall] {
+        if {$fall > $sleep} {
+            set wake $fall
+            break
+        }
+    }
+    if {$wake eq {}} {
+        error "HEADER_OFF never falls after it rises at $sleep s"
+    }
+    if {$wake - $sleep < $sleep_required} {
+        error [format "the sleep lasts %.6g ms, under the required %.6g ms" \
+            [expr {($wake - $sleep) * 1e3}] [expr {$sleep_required * 1e3}]]
+    }
+    if {[lindex $times end] - $wake < $wake_window} {
+        error [format "the run ends %.6g us after the wake, under %.6g us" \
+            [expr {([lindex $times end] - $wake) * 1e6}] [expr {$wake_window * 1e6}]]
+    }
+
+    # RAIL
+    set before [value_at $times $rail $sleep]
+    if {$before < 0.9 * $supply} {
+        error [format "the rail is at %.4g V when HEADER_OFF rises, not up" $before]
+    }
+    set asleep [value_at $times $rail $wake]
+    if {$asleep >= $clamp_level} {
+        error [format "the rail is at %.4g mV when HEADER_OFF falls, never under the clamp's %.4g mV" \
+            [expr {$asleep * 1e3}] [expr {$clamp_level * 1e3}]]
+    }
+    set low $sleep
+    for {set i 1} {$i < [llength $times]} {incr i} {
+        set t1 [lindex $times $i]
+        if {$t1 <= $sleep} continue
+        set t0 [lindex $times [expr {$i - 1}]]
+        set v0 [lindex $rail [expr {$i - 1}]]
+        set v1 [lindex $rail $i]
+        if {$t1 >= $wake} {
+            set v1 [value_at $times $rail $wake]
+            set t1 $wake
+        }
+        if {$v0 >= $clamp_level && $v1 < $clamp_level} {
+            set low [expr {$t0 + ($t1 - $t0) * ($v0 - $clamp_level) / ($v0 - $v1)}]
+        } elseif {$v1 >= $clamp_level} {
+            set low $t1
+        }
+        if {$t1 >= $wake} break
+    }
+    set back {}
+    foreach rise [crossings $times $rail [expr {0.95 * $supply}] rise] {
+        if {$rise > $wake} {
+            set back $rise
+            break
+        }
+    }
+    if {$back eq {}} {
+        error "the rail never comes back over 95 % of VDD after the wake at $wake s"
+    }
+
+    # SUPPLY CURRENT
+    set asleep_current [peak $times $current [expr {$sleep + $asleep_start}] [expr {$wake - $edge_lead}]]
+    set sleep_peak [peak $times $current [expr {$sleep - $edge_lead}] [expr {$sleep + $asleep_start}]]
+    set wake_peak [peak $times $current [expr {$wake - $edge_lead}] [lindex $times end]]
+
+    return [list idd_asleep_ua [expr {$asleep_current * 1e6}] \
+        peak_sleep_ma [expr {$sleep_peak * 1e3}] peak_wake_ma [expr {$wake_peak * 1e3}] \
+        rail_asleep_mv [expr {$asleep * 1e3}] rail_low_ns [expr {($low - $sleep) * 1e9}] \
+        rail_up_ns [expr {($back - $wake) * 1e9}]]
+}
+
 # MAIN
 if {[info script] eq $::argv0} {
-    if {[llength $argv] != 2 || [lindex $argv 0] ni {wake startup}} {
-        puts stderr "usage: tclsh settle.tcl wake|startup FILE"
+    if {[llength $argv] != 2 || [lindex $argv 0] ni {wake startup header}} {
+        puts stderr "usage: tclsh settle.tcl wake|startup|header FILE"
         exit 2
     }
     lassign $argv kind path
