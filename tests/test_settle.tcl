@@ -240,6 +240,151 @@ set path [file join $folder startup_dead.dat]
 write_wave $path {time v(en) ibias idac} 8e-6 1e-9 {{0 0} {2e-6 0} {2.001e-6 1.2} {8e-6 1.2}} {{0 0} {8e-6 0}} {{0 0} {2e-6 0} {3e-6 1e-6} {8e-6 1e-6}}
 expect_error startup_never_starts {settle::startup $path} "*never started*"
 
+# HEADER
+# Waveforms written at their breakpoints only, since the measure reads them as
+# piecewise linear and a sleep of 101 ms can't be sampled at 1 ns.
+proc write_points {path names args} {
+    set times {}
+    foreach points $args {
+        foreach point $points { lappend times [lindex $point 0] }
+    }
+    set handle [open $path w]
+    puts $handle [join $names " "]
+    foreach t [lsort -real -unique $times] {
+        set row [list [format %.12e $t]]
+        foreach points $args {
+            lappend row [format %.9e [pwl_at $points $t]]
+        }
+        puts $handle [join $row " "]
+    }
+    close $handle
+}
+
+# HEADER_OFF crosses 0.6 V at 1.0001 us and at 101.0011 ms. The rail falls
+# from 1.2 V to 0.1 mV in 40 ns, and rises in 4 ns at the wake.
+set header_columns {time v(header_off) v(vdd_switched) idd}
+set header_off {{0 0} {1e-6 0} {1.0002e-6 1.2} {101.001e-3 1.2} {101.0012e-3 0} {101.003e-3 0}}
+set header_rail {{0 1.2} {1.0001e-6 1.2} {1.0401e-6 0.0001} {101.0011e-3 0.0001} {101.001104e-3 1.2} {101.003e-3 1.2}}
+
+# Supply current: 50 nA asleep, 5 uA at 1.5 us inside the sleep edge's window,
+# two bumps asleep, an edge spike each way at the sleep and 11 mA at the wake
+proc header_current {first second bump_early bump_late} {
+    return [list {0 50e-9} {1.0001e-6 50e-9} [list 1.0003e-6 $first] {1.0005e-6 50e-9} \
+        [list 1.0007e-6 $second] {1.0009e-6 50e-9} {1.4e-6 50e-9} {1.5e-6 5e-6} {1.6e-6 50e-9} \
+        {29.999e-3 50e-9} [list 30e-3 $bump_early] {30.001e-3 50e-9} \
+        {69.999e-3 50e-9} [list 70e-3 $bump_late] {70.001e-3 50e-9} \
+        {101.0011e-3 50e-9} {101.0012e-3 11e-3} {101.0015e-3 50e-9} {101.003e-3 50e-9}]
+}
+
+set path [file join $folder header.dat]
+write_points $path $header_columns $header_off $header_rail [header_current 0.3e-3 -0.5e-3 0.09e-6 0.2e-6]
+set result [settle::header $path]
+set low [expr {40 * (1.2 - 0.005) / (1.2 - 0.0001)}]
+set up [expr {4 * (1.14 - 0.0001) / (1.2 - 0.0001)}]
+check header_asleep [expr {abs([dict get $result idd_asleep_ua] - 0.2) < 1e-4}] "idd_asleep_ua [dict get $result idd_asleep_ua], expected 0.2"
+check header_peak_sleep [expr {abs([dict get $result peak_sleep_ma] - 0.5) < 1e-4}] "peak_sleep_ma [dict get $result peak_sleep_ma], expected 0.5"
+check header_peak_wake [expr {abs([dict get $result peak_wake_ma] - 11) < 1e-4}] "peak_wake_ma [dict get $result peak_wake_ma], expected 11"
+check header_rail_asleep [expr {abs([dict get $result rail_asleep_mv] - 0.1) < 1e-6}] "rail_asleep_mv [dict get $result rail_asleep_mv], expected 0.1"
+check header_rail_low [expr {abs([dict get $result rail_low_ns] - $low) < 1e-3}] "rail_low_ns [dict get $result rail_low_ns], expected $low"
+check header_rail_up [expr {abs([dict get $result rail_up_ns] - $up) < 1e-3}] "rail_up_ns [dict get $result rail_up_ns], expected $up"
+
+# HEADER: the larger bump and the larger spike decide in either order
+set path [file join $folder header_swapped.dat]
+write_points $path $header_columns $header_off $header_rail [header_current -0.5e-3 0.3e-3 0.2e-6 0.09e-6]
+set result [settle::header $path]
+check header_asleep_swapped [expr {abs([dict get $result idd_asleep_ua] - 0.2) < 1e-4}] "idd_asleep_ua [dict get $result idd_asleep_ua], expected 0.2"
+check header_peak_sleep_swapped [expr {abs([dict get $result peak_sleep_ma] - 0.5) < 1e-4}] "peak_sleep_ma [dict get $result peak_sleep_ma], expected 0.5"
+
+# HEADER: the first sleep decides when HEADER_OFF rises again after the wake
+set path [file join $folder header_second_sleep.dat]
+write_points $path $header_columns \
+    {{0 0} {1e-6 0} {1.0002e-6 1.2} {101.001e-3 1.2} {101.0012e-3 0} {101.002e-3 0} {101.0020002e-3 1.2} {101.003e-3 1.2}} \
+    $header_rail [header_current 0.3e-3 -0.5e-3 0.09e-6 0.2e-6]
+set result [settle::header $path]
+set low [expr {40 * (1.2 - 0.005) / (1.2 - 0.0001)}]
+check header_second_sleep [expr {abs([dict get $result rail_low_ns] - $low) < 1e-3 && abs([dict get $result idd_asleep_ua] - 0.2) < 1e-4}] \
+    "rail_low_ns [dict get $result rail_low_ns], idd_asleep_ua [dict get $result idd_asleep_ua]"
+
+# HEADER: a negative current asleep counts by its magnitude
+set path [file join $folder header_negative.dat]
+write_points $path $header_columns $header_off $header_rail [header_current 0.3e-3 -0.5e-3 -0.3e-6 0.2e-6]
+set result [settle::header $path]
+check header_asleep_negative [expr {abs([dict get $result idd_asleep_ua] - 0.3) < 1e-4}] "idd_asleep_ua [dict get $result idd_asleep_ua], expected 0.3"
+
+# HEADER: a late excursion of the rail over 5 mV decides its time under the level
+set path [file join $folder header_excursion.dat]
+set rail {{0 1.2} {1.0001e-6 1.2} {1.0401e-6 0.0001} {10e-3 0.0001} {10.0005e-3 0.02} {10.001e-3 0.0001}
+    {101.0011e-3 0.0001} {101.001104e-3 1.2} {101.003e-3 1.2}}
+write_points $path $header_columns $header_off $rail [header_current 0.3e-3 -0.5e-3 0.09e-6 0.2e-6]
+set result [settle::header $path]
+set low [expr {(10.0005e-3 + 0.5e-6 * 0.015 / 0.0199 - 1.0001e-6) * 1e9}]
+check header_rail_excursion [expr {abs([dict get $result rail_low_ns] - $low) < 1e-2}] "rail_low_ns [dict get $result rail_low_ns], expected $low"
+
+# HEADER: faults that must stop the measure
+set current [header_current 0.3e-3 -0.5e-3 0.09e-6 0.2e-6]
+set path [file join $folder header_unclamped.dat]
+write_points $path $header_columns $header_off \
+    {{0 1.2} {1.0001e-6 1.2} {50e-3 0.3} {101.0011e-3 0.006} {101.001104e-3 1.2} {101.003e-3 1.2}} $current
+expect_error header_unclamped {settle::header $path} "*6 mV when HEADER_OFF falls, never under the clamp's 5 mV*"
+
+set path [file join $folder header_rail_returns.dat]
+write_points $path $header_columns $header_off \
+    {{0 1.2} {1.0001e-6 1.2} {1.0401e-6 0.0001} {90e-3 0.0001} {100e-3 0.007} {101.0011e-3 0.007} {101.001104e-3 1.2} {101.003e-3 1.2}} $current
+expect_error header_rail_returns {settle::header $path} "*never under the clamp's 5 mV*"
+
+set path [file join $folder header_short_sleep.dat]
+write_points $path $header_columns {{0 0} {1e-6 0} {1.0002e-6 1.2} {50e-3 1.2} {50.0002e-3 0} {50.003e-3 0}} \
+    {{0 1.2} {1.0001e-6 1.2} {1.0401e-6 0.0001} {50.0001e-3 0.0001} {50.000104e-3 1.2} {50.003e-3 1.2}} \
+    {{0 50e-9} {50.003e-3 50e-9}}
+expect_error header_short_sleep {settle::header $path} "*lasts 49.999* ms, under the required 100 ms*"
+
+set path [file join $folder header_never_rises.dat]
+write_points $path $header_columns {{0 0} {101.003e-3 0}} {{0 1.2} {101.003e-3 1.2}} {{0 50e-9} {101.003e-3 50e-9}}
+expect_error header_never_rises {settle::header $path} "*never swings*"
+
+set path [file join $folder header_starts_asleep.dat]
+write_points $path $header_columns {{0 1.2} {1e-6 1.2} {1.0002e-6 0} {101.003e-3 0}} $header_rail $current
+expect_error header_starts_asleep {settle::header $path} "*HEADER_OFF never rises*"
+
+set path [file join $folder header_never_falls.dat]
+write_points $path $header_columns {{0 0} {1e-6 0} {1.0002e-6 1.2} {101.003e-3 1.2}} $header_rail $current
+expect_error header_never_falls {settle::header $path} "*never falls after it rises*"
+
+set path [file join $folder header_rail_down.dat]
+write_points $path $header_columns $header_off \
+    {{0 0.5} {1.0001e-6 0.5} {1.0401e-6 0.0001} {101.0011e-3 0.0001} {101.001104e-3 1.2} {101.003e-3 1.2}} $current
+expect_error header_rail_down {settle::header $path} "*rail is at 0.5 V when HEADER_OFF rises, not up*"
+
+set path [file join $folder header_no_wake.dat]
+write_points $path $header_columns $header_off {{0 1.2} {1.0001e-6 1.2} {1.0401e-6 0.0001} {101.003e-3 0.0001}} $current
+expect_error header_rail_stays_down {settle::header $path} "*never comes back*"
+
+set path [file join $folder header_ends_early.dat]
+write_points $path $header_columns {{0 0} {1e-6 0} {1.0002e-6 1.2} {101.001e-3 1.2} {101.0012e-3 0} {101.0013e-3 0}} \
+    {{0 1.2} {1.0001e-6 1.2} {1.0401e-6 0.0001} {101.0011e-3 0.0001} {101.001104e-3 1.2} {101.0013e-3 1.2}} \
+    {{0 50e-9} {101.0013e-3 50e-9}}
+expect_error header_ends_early {settle::header $path} "*ends 0.2* us after the wake, under 0.5 us*"
+
+set path [file join $folder header_no_current.dat]
+write_points $path {time v(header_off) v(vdd_switched)} $header_off $header_rail
+expect_error header_missing_current {settle::header $path} "*no column idd*"
+
+set path [file join $folder header_no_rail.dat]
+write_points $path {time v(header_off) idd} $header_off $current
+expect_error header_missing_rail {settle::header $path} "*no column v(vdd_switched)*"
+
+set path [file join $folder header_garbled.dat]
+write_points $path $header_columns $header_off $header_rail $current
+set handle [open $path]
+set text [read $handle]
+close $handle
+set handle [open $path w]
+puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 1.2.3e-9\n"]
+close $handle
+expect_error header_garbled {settle::header $path} "*not a number*"
+
+expect_error header_missing_file {settle::header [file join $folder absent_header.dat]} "*no waveform file*"
+
 # MEAN: known answer
 set average [settle::mean {0 1 2} {0 1 2} 0.5 1.5]
 check mean_ramp [expr {abs($average - 1.0) < 1e-12}] "mean of a ramp is $average"
