@@ -21,6 +21,7 @@ C {lab_pin.sym} 20 170 0 1 {name=l5 lab=off_n}
 C {lab_pin.sym} 20 230 0 1 {name=l6 lab=VSS}
 C {lab_pin.sym} -20 200 0 0 {name=l7 lab=HEADER_OFF}
 C {lab_pin.sym} 20 200 0 1 {name=l8 lab=VSS}
+T {half the PMOS width, the sleep edge has time} -60 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 0 0 0 {name=MDP2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -30 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 580 30 0 1 {name=l10 lab=gate}
@@ -32,13 +33,13 @@ C {lab_pin.sym} 580 170 0 1 {name=l13 lab=gate}
 C {lab_pin.sym} 580 230 0 1 {name=l14 lab=gate_foot}
 C {lab_pin.sym} 540 200 0 0 {name=l15 lab=clamp_n}
 C {lab_pin.sym} 580 200 0 1 {name=l16 lab=VSS}
-T {pair of twice the single 2 um pull-down, gate down in 0.4 ns} 500 245 0 0 0.2 0.2 {}
+T {series pair at twice the width of one 2 um pull-down} 500 245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 400 0 0 {name=MDN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 370 0 1 {name=l17 lab=gate_foot}
 C {lab_pin.sym} 580 430 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} 540 400 0 0 {name=l19 lab=off_n}
 C {lab_pin.sym} 580 400 0 1 {name=l20 lab=VSS}
-T {clamp_n arrives last, so it is the upper one} 500 445 0 0 0.2 0.2 {}
+T {off_n arrives first, so it drives the lower one} 500 445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1120 0 0 0 {name=MDP3 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1140 -30 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1140 30 0 1 {name=l22 lab=gate}
@@ -57,13 +58,13 @@ C {lab_pin.sym} 20 970 0 1 {name=l29 lab=gate_n}
 C {lab_pin.sym} 20 1030 0 1 {name=l30 lab=gate_n_foot}
 C {lab_pin.sym} -20 1000 0 0 {name=l31 lab=gate}
 C {lab_pin.sym} 20 1000 0 1 {name=l32 lab=VSS}
-T {two in series for a high trip point, and L = 0.13 um} -60 1045 0 0 0.2 0.2 {}
+T {series pair with MGN2 for a high trip point} -60 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1200 0 0 {name=MGN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l33 lab=gate_n_foot}
 C {lab_pin.sym} 20 1230 0 1 {name=l34 lab=VSS}
 C {lab_pin.sym} -20 1200 0 0 {name=l35 lab=gate}
 C {lab_pin.sym} 20 1200 0 1 {name=l36 lab=VSS}
-T {because a longer lv NMOS leaks and tunnels more} -60 1245 0 0 0.2 0.2 {}
+T {L = 0.13 um: a longer lv NMOS leaks and tunnels more at 85 C} -60 1245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 800 0 0 {name=MCP1 l=0.3u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 770 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 580 830 0 1 {name=l38 lab=clamp_mid}
@@ -75,6 +76,7 @@ C {lab_pin.sym} 580 970 0 1 {name=l41 lab=clamp_mid}
 C {lab_pin.sym} 580 1030 0 1 {name=l42 lab=clamp}
 C {lab_pin.sym} 540 1000 0 0 {name=l43 lab=gate_n}
 C {lab_pin.sym} 580 1000 0 1 {name=l44 lab=VDD}
+T {as MCP1, in series} 500 1045 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 1200 0 0 {name=MCN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 1170 0 1 {name=l45 lab=clamp}
 C {lab_pin.sym} 580 1230 0 1 {name=l46 lab=VSS}
@@ -98,6 +100,7 @@ C {lab_pin.sym} 1140 970 0 1 {name=l57 lab=clamp_n}
 C {lab_pin.sym} 1140 1030 0 1 {name=l58 lab=VSS}
 C {lab_pin.sym} 1100 1000 0 0 {name=l59 lab=clamp}
 C {lab_pin.sym} 1140 1000 0 1 {name=l60 lab=VSS}
+T {strong against MKP for a low trip point} 1060 1045 0 0 0.2 0.2 {}
 T {HEADER AND CLAMP} -60 1680 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 1800 0 0 {name=MH l=0.3u w=150u ng=75 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l61 lab=VDD}
@@ -105,14 +108,14 @@ C {lab_pin.sym} 20 1830 0 1 {name=l62 lab=VDD_SW}
 C {lab_pin.sym} -20 1800 0 0 {name=l63 lab=gate}
 C {lab_pin.sym} 20 1800 0 1 {name=l64 lab=VDD}
 T {L = 0.3 um leaks 0.47 nA/um off at ff, 1.32 V, 85 C, an eighth of L = 0.13 um, so 150 um stays at 70 nA} -60 1845 0 0 0.2 0.2 {}
-T {31 Ohm on at ss, 1.08 V, -40 C: 1.3 mV at 40 uA, rail up in 3 ns into 10 pF, 0.12 V dip for 4 pC at a clock edge} -60 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 560 1800 0 0 {name=MC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 580 1770 0 1 {name=l65 lab=VDD_SW}
-C {lab_pin.sym} 580 1830 0 1 {name=l66 lab=VSS}
-C {lab_pin.sym} 540 1800 0 0 {name=l67 lab=clamp}
-C {lab_pin.sym} 580 1800 0 1 {name=l68 lab=VSS}
-T {10 pF under 5 mV within 45 ns at ss, 1.08 V, -40 C} 500 1845 0 0 0.2 0.2 {}
-T {the header's 70 nA off current leaves the rail under 0.1 mV} 500 1865 0 0 0.2 0.2 {}
+T {31 Ohm on at ss, 1.08 V, -40 C: 1.3 mV at 40 uA, rail up in 3.6 ns into 10 pF, 0.12 V dip for 4 pC at a clock edge} -60 1865 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1120 1800 0 0 {name=MC l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1140 1770 0 1 {name=l65 lab=VDD_SW}
+C {lab_pin.sym} 1140 1830 0 1 {name=l66 lab=VSS}
+C {lab_pin.sym} 1100 1800 0 0 {name=l67 lab=clamp}
+C {lab_pin.sym} 1140 1800 0 1 {name=l68 lab=VSS}
+T {10 pF under 5 mV in at most 49 ns (ss, 1.08 V, 85 C)} 1060 1845 0 0 0.2 0.2 {}
+T {the header's 70 nA off current leaves the rail under 0.1 mV} 1060 1865 0 0 0.2 0.2 {}
 T {RAIL SENSE} -60 2080 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2200 0 0 {name=MSP l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2170 0 1 {name=l69 lab=VDD}
@@ -125,14 +128,16 @@ C {lab_pin.sym} 20 2370 0 1 {name=l73 lab=rail_low}
 C {lab_pin.sym} 20 2430 0 1 {name=l74 lab=VSS}
 C {lab_pin.sym} -20 2400 0 0 {name=l75 lab=VDD_SW}
 C {lab_pin.sym} 20 2400 0 1 {name=l76 lab=VSS}
+T {long and narrow, the weak side} -60 2445 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 560 2200 0 0 {name=MRP l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 2170 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 580 2230 0 1 {name=l78 lab=RAIL_UP}
 C {lab_pin.sym} 540 2200 0 0 {name=l79 lab=rail_low}
 C {lab_pin.sym} 580 2200 0 1 {name=l80 lab=VDD}
-T {output stage} 500 2245 0 0 0.2 0.2 {}
+T {output inverter, small load} 500 2245 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 560 2400 0 0 {name=MRN l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 2370 0 1 {name=l81 lab=RAIL_UP}
 C {lab_pin.sym} 580 2430 0 1 {name=l82 lab=VSS}
 C {lab_pin.sym} 540 2400 0 0 {name=l83 lab=rail_low}
 C {lab_pin.sym} 580 2400 0 1 {name=l84 lab=VSS}
+T {half the PMOS width} 500 2445 0 0 0.2 0.2 {}
