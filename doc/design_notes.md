@@ -254,6 +254,35 @@ The switched part's routed netlist (888 cells, 6,850 MOS) ran once at transistor
 
 At full rail the search block's cells leak microamperes at this corner (4.54 uA for the whole block before the split, in the Review of the second landing, finding L1), far more than the header lets through, so the rail falls to a few millivolts and the switched part draws what the header passes. The current is 0.6 nA (0.7 %) above the bound, so the bound holds within 1 % rather than strictly. The cause of that fraction of a nanoampere was not looked into. Against the sleep budget at the fast corner: channel 0.48 uA (0.5 uA), always-on part with CLK into its clock gates 1.10 uA (0.6 uA and 0.3 uA, with one code word against four), switched part 0.088 uA bounded by its header (0.1 uA), whole IP 1.67 uA (1.5 uA, against the limit of 3 uA).
 
+## Header rail clamp
+
+Asleep, the header cell (`xschem/kunoff_header.sch`) holds its switched rail at VSS with an NMOS clamp (MC, 2 um / 0.13 um) from VDD_SW to VSS, so the rail sense and the switched cells sit at 0 V rather than between the rails. HEADER_OFF reaches the header's gate and the clamp's gate through a break-before-make pair. At the sleep edge the header's gate rises first, and the clamp's gate is enabled by gate_n, which falls only once the header's gate is near VDD (MGP, 4 um / 0.3 um, against MGN1 and MGN2 in series). At the wake edge the clamp's gate falls first, and the header's gate pull-down (MDN3 over MDN2) waits for clamp_n, which rises only once the clamp's gate is low (MKP weak against MKN). The header is unchanged at 150 um, L = 0.3 um, and its gate still swings rail to rail: 31.9 Ohm on at ss, 1.08 V, -40 C with 1 mA drawn (an operating point under `build/try`, schematic).
+
+`benches/header.sp` runs the cell with the channel's stand-in for the switched cells (10 pF and the 1200 um NMOS) and HEADER_OFF from a kit inverter, as in the routed always-on part. It sleeps 101 ms from a full rail, longer than the slowest decay without a clamp, then wakes. `scripts/settle.tcl header` reads the largest supply current from 1 us after HEADER_OFF rises to 10 ns before it falls, the peak at each edge, the time for the rail to fall under 5 mV and to come back to 95 % of VDD. It stops when the rail is not under 5 mV as HEADER_OFF falls, or when the sleep is shorter than 100 ms. The row `header_asleep` holds the current asleep to 0.1 uA at the three corners and the nine crossings.
+
+The table comes from `signoff sim signoff/kunoff.toml header --corner C --samples 0` (typ, slow, fast) and `signoff sim signoff/crossings.toml header --corner C --samples 0` (the crossings) at commit 308f5d7, on the schematic, in `build/header_runs/C`. The run times are wall-clock, with up to two runs at a time.
+
+| Corner | Supply asleep, largest (uA) | Peak at the sleep edge (mA) | Peak at the wake edge (mA) | Rail as HEADER_OFF falls (mV) | Rail under 5 mV (ns) | Rail at 95 % after the wake (ns) | Run time (s) |
+|---|---|---|---|---|---|---|---|
+| typ | 0.0016 | 0.326 | 11.04 | -0.0002 | 30.1 | 2.50 | 5.6 |
+| slow | 0.00005 | 0.195 | 8.10 | -0.0015 | 44.1 | 3.61 | 5.4 |
+| fast | 0.0906 | 0.508 | 14.04 | 0.024 | 24.6 | 1.94 | 5.7 |
+| ff_low_hot | 0.0849 | 0.303 | 8.76 | 0.028 | 30.9 | 2.58 | 5.7 |
+| tt_low_hot | 0.0210 | 0.236 | 7.75 | 0.0072 | 38.3 | 3.20 | 5.4 |
+| ss_low_hot | 0.0055 | 0.185 | 6.85 | 0.0011 | 48.7 | 3.97 | 5.6 |
+| ff_low_cold | 0.0007 | 0.309 | 10.30 | -0.0003 | 27.3 | 2.27 | 5.3 |
+| ss_high_cold | 0.0001 | 0.382 | 14.71 | -0.0005 | 29.7 | 2.24 | 5.5 |
+| tt_cold | 0.0003 | 0.343 | 12.34 | -0.0006 | 28.2 | 2.28 | 5.2 |
+| tt_hot | 0.0216 | 0.319 | 10.22 | 0.0063 | 32.7 | 2.68 | 5.3 |
+| ss_passives_bcs | 0.00005 | 0.190 | 7.87 | -0.0018 | 37.0 | 3.27 | 4.8 |
+| ff_passives_wcs | 0.0849 | 0.312 | 9.07 | 0.028 | 36.9 | 2.89 | 5.8 |
+
+- In this bench the header of a0f8674, without a clamp, read 16.2 uA asleep at typ and 45.8 uA at fast, and at slow the rail still stood at 587 mV when HEADER_OFF fell after 101 ms (a copy of the tree under `build/old_header` with that schematic). The rail sense conducted from VDD to VSS while the rail decayed on the switched cells' leakage. The clamp is the fix, and the planted fault `header_clamp_gate_phase` (the clamp's gate on clamp_n) brings the same failure back.
+- The first clamp driver drew 101.8 nA asleep at fast, over the 0.1 uA, at an operating point of a scratch copy of the cell under `build/try`. Its NOR had 0.5 um / 0.3 um NMOS, and its gate sense a 0.3 um / 2 um NMOS for a high trip point. At ff, 1.32 V, 85 C an lv NMOS leaks more when it is longer: 0.53 nA off at 0.3 um / 0.13 um against 3.7 nA at 0.3 um / 0.3 um and 4.2 nA at 0.3 um / 2 um, and an NMOS that is on asleep tunnels 4 to 6 nA per square micrometre of gate (single devices in the same folder). Every NMOS of the clamp driver is now L = 0.13 um, and the high trip point comes from a series pair against a wide PMOS. The cell draws 90.2 nA at that operating point: 69.6 nA through the header and the clamp, 4.3 nA each in the PMOS of the input and output inverters, 4.5 nA in the rail sense's long NMOS, and 7.6 nA in the gate and clamp drivers together. The bench reads 90.6 nA at fast.
+- With one 0.3 um / 0.13 um NMOS against a 1 um PMOS in the gate sense, the clamp's gate passed 0.3 V while the header still had 0.36 V from source to gate at fast, about its threshold, so the two conducted together for a moment. The series pair against 4 um, and a weak pull-up of the clamp's gate (MCP1 and MCP2, 0.5 um / 0.3 um), leave 0.10 V at fast and 0.015 to 0.05 V at slow, typ, ss_high_cold and ff_low_hot. At the wake edge the clamp's gate is at 2 to 10 mV when the header reaches 0.3 V (scratch deck on the schematic's netlist under `build/try`, at those five corners).
+- The extra stages delay the wake by about 0.3 ns. The rail reaches 95 % of VDD 2.50 ns (typ) and 1.94 ns (fast) after HEADER_OFF falls, against 2.17 and 1.67 ns for the header of a0f8674 in the same bench, and at most 3.97 ns at ss, 1.08 V, 85 C. RAIL_UP is synchronised over two gated clocks, so the rail is full long before the switched part leaves reset.
+- The measure's first window ran to HEADER_OFF's fall crossing and read 30.3 uA at typ, the header's input inverter already switching at the wake. The window now ends 10 ns before that crossing, where the wake edge's window begins.
+
 ## Search block benches
 
 The figures here come from `signoff sim signoff/kunoff.toml logic --corner typ` and `signoff sim signoff/kunoff.toml reset --corner typ` at commit 9cd5df2. The logic bench runs the search block's RTL inside the real-number model, whose parameters come from block runs of the same bench on the schematics and the extracted comparator. The reset bench runs the RTL and a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models, in Icarus.
