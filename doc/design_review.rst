@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing, those with L ids from the review of the second landing, and those with M ids from the review of the plan for the work beyond the specification. L5 is covered once the DAC is drawn, and M1, M2 and M5 once the modes are built, so their cover is still to come.
+The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation, and the landings were reviewed after. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing, those with L ids from the review of the second landing, those with M ids from the review of the plan for the work beyond the specification, and those with N ids from the review of the third landing, which also ran small decks of its own. L5 is covered once the DAC is drawn, and M1, M2, M5, N4 and N5 once the modes are built, so their cover is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,28 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - minor
      - A second clock only for the averaging decisions that cross a 128-unit carry.
      - Not covered yet: it comes with the faster search and the drawn DAC.
+   * - N1
+     - Asleep nothing held the switched rail, so it decayed on the switched cells' leakage through the levels where the header cell's rail sense conducts from VDD to VSS (13.5 uA at 0.72 V at typ, 45.9 uA at 0.91 V at fast). The IP was over 3 uA for 53 us of every sleep at typ and for 63 ms at ss, 1.32 V, -40 C, while the sleep bench forced the rail to 0 V and read 1.67 uA.
+     - serious
+     - The header cell clamps its rail to VSS asleep with an NMOS (2 um / 0.13 um) driven from HEADER_OFF through a break-before-make pair, so the clamp and the header never conduct together. The sleep bench leaves the rail to the circuit, with the channel decks' stand-in for the switched cells (10 pF and an always-off 1200 um NMOS), and drives the lines from the switched part through kit buffers on that rail. Every wake starts from a clamped rail.
+     - ``header_asleep`` (the header bench, 101 ms asleep from a full rail, at every corner and crossing) and its planted fault ``header_clamp_gate_phase``, ``supply_asleep`` with the rail free at every corner and crossing, and the wake rows, whose sleep ends with the rail clamped.
+   * - N2
+     - CI took 58 to 69 min, 21 to 28 min of it the six wake runs of the late-wake fault a corner at a time, and the planned drawn core and modes would bring it near the 120 min past which a submission does not land.
+     - serious
+     - The wake bench sleeps for 1 us instead of 4 us and ends 4.05 us after the wake, which the discharge and the wake measure need. The late-wake fault is a slip that leaves the simulator's pace alone, and ``.ci/run`` runs the channel's configuration beside the others, each with its share of the cores.
+     - The CI time by configuration and phase in the design notes, and ``ci_time`` in ``signoff/pending`` while CI is over 45 min.
+   * - N3
+     - The flow put hold buffers ahead of the isolation, so an always-on cell read ``core_flag_write`` and ``core_code_write`` straight from the switched part.
+     - minor
+     - The always-on part's SDC gives the lines from the switched part a minimum input delay of 1 ns, which the switched part's hold repair provides, so no hold buffer goes ahead of the isolation. The DAC lines and CMP_EN reach only circuits that are off asleep, so they leave the switched part unisolated, and the code word comes inverted to NAND isolation.
+     - ``flow/isolation.tcl`` on the routed always-on netlist in ``make test``, which fails where a line from the switched part reaches any cell but its isolation, and ``tests/test_isolation.tcl`` with a clean, a buffered and a garbled netlist.
+   * - N4
+     - Every wake drove the DAC at code 0 for about 0.4 us while the switched part came out of reset, so ``wake_time`` rose to 0.54 to 0.64 us.
+     - minor
+     - The DAC lines are to be held at the held code, or at mid-scale, while the switched part comes up.
+     - Not covered yet: it comes with the codes of the gain steps.
+   * - N5
+     - The faster search of L4 is not built, the split added 0.3 us to the lock, and no row holds the lock time at a crossing.
+     - minor
+     - The faster search and a lock-time row at the crossings.
+     - Not covered yet: they come with the modes.

@@ -286,7 +286,7 @@ set search [worst_of $channel flow_idd_cal]
 set asleep [worst_of $channel supply_asleep]
 set supply [list \
   "| Calibrating | [figure [expr {$transistors + $search}]] | cal bench, channel at transistor level ([figure $transistors]), and the flow's power analysis of the search block's routed parts ([figure $search]) | at most 260 |" \
-  "| Asleep, CLK running | [figure $asleep] | sleep bench, the channel, the search block's always-on cells and its header at transistor level | at most 3 |"]
+  "| Asleep, CLK running | [figure $asleep] | sleep bench, the channel, the search block's always-on cells and its header with the rail clamped and left to the circuit, at transistor level | at most 3 |"]
 
 if {$option(mismatch) ne ""} {
   set mismatch_text "The cal bench was also run with 30 samples of another draw at each corner, at +8 mV and -8 mV (\`make cal-mismatch\`, extracted comparator and the schematics of the rest). The residual over those 60 runs a corner:\n\n[mismatch_table [read_values $option(mismatch)] $corners]"

@@ -216,10 +216,10 @@ The search block is split in two, joined by `rtl/kunoff_search.sv`. The switched
 
 | Part | File | Supply | Content |
 |---|---|---|---|
-| always-on | `rtl/kunoff_search_aon.sv` | VDD | the clock gate on EN, the EN and rail synchronisers, HEADER_OFF, the isolation of every line from the switched part, the held word |
-| switched | `rtl/kunoff_search_core.sv` | the header's rail | the CAL synchroniser, the search, the held-wake count and the writes of the held word |
+| always-on | `rtl/kunoff_search_aon.sv` | VDD | the clock gate on EN, the EN and rail synchronisers, HEADER_OFF, the isolation of the lines that it reads from the switched part, the held word |
+| switched | `rtl/kunoff_search_core.sv` | the header's rail | the CAL synchroniser, the search, the held-wake count, the writes of the held word, the DAC lines and CMP_EN |
 
-EN reaches only the GATE of the kit's clock gate and the clear of the four synchroniser flops. The EN pair turns the header on at the second gated clock, and the rail pair takes RAIL_UP from the header cell's rail sense and releases the switched part at the fourth. Every line from the switched part is ANDed with the rail pair's output, so it is low while the rail is down or coming up. In simulation the top drives every such line to X while RAIL_UP is low, so a line that misses the isolation shows as X in the Icarus benches. The switched part starts again at every wake and takes the held code at its first clock.
+EN reaches only the GATE of the kit's clock gate and the clear of the four synchroniser flops. The EN pair turns the header on at the second gated clock, and the rail pair takes RAIL_UP from the header cell's rail sense and releases the switched part at the fourth. Asleep the header cell clamps the switched rail to VSS, so every line from the switched part sits at 0 V. Each line that an always-on cell reads (LOCK, OVR, the two writes, the code word and its flag) meets an isolation gate with the rail pair's output as its first cell, so it is steady while the rail is down or coming up. The code word comes inverted and is isolated by NANDs, which leak about a tenth of an AND with both inputs low. The DAC lines and CMP_EN reach only the DAC cells and the comparator, which are off asleep, so they leave the switched part unisolated. In simulation the top holds every line from the switched part low while the clamp holds its rail, and unknown where its cell drives it high while the rail comes up, so a line that misses the isolation shows as X in the Icarus benches. `flow/isolation.tcl`, run by `make test` on the routed always-on netlist, fails where a line from the switched part reaches any cell but its isolation. The switched part starts again at every wake and takes the held code at its first clock.
 
 | Held word | Cells | Clock gate | Written |
 |---|---|---|---|
@@ -234,7 +234,7 @@ The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds 
 
 `flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1508 at +8 mV, 540 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit 4699cd1 the worst slack was 0.317 ns (slow) and 0.100 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 49.8 uA calibrating (49.82 and 49.70 uA toward the two codes). The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
 
-The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose switched side the bench holds at 0 V, so that the header's off current at full voltage bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from `signoff sim` of the sleep bench at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, at commit 44f973b, on the schematic with the extracted comparator. A run takes 2 to 3 min.
+The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose rail is left to the circuit. As in the channel's decks, 10 pF and an always-off NMOS of 1200 um stand in for the switched cells' rail capacitance and leakage, and the lines from the switched part leave kit buffers on that rail, so they follow it as the switched part's own cells would. Asleep the header's clamp holds the rail at VSS, and the header's off current, which then flows through the clamp, bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from `signoff sim` of the sleep bench at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, at commit 44f973b, on the schematic with the extracted comparator. A run takes 2 to 3 min.
 
 | Corner | Whole IP (uA) | Always-on part (uA) | Header (uA) |
 |---|---|---|---|
