@@ -283,6 +283,22 @@ The table comes from `signoff sim signoff/kunoff.toml header --corner C --sample
 - The extra stages delay the wake by about 0.3 ns. The rail reaches 95 % of VDD 2.50 ns (typ) and 1.94 ns (fast) after HEADER_OFF falls, against 2.17 and 1.67 ns for the header of a0f8674 in the same bench, and at most 3.97 ns at ss, 1.08 V, 85 C. RAIL_UP is synchronised over two gated clocks, so the rail is full long before the switched part leaves reset.
 - The measure's first window ran to HEADER_OFF's fall crossing and read 30.3 uA at typ, the header's input inverter already switching at the wake. The window now ends 10 ns before that crossing, where the wake edge's window begins.
 
+## Isolation first and the rail left free
+
+The always-on part now isolates only the lines that its own cells read from the switched part: LOCK, OVR, the two writes, the code word and its flag, 16 in all. The DAC lines and CMP_EN go from the switched part straight to the DAC cells and the comparator, which are off asleep, since the header's clamp holds them at 0 V with their rail. The code word comes inverted (the latches' D word with bit 10 inverted once more) and is isolated by NANDs, which leak 0.5 nA with both inputs low at ff, 1.32 V, 85 C against 5.3 nA for an AND. The always-on part's SDC gives every line from the switched part a minimum input delay of 1 ns after the gated clock, and the switched part's SDC asks its own hold repair for it (output minimum delay of -1 ns), so no hold buffer of the always-on flow sits ahead of an isolation gate. `flow/isolation.tcl` reads the routed always-on netlist in `make test` and fails where a line reaches any cell but an AND2 or NAND2 whose other input is the rail pair's output. On the routed part at 80bac09 every one of the 16 lines meets its isolation first.
+
+The sleep bench now leaves the switched rail to the circuit. The forcing source is gone, the channel decks' stand-in for the switched cells (10 pF and the always-off 1200 um NMOS) sits on the rail, and each line from the switched part leaves a `sg13g2_buf_1` on that rail, so it falls with the rail as the switched part's own cells would. The runs below are `signoff sim signoff/kunoff.toml sleep --corner C -j 1` at 80bac09 (schematic header, routed always-on cells at transistor level, extracted comparator), with up to four simulations on the machine.
+
+| Corner | Whole IP (uA) | Always-on part (uA) | Header (uA) | Run time |
+|---|---|---|---|---|
+| fast (ff, 1.32 V, 85 C) | 1.391 | 0.823 | 0.090 | 2.9 min |
+| slow (ss, 1.08 V, -40 C) | 0.102 | 0.097 | 0.00006 | 2.9 min |
+
+- At the fast corner the always-on part went from 1.10 uA to 0.82 uA with CLK running, and the whole IP from 1.67 uA to 1.39 uA. A clock gate alone with CLK at 10 MHz draws 0.318 uA at that corner against 18 nA with CLK still (a deck under `build/runs/leak/`, ngspice by hand), so about 0.30 uA of the part is CLK and 0.52 uA its leakage, within the 0.6 uA that the plan gives the part for four codes but with one code only.
+- Single cells in the state they hold asleep, at ff, 1.32 V, 85 C (same deck): `sg13g2_dlhrq_1` 16.1 nA holding 0 and 21.7 nA holding 1, `sg13g2_slgcp_1` 17.8 to 24.4 nA, `sg13g2_dfrbpq_1` in reset 19.8 nA, `sg13g2_dlygate4sd3_1` 11.9 to 13.9 nA, `sg13g2_buf_1` 5.1 to 5.9 nA, `sg13g2_inv_1` 1.4 to 4.7 nA, `sg13g2_nand2_1` 0.5 nA (inputs low) to 9.3 nA (inputs high). The 12 latches take about 0.23 uA, the three clock gates 0.06 uA, the four flops 0.08 uA, and the six clock tree buffers, two hold buffers on the synchronisers and four fanout buffers together about 0.09 uA. Three more code words would add 33 latches, 3 flags and 6 clock gates, some 0.8 uA, so four codes in the kit's latches come to about 1.3 uA for the part without CLK, against 0.6 uA. `signoff/pending` keeps this as `always_on_budget`.
+- The six clock tree buffers come from TritonCTS, which clusters sinks in groups of at most the Liberty fanout limit of 8. A copy of the tree with `-sink_clustering_size 16` for the always-on part (`make aon`, outside CI) routed the same 62 cells, since the log still reads "clustered in groups of up to 8".
+- The lines into the switched part and the code word changed sense, so the rail model of the RTL top drives a line low while the header's clamp holds its rail and unknown only where its cell would drive it high while the rail comes up. The logic bench's rail cases (`rail_fall_ns` of 20 ns) and the reset bench pass on it (`signoff sim` of logic and reset at 80bac09), as does the flow bench: worst slack 0.340 ns (slow) and 0.075 ns (fast), no router violation and 49.6 uA calibrating.
+
 ## Search block benches
 
 The figures here come from `signoff sim signoff/kunoff.toml logic --corner typ` and `signoff sim signoff/kunoff.toml reset --corner typ` at commit 9cd5df2. The logic bench runs the search block's RTL inside the real-number model, whose parameters come from block runs of the same bench on the schematics and the extracted comparator. The reset bench runs the RTL and a netlist that Yosys maps onto sg13g2_stdcell in the same run, both with the kit's cell models, in Icarus.
