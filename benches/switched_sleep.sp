@@ -10,8 +10,7 @@ vsupply vdd 0 {vdd}
 * The cells of the routed switched part (build/core/kunoff_search_core.spice,
 * written by make switched-sleep from the flow's final netlist) sit on vdd_sw
 * with the rail's estimated wire capacitance. A second header with its
-* switched side held at 0 V, as in the sleep bench, gives the bound in the
-* same run.
+* switched side held at 0 V gives the bound in the same run.
 voff header_off 0 {vdd}
 xheader vdd 0 header_off vdd_sw rail_up kunoff_header
 xwire_switched vdd_sw 0 cparasitic C=10p
@@ -40,9 +39,8 @@ vcal cal 0 0
 vavg avg 0 {vdd}
 vcmp cmp 0 0
 
-* The rail starts from the operating point, where the header's off current
-* meets the switched cells' leakage, and the transient shows that it stays
-* there.
+* The rail starts from the operating point, where the header's clamp holds
+* it, and the transient shows that it stays there.
 .control
 save v(vdd) v(vdd_sw) i(vsupply) i(vbound_supply)
 tran 100n 20u

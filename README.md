@@ -243,7 +243,7 @@ The sleep bench (`benches/sleep.sp`) holds the search block at transistor level.
 | fast | 1.669 | 1.103 | 0.088 |
 | worst crossing, ff at 1.08 V and 85 C (passives bcs or wcs) | 1.330 | 0.812 | 0.083 |
 
-The whole switched part (6,850 MOS) ran once outside CI behind its header at the fast corner (`make switched-sleep`). Its rail settles at 5.6 mV and the header and switched part draw 88.8 nA, against the header's bound of 88.2 nA. `doc/design_notes.md` gives every corner, the header's sizes and this run.
+The whole switched part (970 cells) ran once outside CI behind its header at the fast corner (`make switched-sleep` at 6e16983, schematic header). The clamp holds its rail at 0.024 mV, and the header and switched part draw 90.21 nA, the header's bound to within 0.01 nA. `doc/design_notes.md` gives every corner, the header's sizes and this run.
 
 ## Files
 

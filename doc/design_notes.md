@@ -254,6 +254,8 @@ The switched part's routed netlist (888 cells, 6,850 MOS) ran once at transistor
 
 At full rail the search block's cells leak microamperes at this corner (4.54 uA for the whole block before the split, in the Review of the second landing, finding L1), far more than the header lets through, so the rail falls to a few millivolts and the switched part draws what the header passes. The current is 0.6 nA (0.7 %) above the bound, so the bound holds within 1 % rather than strictly. The cause of that fraction of a nanoampere was not looked into. Against the sleep budget at the fast corner: channel 0.48 uA (0.5 uA), always-on part with CLK into its clock gates 1.10 uA (0.6 uA and 0.3 uA, with one code word against four), switched part 0.088 uA bounded by its header (0.1 uA), whole IP 1.67 uA (1.5 uA, against the limit of 3 uA).
 
+With the clamp, `make switched-sleep` at 6e16983 (970 cells of the routed switched part behind the schematic header, ff, 1.32 V, 85 C) holds the rail at 0.024 mV with no drift over 10 us, and the header and switched part draw 90.214 nA against the bound's 90.212 nA. Without the clamp the rail had settled at 5.6 mV and the current had come 0.6 nA over the bound.
+
 ## Header rail clamp
 
 Asleep, the header cell (`xschem/kunoff_header.sch`) holds its switched rail at VSS with an NMOS clamp (MC, 2 um / 0.13 um) from VDD_SW to VSS, so the rail sense and the switched cells sit at 0 V rather than between the rails. HEADER_OFF reaches the header's gate and the clamp's gate through a break-before-make pair. At the sleep edge the header's gate rises first, and the clamp's gate is enabled by gate_n, which falls only once the header's gate is near VDD (MGP, 4 um / 0.3 um, against MGN1 and MGN2 in series). At the wake edge the clamp's gate falls first, and the header's gate pull-down (MDN3 over MDN2) waits for clamp_n, which rises only once the clamp's gate is low (MKP weak against MKN). The header is unchanged at 150 um, L = 0.3 um, and its gate still swings rail to rail: 31.9 Ohm on at ss, 1.08 V, -40 C with 1 mA drawn (an operating point under `build/try`, schematic).
