@@ -20,11 +20,12 @@ bnoise_gate noise_gate 0 v = v(noise_window) * max(0, 1 - v(lock) / {vdd})
 
 * CLOCK AND CONTROL
 * EN is high for the .noise operating point. In the transient it rises at 0.3 us
-* for the calibration, which locks by 7.4 us, falls at 8.6 us for 4 us of sleep,
-* and rises again with CAL low. The run ends 5 us after the wake.
+* for the calibration, which locks by 7.7 us, falls at 8.6 us for 1 us of sleep,
+* and rises again with CAL low. The run ends 4.05 us after the wake, since the
+* wake measure needs 4 us from EN's mid-level.
 vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clk 50
-ven en 0 dc 0 pwl(0 0 0.3u 0 0.301u {vdd} 8.6u {vdd} 8.601u 0 12.6u 0 12.601u {vdd})
+ven en 0 dc 0 pwl(0 0 0.3u 0 0.301u {vdd} 8.6u {vdd} 8.601u 0 9.6u 0 9.601u {vdd})
 vreset rst_n 0 dc 0 pulse(0 {vdd} 0.1u 1n 1n 1 2)
 vcal cal 0 0
 vavg avg 0 {vdd}
@@ -47,7 +48,7 @@ save v(outp) v(outn) v(lock) v(en)
 
 * The settling, the relock time and the lead of LOCK over the settling are
 * measured by scripts/settle.tcl on wake.dat.
-tran 5n 17.6u
+tran 5n 13.65u
 let half = @vsupply[dc] / 2
 meas tran locked when v(lock)=$&half rise=1
 let lock_us = (locked - 0.3u) * 1e6
