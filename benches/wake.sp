@@ -20,9 +20,11 @@ bnoise_gate noise_gate 0 v = v(noise_window) * max(0, 1 - v(lock) / {vdd})
 
 * CLOCK AND CONTROL
 * EN is high for the .noise operating point. In the transient it rises at 0.3 us
-* for the calibration, which locks by 7.7 us, falls at 8.6 us for 1 us of sleep,
-* and rises again with CAL low. The run ends 4.05 us after the wake, since the
-* wake measure needs 4 us from EN's mid-level.
+* for the calibration, which locks within 7.8 us of it, falls at 8.6 us for 1 us
+* of sleep, and rises again with CAL low. The header's clamp takes the switched
+* rail under 5 mV within 50 ns of EN's fall, so the sleep is ample for it. The
+* run ends 4.05 us after the wake, since the wake measure needs 4 us from EN's
+* mid-level.
 vclock clock_source 0 pulse(0 {vdd} 50n 1n 1n 49n 100n)
 rclock clock_source clk 50
 ven en 0 dc 0 pwl(0 0 0.3u 0 0.301u {vdd} 8.6u {vdd} 8.601u 0 9.6u 0 9.601u {vdd})
@@ -44,7 +46,14 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 .control
-save v(outp) v(outn) v(lock) v(en)
+save v(outp) v(outn) v(lock) v(en) v(xdut.vdd_switched) v(xdut.rail_up)
+
+* ngspice lowers trtol from 7 to 1 for any XSPICE device, here the search
+* block's bridges. It is set back to 7, which cuts a run by a quarter, because
+* the steps are held short at the clock edges by the breakpoints anyway. The
+* settling moved by under 3 ns at the three corners, and the fast corner locked
+* one LSB away at each offset.
+set xtrtol=7
 
 * The settling, the relock time and the lead of LOCK over the settling are
 * measured by scripts/settle.tcl on wake.dat.
@@ -53,6 +62,20 @@ let half = @vsupply[dc] / 2
 meas tran locked when v(lock)=$&half rise=1
 let lock_us = (locked - 0.3u) * 1e6
 print lock_us
+
+* SWITCHED RAIL AT THE WAKE
+* Taken from EN's second rise: the rail when it rises, the rail back at 95 % of
+* VDD and RAIL_UP. The switched part leaves reset two clocks after RAIL_UP.
+meas tran woke when v(en)=$&half rise=2
+meas tran rail_asleep find v(xdut.vdd_switched) when v(en)=$&half rise=2
+let rail_level = 0.95 * @vsupply[dc]
+meas tran rail_back when v(xdut.vdd_switched)=$&rail_level rise=1 td=$&woke
+meas tran rail_sensed when v(xdut.rail_up)=$&half rise=1 td=$&woke
+let rail_asleep_mv = abs(rail_asleep) * 1e3
+let rail_back_ns = (rail_back - woke) * 1e9
+let rail_sensed_ns = (rail_sensed - woke) * 1e9
+print rail_asleep_mv rail_back_ns rail_sensed_ns
+
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
