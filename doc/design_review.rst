@@ -136,7 +136,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - Asleep both outputs sit at VDD, so the differential output is near 0 V, inside the 15 mV band around a calibrated value of a few mV. A channel that did not wake read ``settle_us`` = 0, and ``wake_lock_lead`` passed since LOCK is digital.
      - serious
      - The wake bench writes OUTP and OUTN, and the wake measure also holds each output within 50 mV of its own mean over the last 0.5 us before sleep, about a quarter of the 0.21 to 0.27 V that each output moves at a good wake. The wake has settled at the last exit of any of the three signals from its band, and an output that ends outside its band stops the measure. The bench's first calibration is shorter, with EN at 0.3 us and the sleep at 8.6 us.
-     - ``wake_time``, ``wake_relock`` and ``wake_lock_lead``. The planted fault ``vbp_wire_load`` (the VBP wire load written 20p) leaves both outputs up to 0.4 V low for microseconds after the wake while the differential output stays in its band, and ``wake_time`` reads 4.88 us (typ) and 2.64 us (fast) on it, against 0.46 us and 0.57 us from the differential output alone. ``tests/test_settle.tcl`` feeds the measure outputs left at VDD, outputs back with a known settling time decided by either one, an undershoot, outputs at different levels, and missing, garbled and short waveforms.
+     - ``wake_time``, ``wake_relock`` and ``wake_lock_lead``. The planted fault ``vbp_wire_load_five_picofarads`` (the VBP wire load written 5p) leaves both outputs up to 0.11 V low for 3 us after the wake at the slow corner while the differential output stays in its band, and ``wake_time`` reads 3.15 us there, against 0.63 us from the differential output alone. Its runs take as long as clean ones. ``tests/test_settle.tcl`` feeds the measure outputs left at VDD, outputs back with a known settling time decided by either one, an undershoot, outputs at different levels, and missing, garbled and short waveforms.
    * - L3
      - gm1 is fitted from the transistor nulls at codes 512 and 1536 and vos_chain from the null at 1024, and ``model_agreement`` ran at +8 mV alone, which locks 28 codes from a fitted null, so the model's poles, limits, noise and comparator never moved its figure.
      - serious

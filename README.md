@@ -119,7 +119,7 @@ EN starts the bias, the stages, the DAC and the comparator, and opens the search
 
 EN low turns off the analog blocks and the clock receiver, stops the search block's clock and clears its synchronisers at once. LOCK falls, the header turns the switched part off, and every line from it is isolated. A search in progress is lost and runs again at the next wake, while a code whose LOCK has risen is always held. Asleep no flop is clocked, and CLK reaches only the clock gate. At the next EN rise with CAL low and a held code, the held code drives the DAC as soon as the switched part leaves reset, and LOCK rises WAKE_HELD clocks after the start, 17 clocks or about 1.65 us after EN. OVR rises with it when the held code is 0 or 2047. The wake bench holds LOCK within 2 us of EN and at least 0.5 us after the output has settled (rows `wake_relock` and `wake_lock_lead`).
 
-The wake bench (`benches/wake.sp`) calibrates, sleeps for 4 us and wakes with CAL low. Asleep both outputs sit at VDD, so the differential output is near 0 V, inside its band, and on its own it would read a channel that never wakes as settled. The measure (`settle.tcl wake`) therefore holds three signals to a band around their own means over the last 0.5 us before sleep: the differential output within 15 mV, and OUTP and OUTN each within 50 mV. Each output moves 0.21 V (fast) to 0.27 V (slow) between VDD and its value at a good wake, and each enters its 50 mV band before the differential output enters its own, so the band changes no figure of a good wake. The wake has settled at the last instant at which any of the three is outside its band, in the 5 us that the bench runs after the wake (the measure asks for 4 us at least), and the measure fails without a figure when a signal ends outside its band or LOCK did not rise before the sleep. The planted fault `tests/faults/vbp_wire_load_picofarads.patch` writes the VBP wire load as 20p, so the outputs come back late after each wake while the differential output stays in its band. On it the measure reads 4.88 us (typ) and 2.64 us (fast), where the differential output alone reads 0.46 us and 0.57 us (`signoff sim signoff/kunoff.toml wake` on a patched copy of commit bb26592, schematics with the extracted comparator).
+The wake bench (`benches/wake.sp`) calibrates, sleeps for 1 us and wakes with CAL low. The header's clamp takes the switched rail under 5 mV within 50 ns of EN's fall, and the bench prints the rail at the wake (under 0.03 mV at every corner). Asleep both outputs sit at VDD, so the differential output is near 0 V, inside its band, and on its own it would read a channel that never wakes as settled. The measure (`settle.tcl wake`) therefore holds three signals to a band around their own means over the last 0.5 us before sleep: the differential output within 15 mV, and OUTP and OUTN each within 50 mV. Each output moves 0.21 V (fast) to 0.27 V (slow) between VDD and its value at a good wake, and each enters its 50 mV band before the differential output enters its own, so the band changes no figure of a good wake. The wake has settled at the last instant at which any of the three is outside its band, in the 4.05 us that the bench runs after the wake (the measure asks for 4 us at least), and the measure fails without a figure when a signal ends outside its band or LOCK did not rise before the sleep. The planted fault `tests/faults/vbp_wire_load_five_picofarads.patch` writes the VBP wire load as 5p, so the outputs come back late after each wake while the differential output stays in its band. On it the measure reads 3.15 us at slow, where the differential output alone reads 0.63 us, and 1.28 us (typ) and 0.77 us (fast), which pass (`signoff sim signoff/kunoff.toml wake` on a patched copy, schematics with the extracted comparator).
 
 | Port | Direction | Description |
 |---|---|---|
