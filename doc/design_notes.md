@@ -170,6 +170,15 @@ Figures here come from `signoff sim signoff/kunoff.toml wake` on the schematics 
 - With the window cut to 4.2 us, the patched copy ended 0.12 V outside the output band at typ and gave no figure there. The window stays at 5 us.
 - The noise of the wake bench now stops as LOCK rises, as in the cal bench, and EN rises 0.7 us earlier, so the search sees another stretch of the seeded noise. At typ and +8 mV it locks a code with -0.13 mV where the old bench had -1.85 mV.
 
+### Shorter wake bench
+
+Figures here come from `signoff sim signoff/kunoff.toml wake --corner C -j 1` after the merge of the search block's new isolation, three corners at once on an 8-core machine, each run on one thread.
+
+- Since the header clamps the switched rail, the sleep is 1 us and the window after the wake 4.05 us, and the run ends at 13.65 us instead of 17.6 us. The rail falls under 5 mV 27 ns (fast) to 47 ns (slow) after EN's fall and stands at 0.023 mV (fast), 0.0004 mV (typ) and 0.00001 mV (slow) when EN rises again. HEADER_OFF falls 152 ns after EN, at the second clock, the rail is back at 95 % of VDD 3 ns later (155.7 ns after EN at slow) and RAIL_UP rises with it (155.2 ns at slow), so the switched part leaves reset two clocks later, about 0.35 us after EN.
+- A run still took 200 s to 215 s (slow), because ngspice lowers trtol to 1 for any XSPICE device. With `set xtrtol=7` before the transient a run takes 150 s to 170 s at every corner. The settling moved by under 3 ns, and the fast corner locked a code one LSB away at each offset (`build/helper_ci/wake2_typ`, `wake2_slow` and `wake2_fast`).
+- In single runs at slow, a larger transient step limit (25 ns or 50 ns) took another 10 % off with the same code, and dropping the strobe breakpoints 15 %, with a code one LSB away. Neither is used. KLU cannot be tried, because the noise point before the transient needs the sparse solver.
+- The planted fault with the VBP wire load at 20p now leaves the outputs outside their band 4 us after the wake at typ, so the measure gives no figure there. It is replaced by the VBP wire load at 5p, which reads 3.15 us at slow, 1.28 us at typ and 0.77 us at fast, with the same codes as the clean channel and runs as long as clean ones. At 8p and 10p the slow corner again gave no figure, and the VBN wire load at 12p or 20p kept the first calibration from locking.
+
 ## Search block layout flow
 
 `flow/flow.tcl` (the `flow` bench) runs the kit's stock OpenROAD flow on `rtl/kunoff_search.sv` with `flow/config.mk`, in its own run folder. It then times the routed block in OpenROAD, one Liberty corner a session, with OpenRCX parasitics from the flow's rules (scaled by 1.11 at the slow corner and 0.89 at the fast corner) and the 5 % derates of `flow/kunoff_search.sdc`. The power comes from the same sessions with the switching of the routed netlist in Icarus (`flow/kunoff_search_activity.v`), once from EN to LOCK of a calibration and once over 2 us asleep with CLK at 10 MHz. The figures below are from the routed layout with its extracted parasitics, in `signoff sim signoff/kunoff.toml flow --out build/run_flow_sim` at commit dbcc802, which took about 5 min on three cores.
