@@ -172,9 +172,9 @@ Figures here come from `signoff sim signoff/kunoff.toml wake` on the schematics 
 
 ### Shorter wake bench
 
-Figures here come from `signoff sim signoff/kunoff.toml wake --corner C -j 1` after the merge of the search block's new isolation, three corners at once on an 8-core machine, each run on one thread.
+Figures here come from `signoff sim signoff/kunoff.toml wake --corner C -j 1` at commit 64def22 (schematics, extracted comparator), and those of the planted fault from patched copies of it, three corners at once on an 8-core machine, each run on one thread.
 
-- Since the header clamps the switched rail, the sleep is 1 us and the window after the wake 4.05 us, and the run ends at 13.65 us instead of 17.6 us. The rail falls under 5 mV 27 ns (fast) to 47 ns (slow) after EN's fall and stands at 0.023 mV (fast), 0.0004 mV (typ) and 0.00001 mV (slow) when EN rises again. HEADER_OFF falls 152 ns after EN, at the second clock, the rail is back at 95 % of VDD 3 ns later (155.7 ns after EN at slow) and RAIL_UP rises with it (155.2 ns at slow), so the switched part leaves reset two clocks later, about 0.35 us after EN.
+- Since the header clamps the switched rail, the sleep is 1 us and the window after the wake 4.05 us, and the run ends at 13.65 us instead of 17.6 us. The rail falls under 5 mV 27 ns (fast) to 47 ns (slow) after EN's fall and stands at 0.023 mV (fast), 0.0004 mV (typ) and 0.00001 mV (slow) when EN rises again. HEADER_OFF falls 152 ns after EN, at the second clock, the rail is back at 95 % of VDD 3 ns later (155.7 ns after EN at slow) and RAIL_UP rises with it (155.2 ns at slow). The rail synchroniser then releases the switched part from reset at the fourth gated clock, about 0.35 us after EN, which the bench does not see because the release stays inside the co-simulated logic.
 - A run still took 200 s to 215 s (slow), because ngspice lowers trtol to 1 for any XSPICE device. With `set xtrtol=7` before the transient a run takes 150 s to 170 s at every corner. The settling moved by under 3 ns, and the fast corner locked a code one LSB away at each offset (`build/helper_ci/wake2_typ`, `wake2_slow` and `wake2_fast`).
 - In single runs at slow, a larger transient step limit (25 ns or 50 ns) took another 10 % off with the same code, and dropping the strobe breakpoints 15 %, with a code one LSB away. Neither is used. KLU cannot be tried, because the noise point before the transient needs the sparse solver.
 - The planted fault with the VBP wire load at 20p now leaves the outputs outside their band 4 us after the wake at typ, so the measure gives no figure there. It is replaced by the VBP wire load at 5p, which reads 3.15 us at slow, 1.28 us at typ and 0.77 us at fast, with the same codes as the clean channel and runs as long as clean ones. At 8p and 10p the slow corner again gave no figure, and the VBN wire load at 12p or 20p kept the first calibration from locking.
