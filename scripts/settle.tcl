@@ -317,9 +317,12 @@ proc settle::header {path} {
     if {$before < 0.9 * $supply} {
         error [format "the rail is at %.4g V when HEADER_OFF rises, not up" $before]
     }
+    # An unclamped rail is the circuit's failure, not the bench's, so it gives
+    # figures for the rows to fail on, and no time to the clamp's level.
     set asleep [value_at $times $rail $wake]
-    if {$asleep >= $clamp_level} {
-        error [format "the rail is at %.4g mV when HEADER_OFF falls, never under the clamp's %.4g mV" \
+    set clamped [expr {$asleep < $clamp_level}]
+    if {!$clamped} {
+        puts stderr [format "settle: the rail is at %.4g mV when HEADER_OFF falls, never under the clamp's %.4g mV" \
             [expr {$asleep * 1e3}] [expr {$clamp_level * 1e3}]]
     }
     set low $sleep
@@ -356,10 +359,13 @@ proc settle::header {path} {
     set sleep_peak [peak $times $current [expr {$sleep - $edge_lead}] [expr {$sleep + $asleep_start}]]
     set wake_peak [peak $times $current [expr {$wake - $edge_lead}] [lindex $times end]]
 
-    return [list idd_asleep_ua [expr {$asleep_current * 1e6}] \
+    set figures [list idd_asleep_ua [expr {$asleep_current * 1e6}] \
         peak_sleep_ma [expr {$sleep_peak * 1e3}] peak_wake_ma [expr {$wake_peak * 1e3}] \
-        rail_asleep_mv [expr {$asleep * 1e3}] rail_low_ns [expr {($low - $sleep) * 1e9}] \
-        rail_up_ns [expr {($back - $wake) * 1e9}]]
+        rail_asleep_mv [expr {$asleep * 1e3}]]
+    if {$clamped} {
+        lappend figures rail_low_ns [expr {($low - $sleep) * 1e9}]
+    }
+    return [concat $figures [list rail_up_ns [expr {($back - $wake) * 1e9}]]]
 }
 
 # MAIN

@@ -320,17 +320,23 @@ set result [settle::header $path]
 set low [expr {(10.0005e-3 + 0.5e-6 * 0.015 / 0.0199 - 1.0001e-6) * 1e9}]
 check header_rail_excursion [expr {abs([dict get $result rail_low_ns] - $low) < 1e-2}] "rail_low_ns [dict get $result rail_low_ns], expected $low"
 
-# HEADER: faults that must stop the measure
+# HEADER: an unclamped rail gives figures for the rows to fail on
 set current [header_current 0.3e-3 -0.5e-3 0.09e-6 0.2e-6]
 set path [file join $folder header_unclamped.dat]
 write_points $path $header_columns $header_off \
     {{0 1.2} {1.0001e-6 1.2} {50e-3 0.3} {101.0011e-3 0.006} {101.001104e-3 1.2} {101.003e-3 1.2}} $current
-expect_error header_unclamped {settle::header $path} "*6 mV when HEADER_OFF falls, never under the clamp's 5 mV*"
+set result [settle::header $path]
+check header_unclamped [expr {abs([dict get $result rail_asleep_mv] - 6) < 1e-3 && ![dict exists $result rail_low_ns] \
+    && abs([dict get $result idd_asleep_ua] - 0.2) < 1e-4}] "unclamped rail gave $result"
 
 set path [file join $folder header_rail_returns.dat]
 write_points $path $header_columns $header_off \
     {{0 1.2} {1.0001e-6 1.2} {1.0401e-6 0.0001} {90e-3 0.0001} {100e-3 0.007} {101.0011e-3 0.007} {101.001104e-3 1.2} {101.003e-3 1.2}} $current
-expect_error header_rail_returns {settle::header $path} "*never under the clamp's 5 mV*"
+set result [settle::header $path]
+check header_rail_returns [expr {abs([dict get $result rail_asleep_mv] - 7) < 1e-3 && ![dict exists $result rail_low_ns]}] \
+    "rail back over the clamp's level gave $result"
+
+# HEADER: faults that must stop the measure
 
 set path [file join $folder header_short_sleep.dat]
 write_points $path $header_columns {{0 0} {1e-6 0} {1.0002e-6 1.2} {50e-3 1.2} {50.0002e-3 0} {50.003e-3 0}} \
