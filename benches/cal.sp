@@ -49,6 +49,11 @@ save v(outp) v(outn) v(lock) v(ovr) v(en) v(vdd) v(timer) i(vsupply) v(code10) v
 * at 13 us without LOCK.
 let stop_level = 0.9 * @vsupply[dc]
 stop when v(lock) > $&stop_level
+
+* ngspice lowers trtol from 7 to 1 for any XSPICE device, here the search
+* block's bridges. It is set back to 7, as in the wake bench, because the
+* breakpoints already hold the steps short at the clock edges.
+set xtrtol=7
 tran 5n 13u
 let half = v(vdd)[0] / 2
 meas tran enabled when v(en)=$&half rise=1

@@ -349,6 +349,24 @@ The logic bench reads 0 failures over its 123 quiet and 13 noisy cases (`logic_8
 
 Yosys maps `rtl/kunoff_search_aon.sv` alone (typical Liberty) onto 51 and2_1, 12 dlhrq_1, 4 dfrbpq_1, 3 slgcp_1, 2 inv_1 and 1 nand2_1. Each cell was run at ff, 1.32 V, 85 C from the kit's transistor netlist for 1 us in the state it holds asleep (ngspice by hand): dlhrq_1 20 nA holding 1 and 16 nA holding 0, slgcp_1 17.5 nA, dfrbpq_1 21 to 30 nA, and2_1 5.3 nA with both inputs low and 6.0 nA with one high, nand2_1 0.5 nA with both inputs low. That sums to about 0.64 uA for one code, 0.27 uA of it in the isolation. Four codes would add 36 latches and six gates, some 0.75 uA, so the plan's 0.6 uA for the always-on part with four codes does not hold with the kit's latches, whose 48 would alone draw about 0.86 uA. NAND2 isolation fed by switched lines that sit low asleep would take the isolation to about 0.03 uA. Neither is built yet.
 
+## CI time
+
+`.ci/run` runs the channel's configuration beside the other two, which take their turns, because signoff gives each of a configuration's faults its cores divided by the number of faults for the whole fault phase, a corner at a time, and most of the channel's faults end within minutes. The channel takes 12 job slots, so that the late-wake fault gets two cores, and the others 4, on an 8-core machine. Times are wall-clock, from `.ci/run` on a fresh clone with an empty HOME, and each phase's time is signoff's own.
+
+| Configuration and phase | be79f41 |
+|---|---|
+| build and `make test` | 1.0 min |
+| crossings, rows (beside the channel) | 29.3 min |
+| comparator, all checks | 1.4 min |
+| channel, rows | 35.8 min |
+| channel, faults | 8.7 min |
+| whole run | 45.5 min |
+
+The channel's faults at be79f41, each rerunning its row on two cores: bias start-up 3.1 min, DAC reference 2.6 min, header clamp 10 s, model limit 2.5 min, rail clamp (logic) 1.5 min and the late wake 8.7 min. In the rows, the 36 cal runs and the 19 transistor calibrations of the model bench took 78 % of the slot time (12,666 s and 6,435 s of about 24,500 s).
+
+- The run at be79f41 failed. The planted fault `header_clamp_gate_phase` read 14.2 uA at typ and 10.4 uA at fast, but at slow the header measure stopped, since the rail stood at 577 mV when HEADER_OFF fell, and signoff counts a row with a run that gives no value as not failed. An unclamped rail is the circuit's failure and not the bench's, so the measure now prints its figures with a warning, leaves out the time to the clamp's level, and the row `header_rail_clamped` (at most 5 mV at the end of the sleep) fails on it. On the patched copy the slow corner now reads 1.31 uA and 577 mV, both failing (`signoff sim` of the header bench at 41672f1, patched). A header bench with no HEADER_OFF edge, a short sleep or a rail that never comes back still stops.
+- ngspice lowers trtol to 1 for the cal bench's XSPICE bridges too. With `set xtrtol=7`, as in the wake bench, a slow cal run at both offsets took 190 s against 253 s, with the same codes (1504 and 544) and residuals within 0.1 uV, and the +8 mV run locked 0.2 us later, 7.35 us against 7.15 us, after one more pair of single-LSB steps (`signoff sim signoff/kunoff.toml cal --corner slow --samples 0 -j 2`, two runs side by side at 41672f1 with and without the setting). The model bench's transistor calibration inlines the same deck.
+
 ## Real-number model
 
 Figures in this section come from the model, with parameters from block runs on the schematics and the extracted comparator, unless a line says otherwise.
