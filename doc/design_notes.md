@@ -365,7 +365,7 @@ Yosys maps `rtl/kunoff_search_aon.sv` alone (typical Liberty) onto 51 and2_1, 12
 The channel's faults at be79f41, each rerunning its row on two cores: bias start-up 3.1 min, DAC reference 2.6 min, header clamp 10 s, model limit 2.5 min, rail clamp (logic) 1.5 min and the late wake 8.7 min. In the rows, the 36 cal runs and the 19 transistor calibrations of the model bench took 78 % of the slot time (12,666 s and 6,435 s of about 24,500 s).
 
 - The run at be79f41 failed. The planted fault `header_clamp_gate_phase` read 14.2 uA at typ and 10.4 uA at fast, but at slow the header measure stopped, since the rail stood at 577 mV when HEADER_OFF fell, and signoff counts a row with a run that gives no value as not failed. An unclamped rail is the circuit's failure and not the bench's, so the measure now prints its figures with a warning, leaves out the time to the clamp's level, and the row `header_rail_clamped` (at most 5 mV at the end of the sleep) fails on it. On the patched copy the slow corner now reads 1.31 uA and 577 mV, both failing (`signoff sim` of the header bench at 41672f1, patched). A header bench with no HEADER_OFF edge, a short sleep or a rail that never comes back still stops.
-- ngspice lowers trtol to 1 for the cal bench's XSPICE bridges too. With `set xtrtol=7`, as in the wake bench, a slow cal run at both offsets took 190 s against 253 s, with the same codes (1504 and 544) and residuals within 0.1 uV, and the +8 mV run locked 0.2 us later, 7.35 us against 7.15 us, after one more pair of single-LSB steps (`signoff sim signoff/kunoff.toml cal --corner slow --samples 0 -j 2`, two runs side by side at 41672f1 with and without the setting). The model bench's transistor calibration inlines the same deck.
+- ngspice lowers trtol to 1 for the cal bench's XSPICE bridges too. With `set xtrtol=7`, as in the wake bench, a slow cal run at both offsets took 190 s against 253 s, with the same codes (1504 and 544) and residuals within 0.1 uV, and the +8 mV run locked two clocks later, 7.35 us against 7.15 us (`signoff sim signoff/kunoff.toml cal --corner slow --samples 0 -j 2`, two runs side by side at 41672f1 with and without the setting). The model bench's transistor calibration inlines the same deck.
 
 ## Real-number model
 
