@@ -176,7 +176,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - Four codes of 11 bits in flops and hold muxes would leak about 1.5 uA at ff, 85 C, and the clock gate takes 13 to 20 fJ an edge, not the 0.1 uA budgeted.
      - serious
      - The code word sits in kit latches behind clock gates (one for the code, one for its flag, so that an EN edge cannot spoil both), the clock is budgeted at 0.3 uA and the whole IP at 1.5 uA.
-     - ``supply_asleep``. With one code the always-on part draws 1.10 uA at fast (0.30 uA of it CLK into the clock gate), over its 0.9 uA, and the whole IP 1.67 uA, over the 1.5 uA aim and within 3 uA. The 51 isolation ANDs take about 0.26 uA, so four codes need a cheaper isolation (see the design notes).
+     - ``supply_asleep``. With one code and the isolation of N3 the always-on part draws 0.82 uA at fast (about 0.30 uA of it CLK into the clock gate), within its 0.9 uA, and the whole IP 1.39 uA, within the 1.5 uA aim and the 3 uA limit. The kit's latches leak 16 to 22 nA each at that corner, so four codes would bring the part to about 1.3 uA without CLK, which ``always_on_budget`` in ``signoff/pending`` keeps open.
    * - M5
      - Two clocks for every averaging decision (the fallback for trapped carries) add 16 clocks while the faster search must remove some.
      - minor
