@@ -152,6 +152,7 @@ proc source_of {row} {
     reset  { return "RTL and gates, Icarus" }
     flow   { return "routed layout, OpenSTA" }
     comparator { return "extracted comparator" }
+    header { return "header schematic" }
     default { fail "no source known for the figure [dict get $row figure]" }
   }
 }
