@@ -34,7 +34,9 @@ cload_n outn 0 1p
 
 .control
 save v(en) i(vsense_bias) i(vsense_a) i(vsense_b)
-tran 10n 140u
+* The step is capped at 100 ns, not at the 10 ns print step, since the slow
+* ramp needs no finer steps and the edges of EN are breakpoints.
+tran 10n 140u 0 100n
 meas tran after_ramp avg i(vsense_bias) from=115u to=120u
 meas tran after_enable avg i(vsense_bias) from=139u to=140u
 let ramp_ratio = after_ramp / after_enable

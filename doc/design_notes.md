@@ -367,6 +367,9 @@ The channel's faults at be79f41, each rerunning its row on two cores: bias start
 - The run at be79f41 failed. The planted fault `header_clamp_gate_phase` read 14.2 uA at typ and 10.4 uA at fast, but at slow the header measure stopped, since the rail stood at 577 mV when HEADER_OFF fell, and signoff counts a row with a run that gives no value as not failed. An unclamped rail is the circuit's failure and not the bench's, so the measure now prints its figures with a warning, leaves out the time to the clamp's level, and the row `header_rail_clamped` (at most 5 mV at the end of the sleep) fails on it. On the patched copy the slow corner now reads 1.31 uA and 577 mV, both failing (`signoff sim` of the header bench at 41672f1, patched). A header bench with no HEADER_OFF edge, a short sleep or a rail that never comes back still stops.
 - ngspice lowers trtol to 1 for the cal bench's XSPICE bridges too. With `set xtrtol=7`, as in the wake bench, a slow cal run at both offsets took 190 s against 253 s, with the same codes (1504 and 544) and residuals within 0.1 uV, and the +8 mV run locked two clocks later, 7.35 us against 7.15 us (`signoff sim signoff/kunoff.toml cal --corner slow --samples 0 -j 2`, two runs side by side at 41672f1 with and without the setting). The model bench's transistor calibration inlines the same deck.
 
+- The startup bench capped its step at its 10 ns print step over a 140 us run. With a cap of 100 ns a slow run took 20 s against 110 s, alone on the machine, with settle_us 0.11576 us against 0.11581 us, the same ramp ratio, and dac_settle_us 0.445 us against 0.462 us (`signoff sim signoff/kunoff.toml startup --corner slow --samples 0 -j 1` at c8e0408 with and without the cap). On the planted start-up fault the capped bench reads 1.20 us at typ, 6.26 us at slow and 0.25 us at fast, against 1.22 us and 6.29 us before, so the fault is still caught at typ and slow.
+- The second run, at 3adf8d8 with the cal bench's trtol back to 7, took 53.6 min and failed only in its datasheet step, which knew no source for the header bench's figures. Every run of it was 20 to 33 % slower than the same bench in the first run (the wake runs 2,779 s against 2,143 s, unchanged), with 367 min of CPU against 309 min, so the machine's pace swings by a quarter or more between runs. The channel's rows took 42.0 min and its faults 9.9 min, the crossings' rows 39.9 min beside them and the comparator 1.0 min.
+
 ## Real-number model
 
 Figures in this section come from the model, with parameters from block runs on the schematics and the extracted comparator, unless a line says otherwise.
