@@ -21,17 +21,7 @@ file mkdir $folder
 
 proc edited {name old new} {
     global folder
-    set handle [open [case isolation_clean.v]]
-    set text [read $handle]
-    close $handle
-    if {[string first $old $text] < 0} {
-        error "isolation_clean.v has no '$old'"
-    }
-    set path [file join $folder $name.v]
-    set handle [open $path w]
-    puts -nonewline $handle [string map [list $old $new] $text]
-    close $handle
-    return $path
+    return [edited_copy [case isolation_clean.v] $folder $name $old $new]
 }
 
 # CLEAN

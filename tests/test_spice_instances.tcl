@@ -22,17 +22,7 @@ file mkdir $folder
 
 proc edited {name old new} {
     global folder
-    set handle [open [case spice_block.v]]
-    set text [read $handle]
-    close $handle
-    if {[string first $old $text] < 0} {
-        error "spice_block.v has no '$old'"
-    }
-    set path [file join $folder $name.v]
-    set handle [open $path w]
-    puts -nonewline $handle [string map [list $old $new] $text]
-    close $handle
-    return $path
+    return [edited_copy [case spice_block.v] $folder $name $old $new]
 }
 
 proc convert_edited {name old new} {
