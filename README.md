@@ -28,43 +28,45 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 ## Results
 
-The figures below come from the `.ci/run` of commit a4dbce3 on a fresh clone (8 cores, with an empty HOME), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows come from the real-number model with parameters from block runs of those same netlists, and the model agreement rows compare it with a transistor calibration at +8 mV, +3 mV and -12 mV. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the search block's two routed parts with their extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual and lock rows with mismatch take five fixed-seed samples at each corner with the kit's mismatch models, the ripple row and one model row five at typ, and every other row is nominal. `signoff/kunoff.toml` ended in SIGNOFF PASS with its five planted faults caught (bias start-up, late wake, DAC reference, model limit, rail clamp). Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 85d06bb on a fresh clone (8 cores, with an empty HOME), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows come from the real-number model with parameters from block runs of those same netlists, and the model agreement rows compare it with a transistor calibration at +8 mV, +3 mV and -12 mV. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the search block's two routed parts with their extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual and lock rows with mismatch take five fixed-seed samples at each corner with the kit's mismatch models, the ripple row and one model row five at typ, and every other row is nominal. `signoff/kunoff.toml` ended in SIGNOFF PASS with its six planted faults caught (bias start-up, header clamp, late wake, rail clamp of the logic, DAC reference, model limit). Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
 
-Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep bench's whole IP at transistor level: the channel, the search block's routed always-on cells as the kit's transistor netlists, and its switched part bounded by the header's off current at full voltage (1.67 uA at fast, of which 1.10 uA is the always-on part with CLK running and 0.09 uA the header). Calibrating, `supply_calibrating` is the cal bench's channel, and the search block's own current comes from the flow's power analysis of its routed parts (`flow_idd_cal`, typical Liberty corner); The goal `idd_calibrating_ip_ua` holds their sum, 166.3 uA, to the specification's 260 uA.
+Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep bench's whole IP at transistor level: the channel, the search block's routed always-on cells as the kit's transistor netlists, and the header cell, whose clamp holds the switched rail at 0 V asleep and whose off current bounds what the switched part can draw. The bench leaves the rail to the circuit (1.39 uA at fast, of which 0.82 uA is the always-on part with CLK running and 0.09 uA the header). Calibrating, `supply_calibrating` is the cal bench's channel, and the search block's own current comes from the flow's power analysis of its routed parts (`flow_idd_cal`, typical Liberty corner). The goal `idd_calibrating_ip_ua` holds their sum, 167.7 uA, to the specification's 260 uA.
 
 ### The channel, `signoff/kunoff.toml`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 6.8755 | mV | slow vos=0.008 sample 4 | 0.0091366 | 6.8755 | met on the schematic |
-| Calibration at the typical corner, ±8 mV input offset | at most 15 | 1.8452 | mV | typ vos=0.008 | 0.13182 | 1.8452 | met on the schematic |
-| Calibration at every corner, ±8 mV input offset | at most 15 | 3.0187 | mV | fast vos=0.008 | 0.05198 | 3.0187 | met on the schematic |
+| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 3.9152 | mV | typ vos=-0.008 sample 4 | 0.0091649 | 3.9152 | met on the schematic |
+| Calibration at the typical corner, ±8 mV input offset | at most 15 | 3.295 | mV | typ vos=-0.008 | 1.8452 | 3.295 | met on the schematic |
+| Calibration at every corner, ±8 mV input offset | at most 15 | 3.295 | mV | typ vos=-0.008 | 0.29202 | 3.295 | met on the schematic |
 | Enable to a locked code within the residual | at most 10 | 7.3524 | us | typ vos=0.008 | 7.1523 | 7.3524 | met on the schematic |
-| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.64168 | us | slow vos=0.008 | 0.54373 | 0.64168 | met on the schematic |
+| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.6411 | us | slow vos=0.008 | 0.54325 | 0.6411 | met on the schematic |
 | Channel gain | at least 37, at most 43 | 40.71 | dB | slow | 39.516 | 40.71 | met on the schematic |
 | -3 dB bandwidth into 1 pF | at least 2 | 2.4028 | MHz | slow | 2.4028 | 3.1484 | met on the schematic |
-| Supply current while calibrating | at most 260 | 116.43 | uA | typ vos=0.008 | 116.41 | 116.43 | met on the schematic |
-| Supply current asleep, code held | at most 3 | 1.6694 | uA | fast | 0.10228 | 1.6694 | met on the schematic |
-| Bias within 2 % of its final current after EN | at most 1 | 0.11581 | us | slow | 0.06021 | 0.11581 | met on the schematic |
+| Supply current while calibrating | at most 260 | 118.12 | uA | typ vos=0.008 | 118.11 | 118.12 | met on the schematic |
+| Supply current asleep, code held | at most 3 | 1.3908 | uA | fast | 0.10204 | 1.3908 | met on the schematic |
+| Bias within 2 % of its final current after EN | at most 1 | 0.11576 | us | slow | 0.06021 | 0.11576 | met on the schematic |
 | Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | typ | 1 | 1 | met on the schematic |
 | Model final code against the transistor run | at most 12 | 2 | LSB | fast vos=0.008 | 0 | 2 | met on the schematic |
 | Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.7069 | mV | slow | 3.1619 | 3.7069 | met on the schematic |
 | Self-checking bench of the search block around the model | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3169 | ns | typ | 0.3169 | 0.3169 | met |
-| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.1 | ns | typ | 0.1 | 0.1 | met |
+| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3404 | ns | typ | 0.3404 | 0.3404 | met |
+| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.0752 | ns | typ | 0.0752 | 0.0752 | met |
 | Violations left by the router | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 | 5.1593 | mV | typ sample 1 | 3.02 | 5.1593 | missed on the schematic (stretch) |
 | Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 27.438 | uV | fast | 22.173 | 27.438 | met on the schematic (stretch) |
+| Supply current of the header cell asleep, from 1 us after HEADER_OFF rises to the end of a 100 ms sleep | at most 0.1 | 0.090606 | uA | fast | 4.8726e-05 | 0.090606 | met on the schematic |
+| Switched rail at the end of a 100 ms sleep, from a full rail | at most 5 | 0.024383 | mV | fast | -0.001521 | 0.024383 | met on the schematic |
 | Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 1.1 | mV | typ vos=0.008 | 0.52155 | 1.1 | met on the schematic |
-| LOCK after a wake with the held code, from EN | at most 2 | 1.6524 | us | slow vos=0.008 | 1.6523 | 1.6524 | met on the schematic |
-| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 1.0107 | us | slow vos=0.008 | 1.0107 | 1.1086 | met on the schematic |
-| Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 8.5524 | us | slow vos=-0.008 sample 1 | 7.1523 | 8.5524 | met on the schematic |
-| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis | at most 260 | 49.822 | uA | typ | 49.822 | 49.822 | met (stretch) |
-| Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 3 | LSB | slow vos=-0.012 | 0 | 3 | met on the schematic |
+| LOCK after a wake with the held code, from EN | at most 2 | 1.6524 | us | typ vos=0.008 | 1.6523 | 1.6524 | met on the schematic |
+| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 1.0113 | us | slow vos=0.008 | 1.0113 | 1.1091 | met on the schematic |
+| Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 8.7524 | us | slow vos=-0.008 sample 2 | 7.1523 | 8.7524 | met on the schematic |
+| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis | at most 260 | 49.582 | uA | typ | 49.582 | 49.582 | met (stretch) |
+| Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 5 | LSB | slow vos=-0.012 | 1 | 5 | met on the schematic |
 | Model final code against the transistor run, +3 and -12 mV input offset, fixed-seed mismatch | at most 12 | 3 | LSB | typ vos=0.003 sample 4 | 0 | 3 | met on the schematic |
 
-In the same run, the nominal cal runs at the typical corner lock codes 540 (-8 mV) and 1508 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, an earlier design run once outside CI with `signoff sim`).
+In the same run, the nominal cal runs at the typical corner lock codes 542 (-8 mV) and 1508 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, an earlier design run once outside CI with `signoff sim`).
 
 ### The drawn comparator, `signoff/kunoff_comparator.toml`
 
@@ -84,7 +86,9 @@ The block benches run at nine crossings of the ranges that the three sign-off co
 | Channel gain within 1.5 dB of the specification's limits | at least 38.5, at most 41.5 | 41.954 | dB | ss_high_cold | 38.28 | 41.954 | missed on the schematic |
 | -3 dB bandwidth into 1 pF | at least 2 | 2.4456 | MHz | ss_high_cold | 2.4456 | 3.1634 | met on the schematic |
 | Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 30.207 | uV | ss_low_hot | 20.278 | 30.207 | met on the schematic (stretch) |
-| Supply current asleep, code held | at most 3 | 1.33 | uA | ff_passives_wcs | 0.10229 | 1.33 | met on the schematic |
+| Supply current asleep, code held | at most 3 | 1.104 | uA | ff_passives_wcs | 0.1021 | 1.104 | met on the schematic |
+| Supply current of the header cell asleep, from 1 us after HEADER_OFF rises to the end of a 100 ms sleep | at most 0.1 | 0.084897 | uA | ff_low_hot | 4.8726e-05 | 0.084897 | met on the schematic |
+| Switched rail at the end of a 100 ms sleep, from a full rail | at most 5 | 0.027912 | mV | ff_low_hot | -0.0018477 | 0.027912 | met on the schematic |
 | Bias within 2 % of its final current after EN | at most 1 | 0.13856 | us | ss_low_hot | 0.066603 | 0.13856 | met on the schematic |
 | Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | ff_low_hot | 1 | 1 | met on the schematic |
 | Offset DAC in the channel: DNL at the 127/128 and 1023/1024 steps within 2 LSB, gate line within 0.5 % in 1.4 us | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
@@ -186,7 +190,7 @@ The ripple bench at typ with the five mismatch samples (`signoff sim signoff/kun
 
 ## Bench run times
 
-The whole `.ci/run` of a4dbce3 took 58.0 min on 8 cores: the crossings' spec check 6.6 min, the channel's 28.0 min, its five faults 21.4 min (21 min of it the late-wake fault's six wake runs, one corner at a time) and the comparator's configuration under 1 min, which misses the 50 min budget and stands in `signoff/pending` as ci_time. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
+The whole `.ci/run` of 85d06bb took 46.9 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 35.9 min and its six faults 9.6 min (the late wake the longest), the crossings' rows 29.5 min and the comparator's configuration 1.8 min beside them. That is over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
 
 Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit c65355c, from each run folder's creation to its log's last write, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples. The model bench's time is nearly all its transistor calibration, and the flow's is ORFS with its detailed routing.
 
@@ -234,14 +238,14 @@ The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds 
 
 `flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1508 at +8 mV, 540 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit 4699cd1 the worst slack was 0.317 ns (slow) and 0.100 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 49.8 uA calibrating (49.82 and 49.70 uA toward the two codes). The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
 
-The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose rail is left to the circuit. As in the channel's decks, 10 pF and an always-off NMOS of 1200 um stand in for the switched cells' rail capacitance and leakage, and the lines from the switched part leave kit buffers on that rail, so they follow it as the switched part's own cells would. Asleep the header's clamp holds the rail at VSS, and the header's off current, which then flows through the clamp, bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from `signoff sim` of the sleep bench at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, at commit 44f973b, on the schematic with the extracted comparator. A run takes 2 to 3 min.
+The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose rail is left to the circuit. As in the channel's decks, 10 pF and an always-off NMOS of 1200 um stand in for the switched cells' rail capacitance and leakage, and the lines from the switched part leave kit buffers on that rail, so they follow it as the switched part's own cells would. Asleep the header's clamp holds the rail at VSS, and the header's off current, which then flows through the clamp, bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from the sleep runs of the `.ci/run` of commit 85d06bb, at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, on the schematic header, the routed always-on cells at transistor level and the extracted comparator.
 
 | Corner | Whole IP (uA) | Always-on part (uA) | Header (uA) |
 |---|---|---|---|
-| typ | 0.173 | 0.155 | 0.0014 |
-| slow | 0.102 | 0.097 | 0.00004 |
-| fast | 1.669 | 1.103 | 0.088 |
-| worst crossing, ff at 1.08 V and 85 C (passives bcs or wcs) | 1.330 | 0.812 | 0.083 |
+| typ | 0.167 | 0.149 | 0.0016 |
+| slow | 0.102 | 0.097 | 0.00006 |
+| fast | 1.391 | 0.823 | 0.090 |
+| worst crossing, ff at 1.08 V and 85 C (passives bcs or wcs) | 1.104 | 0.584 | 0.085 |
 
 The whole switched part (970 cells) ran once outside CI behind its header at the fast corner (`make switched-sleep` at 6e16983, schematic header). The clamp holds its rail at 0.024 mV, and the header and switched part draw 90.21 nA, the header's bound to within 0.01 nA. `doc/design_notes.md` gives every corner, the header's sizes and this run.
 

@@ -3,7 +3,7 @@
 
 kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give 40 dB into 1 pF. When the channel wakes, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. An input offset of up to ±8 mV is cancelled to a 15 mV output residual within 10 us. The code is held through sleep, so a later wake needs no new search and the output is back within 2 us.
 
-Every figure below comes from the .ci/run of commit a4dbce3 on a fresh clone. Transistor figures are ngspice runs of the whole channel with the comparator's extracted layout (capacitance only) and the schematics of the other blocks. Model figures come from the real-number model, whose parameters are taken from block runs of the same transistors at the same corner.
+Every figure below comes from the .ci/run of commit 85d06bb on a fresh clone. Transistor figures are ngspice runs of the whole channel with the comparator's extracted layout (capacitance only) and the schematics of the other blocks. Model figures come from the real-number model, whose parameters are taken from block runs of the same transistors at the same corner.
 
 ## Block diagram
 
@@ -60,40 +60,42 @@ Each corner column gives the worst value at that corner over the offsets that th
 
 | Figure | Limit | typ | slow | fast | Mismatch worst | Mismatch sigma | Unit | From |
 |---|---|---|---|---|---|---|---|---|
-| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 3.915 | 6.875 | 6.563 | 6.875 | 1.812 | mV | schematics, extracted comparator |
-| Calibration at the typical corner, ±8 mV input offset | at most 15 | 1.845 | not run | not run |  |  | mV | schematics, extracted comparator |
-| Calibration at every corner, ±8 mV input offset | at most 15 | 1.845 | 2.021 | 3.019 |  |  | mV | schematics, extracted comparator |
-| Enable to a locked code within the residual | at most 10 | 7.352 | 7.152 | 7.152 |  |  | us | schematics, extracted comparator |
-| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.5856 | 0.6417 | 0.5736 |  |  | us | schematics, extracted comparator |
+| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 3.915 | 3.911 | 2.302 | 3.915 | 1.217 | mV | schematics, extracted comparator |
+| Calibration at the typical corner, ±8 mV input offset | at most 15 | 3.295 | not run | not run |  |  | mV | schematics, extracted comparator |
+| Calibration at every corner, ±8 mV input offset | at most 15 | 3.295 | 2.021 | 3.019 |  |  | mV | schematics, extracted comparator |
+| Enable to a locked code within the residual | at most 10 | 7.352 | 7.352 | 7.152 |  |  | us | schematics, extracted comparator |
+| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.5847 | 0.6411 | 0.5758 |  |  | us | schematics, extracted comparator |
 | Channel gain | at least 37, at most 43 | 40.23 | 40.71 | 39.52 |  |  | dB | schematics, extracted comparator |
 | -3 dB bandwidth into 1 pF | at least 2 | 2.765 | 2.403 | 3.148 |  |  | MHz | schematics, extracted comparator |
-| Supply current while calibrating | at most 260 | 116.4 | not run | not run |  |  | uA | schematics, extracted comparator |
-| Supply current asleep, code held | at most 3 | 0.1729 | 0.1023 | 1.669 |  |  | uA | schematics, extracted comparator |
+| Supply current while calibrating | at most 260 | 118.1 | not run | not run |  |  | uA | schematics, extracted comparator |
+| Supply current asleep, code held | at most 3 | 0.1671 | 0.102 | 1.391 |  |  | uA | schematics, extracted comparator |
 | Bias within 2 % of its final current after EN | at most 1 | 0.1094 | 0.1158 | 0.06021 |  |  | us | schematics, extracted comparator |
 | Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 | 1 | 1 |  |  |  | schematics, extracted comparator |
 | Model final code against the transistor run | at most 12 | 0 | 1 | 2 |  |  | LSB | model against the transistors |
 | Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.588 | 3.707 | 3.162 |  |  | mV | model |
 | Self-checking bench of the search block around the model | at most 0 | 0 | not run | not run |  |  |  | RTL around the model |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 | not run | not run |  |  |  | RTL and gates, Icarus |
-| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3169 | not run | not run |  |  | ns | routed layout, OpenSTA |
-| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.1 | not run | not run |  |  | ns | routed layout, OpenSTA |
+| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3404 | not run | not run |  |  | ns | routed layout, OpenSTA |
+| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.0752 | not run | not run |  |  | ns | routed layout, OpenSTA |
 | Violations left by the router | at most 0 | 0 | not run | not run |  |  |  | routed layout, OpenSTA |
 | Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model (stretch) | at most 2 | 5.159 | not run | not run | 5.159 | 0.8616 | mV | model |
 | Input-referred noise from 1 kHz to 2 MHz, estimated from .noise (stretch) | at most 60 | 25.27 | 22.17 | 27.44 |  |  | uV | schematics, extracted comparator |
+| Supply current of the header cell asleep, from 1 us after HEADER_OFF rises to the end of a 100 ms sleep | at most 0.1 | 0.001581 | 4.873e-05 | 0.09061 |  |  | uA | header schematic |
+| Switched rail at the end of a 100 ms sleep, from a full rail | at most 5 | -0.0001629 | -0.001521 | 0.02438 |  |  | mV | header schematic |
 | Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 1.1 | 0.5216 | 1.032 |  |  | mV | schematics, extracted comparator |
 | LOCK after a wake with the held code, from EN | at most 2 | 1.652 | 1.652 | 1.652 |  |  | us | schematics, extracted comparator |
-| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 1.067 | 1.011 | 1.079 |  |  | us | schematics, extracted comparator |
-| Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 7.752 | 8.552 | 7.752 | 8.552 | 0.3787 | us | schematics, extracted comparator |
-| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis (stretch) | at most 260 | 49.82 | not run | not run |  |  | uA | routed layout, OpenSTA |
-| Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 2 | 3 | 2 |  |  | LSB | model against the transistors |
+| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 1.068 | 1.011 | 1.077 |  |  | us | schematics, extracted comparator |
+| Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 7.952 | 8.752 | 8.352 | 8.752 | 0.3766 | us | schematics, extracted comparator |
+| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis (stretch) | at most 260 | 49.58 | not run | not run |  |  | uA | routed layout, OpenSTA |
+| Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 4 | 5 | 2 |  |  | LSB | model against the transistors |
 | Model final code against the transistor run, +3 and -12 mV input offset, fixed-seed mismatch | at most 12 | 3 | not run | not run | 3 | 1.033 | LSB | model against the transistors |
 
-The supply current of the whole IP, each at its worst corner, holds the search block too. Calibrating, the search block's current comes from the flow's power analysis of its routed parts at the typical Liberty corner. Asleep, the sleep bench simulates its always-on cells as the kit's transistor netlists and bounds its switched part by the header's off current at full voltage:
+The supply current of the whole IP, each at its worst corner, holds the search block too. Calibrating, the search block's current comes from the flow's power analysis of its routed parts at the typical Liberty corner. Asleep, the header cell clamps the switched part's rail to VSS. The sleep bench simulates the always-on cells as the kit's transistor netlists and the header cell with a stand-in for the switched cells' leakage and rail capacitance, and leaves the rail to the circuit, so the header's off current through its clamp bounds what the switched part can draw:
 
 | State | Whole IP (uA) | From | Limit (uA) |
 |---|---|---|---|
-| Calibrating | 166.3 | cal bench, channel at transistor level (116.4), and the flow's power analysis of the search block's routed parts (49.82) | at most 260 |
-| Asleep, CLK running | 1.669 | sleep bench, the channel, the search block's always-on cells and its header at transistor level | at most 3 |
+| Calibrating | 167.7 | cal bench, channel at transistor level (118.1), and the flow's power analysis of the search block's routed parts (49.58) | at most 260 |
+| Asleep, CLK running | 1.391 | sleep bench, the channel, the search block's always-on cells and its header with the rail clamped and left to the circuit, at transistor level | at most 3 |
 
 The drawn comparator alone, on its extracted netlist:
 
@@ -109,7 +111,9 @@ The block benches at nine crossings of supply, temperature and process that the 
 | Channel gain within 1.5 dB of the specification's limits | at least 38.5, at most 41.5 | 41.95 | ss_high_cold | 38.28 | 41.95 | dB |
 | -3 dB bandwidth into 1 pF | at least 2 | 2.446 | ss_high_cold | 2.446 | 3.163 | MHz |
 | Input-referred noise from 1 kHz to 2 MHz, estimated from .noise (stretch) | at most 60 | 30.21 | ss_low_hot | 20.28 | 30.21 | uV |
-| Supply current asleep, code held | at most 3 | 1.33 | ff_passives_wcs | 0.1023 | 1.33 | uA |
+| Supply current asleep, code held | at most 3 | 1.104 | ff_passives_wcs | 0.1021 | 1.104 | uA |
+| Supply current of the header cell asleep, from 1 us after HEADER_OFF rises to the end of a 100 ms sleep | at most 0.1 | 0.0849 | ff_low_hot | 4.873e-05 | 0.0849 | uA |
+| Switched rail at the end of a 100 ms sleep, from a full rail | at most 5 | 0.02791 | ff_low_hot | -0.001848 | 0.02791 | mV |
 | Bias within 2 % of its final current after EN | at most 1 | 0.1386 | ss_low_hot | 0.0666 | 0.1386 | us |
 | Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 | ff_low_hot | 1 | 1 |  |
 | Offset DAC in the channel: DNL at the 127/128 and 1023/1024 steps within 2 LSB, gate line within 0.5 % in 1.4 us | at most 0 | 0 | ff_low_hot | 0 | 0 |  |
@@ -136,8 +140,8 @@ A wake with CAL low and a held code drives the DAC as the switched part leaves r
 
 | Time from EN's rise | typ | slow | fast |
 |---|---|---|---|
-| LOCK after a calibration, us | 7.352 | 7.152 | 7.152 |
-| Output within 15 mV after a held-code wake, us | 0.5856 | 0.6417 | 0.5736 |
+| LOCK after a calibration, us | 7.352 | 7.352 | 7.152 |
+| Output within 15 mV after a held-code wake, us | 0.5847 | 0.6411 | 0.5758 |
 | LOCK after a held-code wake, us | 1.652 | 1.652 | 1.652 |
 
 ## Curves
