@@ -355,7 +355,7 @@ Yosys maps `rtl/kunoff_search_aon.sv` alone (typical Liberty) onto 51 and2_1, 12
 
 | Configuration and phase | be79f41 | 3adf8d8 | 85d06bb |
 |---|---|---|---|
-| build and `make test` | 1.0 min | 1.1 min | 1.3 min |
+| build and `make test` | 1.0 min | 1.7 min | 1.3 min |
 | crossings, rows (beside the channel) | 29.3 min | 39.9 min | 29.5 min |
 | comparator, all checks | 1.4 min | 1.0 min | 1.8 min |
 | channel, rows | 35.8 min | 42.0 min | 35.9 min |
