@@ -6,7 +6,7 @@ kunoff held code after a temperature step
 
 * SUPPLY AND CONTROL
 vsupply vdd 0 {vdd}
-ven en_pad 0 {vdd}
+een en_pad 0 vdd 0 1
 vclock clk_pad 0 0
 vcmp_en cmp_en 0 0
 btemperature temperature 0 v=temper
@@ -18,40 +18,42 @@ voffset_n drive_n common {-vos/2}
 rsource_p drive_p inp 1k
 rsource_n drive_n inn 1k
 
-* CODE LINES, SET BY THE SEARCH BELOW
-vmsb14 msb14 0 0
-vmsb13 msb13 0 0
-vmsb12 msb12 0 0
-vmsb11 msb11 0 0
-vmsb10 msb10 0 0
-vmsb9 msb9 0 0
-vmsb8 msb8 0 0
-vmsb7 msb7 0 0
-vmsb6 msb6 0 0
-vmsb5 msb5 0 0
-vmsb4 msb4 0 0
-vmsb3 msb3 0 0
-vmsb2 msb2 0 0
-vmsb1 msb1 0 0
-vmsb0 msb0 0 0
-vmid14 mid14 0 0
-vmid13 mid13 0 0
-vmid12 mid12 0 0
-vmid11 mid11 0 0
-vmid10 mid10 0 0
-vmid9 mid9 0 0
-vmid8 mid8 0 0
-vmid7 mid7 0 0
-vmid6 mid6 0 0
-vmid5 mid5 0 0
-vmid4 mid4 0 0
-vmid3 mid3 0 0
-vmid2 mid2 0 0
-vmid1 mid1 0 0
-vmid0 mid0 0 0
-vlsb2 lsb2 0 0
-vlsb1 lsb1 0 0
-vlsb0 lsb0 0 0
+* CODE LINES
+* Each line follows VDD, as the search block's outputs do, and the search below
+* sets its gain to 0 or 1.
+emsb14 msb14 0 vdd 0 0
+emsb13 msb13 0 vdd 0 0
+emsb12 msb12 0 vdd 0 0
+emsb11 msb11 0 vdd 0 0
+emsb10 msb10 0 vdd 0 0
+emsb9 msb9 0 vdd 0 0
+emsb8 msb8 0 vdd 0 0
+emsb7 msb7 0 vdd 0 0
+emsb6 msb6 0 vdd 0 0
+emsb5 msb5 0 vdd 0 0
+emsb4 msb4 0 vdd 0 0
+emsb3 msb3 0 vdd 0 0
+emsb2 msb2 0 vdd 0 0
+emsb1 msb1 0 vdd 0 0
+emsb0 msb0 0 vdd 0 0
+emid14 mid14 0 vdd 0 0
+emid13 mid13 0 vdd 0 0
+emid12 mid12 0 vdd 0 0
+emid11 mid11 0 vdd 0 0
+emid10 mid10 0 vdd 0 0
+emid9 mid9 0 vdd 0 0
+emid8 mid8 0 vdd 0 0
+emid7 mid7 0 vdd 0 0
+emid6 mid6 0 vdd 0 0
+emid5 mid5 0 vdd 0 0
+emid4 mid4 0 vdd 0 0
+emid3 mid3 0 vdd 0 0
+emid2 mid2 0 vdd 0 0
+emid1 mid1 0 vdd 0 0
+emid0 mid0 0 vdd 0 0
+elsb2 lsb2 0 vdd 0 0
+elsb1 lsb1 0 vdd 0 0
+elsb0 lsb0 0 vdd 0 0
 
 * CHANNEL
 xdut vdd 0 inp inn outp outn clk_pad en_pad msb14 msb13 msb12 msb11 msb10 msb9 msb8 msb7 msb6 msb5
@@ -62,11 +64,12 @@ cload_n outn 0 1p
 
 .control
 * A binary search on the operating point stands in for the SAR at the corner's
-* own temperature. The held code is then run 10 C warmer and 10 C colder.
+* own supply and temperature. The held code is then run 10 C warmer and colder,
+* and at the other ends of the supply and temperature ranges.
 * Each op opens a new plot, so the search state lives in variables.
 op
 set calibration_temp = "$&v(temperature)"
-set high = "$&v(vdd)"
+set calibration_supply = "$&v(vdd)"
 set code = 0
 set weight = 1024
 repeat 12
@@ -77,18 +80,18 @@ repeat 12
   let k = 0
   while k < 15
     set index = $&k
-    let level = $high * (lines gt k)
-    alter vmsb$index = $&level
-    let level = $high * (fine gt k)
-    alter vmid$index = $&level
+    let level = lines gt k
+    alter emsb$index gain = $&level
+    let level = fine gt k
+    alter emid$index gain = $&level
     let k = k + 1
   end
-  let level = $high * (floor(low / 4) gt 0)
-  alter vlsb2 = $&level
-  let level = $high * ((floor(low / 2) - 2 * floor(low / 4)) gt 0)
-  alter vlsb1 = $&level
-  let level = $high * ((low - 2 * floor(low / 2)) gt 0)
-  alter vlsb0 = $&level
+  let level = floor(low / 4) gt 0
+  alter elsb2 gain = $&level
+  let level = (floor(low / 2) - 2 * floor(low / 4)) gt 0
+  alter elsb1 gain = $&level
+  let level = (low - 2 * floor(low / 2)) gt 0
+  alter elsb0 gain = $&level
   set trial = "$&trial"
   op
   if v(outp) gt v(outn)
@@ -101,13 +104,14 @@ end
 * the last pass ran the held code itself
 let held_mv = (v(outp) - v(outn)) * 1e3
 set held_mv = "$&held_mv"
+
+* 10 C STEPS
+* A step that leaves -40 to 85 C is skipped.
 let warm = $calibration_temp + 10
 let cold = $calibration_temp - 10
 set warm = "$&warm"
 set cold = "$&cold"
 set drift_mv = 0
-
-* steps that leave -40 to 85 C are skipped
 if $warm le 85
   option temp = $warm
   op
@@ -126,9 +130,76 @@ if $cold ge -40
   end
   print cold_mv
 end
+
+* MOVES OVER THE RANGES
+* The supply alone, the temperature alone, and both, over 1.08 to 1.32 V in
+* 0.12 V steps and -40 to 85 C in 12.5 C steps. The steps inside the ranges
+* count, because the correction's temperature curve bows between its ends.
+set supply_move_mv = 0
+set temp_move_mv = 0
+set both_move_mv = 0
+set supply_first = 1
+foreach moved_supply $calibration_supply 1.08 1.2 1.32
+  let step = abs($moved_supply - $calibration_supply)
+  set supply_moved = 0
+  if step gt 1e-3
+    set supply_moved = 1
+  end
+
+  * ngspice's continue ends a nested foreach, so skips are written as ifs
+  set supply_run = 1
+  if $supply_first eq 0
+    set supply_run = $supply_moved
+  end
+  set supply_first = 0
+  set temp_first = 1
+  foreach moved_temp $calibration_temp -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
+    let step = abs($moved_temp - $calibration_temp)
+    set temp_moved = 0
+    if step gt 0.5
+      set temp_moved = 1
+    end
+    set run = $temp_moved
+    if $temp_first eq 1
+      set run = $supply_moved
+    end
+    set temp_first = 0
+    if $supply_run eq 0
+      set run = 0
+    end
+
+    if $run eq 1
+      alter vsupply dc = $moved_supply
+      option temp=$moved_temp
+      op
+      let moved_mv = (v(outp) - v(outn)) * 1e3
+      let move_mv = abs(moved_mv - $held_mv)
+      if $supply_moved eq 0
+        if move_mv gt $temp_move_mv
+          set temp_move_mv = "$&move_mv"
+        end
+      else
+        if $temp_moved eq 0
+          if move_mv gt $supply_move_mv
+            set supply_move_mv = "$&move_mv"
+          end
+        else
+          if move_mv gt $both_move_mv
+            set both_move_mv = "$&move_mv"
+          end
+        end
+      end
+    end
+  end
+end
+
 let drift_mv = $drift_mv
+let supply_move_mv = $supply_move_mv
+let temp_move_mv = $temp_move_mv
+let both_move_mv = $both_move_mv
+let move_mv = max(max(supply_move_mv, temp_move_mv), both_move_mv)
 let held_mv = $held_mv
 let code = $code
-print code held_mv drift_mv
+print code held_mv drift_mv supply_move_mv temp_move_mv both_move_mv move_mv
 .endc
 .end

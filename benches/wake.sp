@@ -46,7 +46,7 @@ cload_p outp 0 1p
 cload_n outn 0 1p
 
 .control
-save v(outp) v(outn) v(lock) v(en) v(xdut.vdd_switched) v(xdut.rail_up)
+save v(outp) v(outn) v(lock) v(en) v(vdd) v(xdut.vdd_switched) v(xdut.rail_up)
 
 * ngspice lowers trtol from 7 to 1 for any XSPICE device, here the search
 * block's bridges. It is set back to 7, which cuts a run by a quarter, because
@@ -79,6 +79,6 @@ print rail_asleep_mv rail_back_ns rail_sensed_ns
 let vdiff = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames
-wrdata wake.dat v(en) v(lock) vdiff v(outp) v(outn)
+wrdata wake.dat v(en) v(lock) vdiff v(outp) v(outn) v(vdd)
 .endc
 .end

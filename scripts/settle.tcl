@@ -146,22 +146,28 @@ proc settle::threshold {name values} {
 
 # Wake: each calibrated value is the mean over the last 0.5 us before EN falls,
 # and the window after EN's next rise must last 4 us. The wake has settled when
-# the differential output is back within 15 mV of its value and each output
-# within output_band of its own. LOCK's first rise after the wake gives the
-# relock time and the lead of LOCK over the settling (negative when LOCK comes
-# first).
+# the differential output is back within 15 mV of its value and each output's
+# drop below VDD within output_band of its own. The drops are judged rather
+# than the outputs, because the supply may move while the channel sleeps.
+# LOCK's first rise after the wake gives the relock time and the lead of LOCK
+# over the settling (negative when LOCK comes first).
 namespace eval settle {
     # Each output moves 0.21 V (fast) to 0.27 V (slow) between VDD asleep and
     # its own value at a good wake, so an output still near VDD is four times
-    # 50 mV away, while a good wake enters 50 mV before the differential output
-    # enters its 15 mV band at every corner.
+    # 50 mV away in its drop, while a good wake enters 50 mV before the
+    # differential output enters its 15 mV band at every corner.
     variable output_band 0.050
 }
 
 proc settle::wake {path} {
     variable output_band
-    set table [read_table $path {time v(en) v(lock) vdiff v(outp) v(outn)}]
+    set table [read_table $path {time v(en) v(lock) vdiff v(outp) v(outn) v(vdd)}]
     set times [dict get $table time]
+    foreach column {v(outp) v(outn)} {
+        dict set table $column [lmap out [dict get $table $column] supply [dict get $table v(vdd)] {
+            expr {$supply - $out}
+        }]
+    }
     set enable [dict get $table v(en)]
     set lock [dict get $table v(lock)]
     set level [threshold EN $enable]

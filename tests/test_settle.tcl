@@ -34,21 +34,22 @@ proc write_wave {path names stop step args} {
     close $handle
 }
 
-# Wake waveform with vdiff written as OUTP - OUTN
-proc write_outputs {path stop enable lock outp outn} {
+# Wake waveform with vdiff written as OUTP - OUTN, at 1.2 V unless a supply is given
+proc write_outputs {path stop enable lock outp outn {supply {{0 1.2} {1 1.2}}}} {
     set handle [open $path w]
-    puts $handle "time v(en) v(lock) vdiff v(outp) v(outn)"
+    puts $handle "time v(en) v(lock) vdiff v(outp) v(outn) v(vdd)"
     for {set i 0} {$i * 1e-9 <= $stop + 1e-15} {incr i} {
         set t [expr {$i * 1e-9}]
         set positive [pwl_at $outp $t]
         set negative [pwl_at $outn $t]
-        puts $handle [format "%.9e %.9e %.9e %.9e %.9e %.9e" $t [pwl_at $enable $t] [pwl_at $lock $t] \
-            [expr {$positive - $negative}] $positive $negative]
+        puts $handle [format "%.9e %.9e %.9e %.9e %.9e %.9e %.9e" $t [pwl_at $enable $t] [pwl_at $lock $t] \
+            [expr {$positive - $negative}] $positive $negative [pwl_at $supply $t]]
     }
     close $handle
 }
 
-set columns {time v(en) v(lock) vdiff v(outp) v(outn)}
+set columns {time v(en) v(lock) vdiff v(outp) v(outn) v(vdd)}
+set supply {{0 1.2} {15e-6 1.2}}
 set still {{0 0.95} {15e-6 0.95}}
 set enable {{0 0} {1e-6 0} {1.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {9e-6 0} {9.001e-6 1.2} {15e-6 1.2}}
 set lock {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {10.65e-6 0} {10.651e-6 1.2} {15e-6 1.2}}
@@ -56,7 +57,7 @@ set lock {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {10.65e-6 0} {10
 # WAKE: starts in the band, leaves it and returns
 set path [file join $folder wake_return.dat]
 write_wave $path $columns 15e-6 1e-9 $enable $lock \
-    {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}} $still $still
+    {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}} $still $still $supply
 set result [settle::wake $path]
 set expected [expr {(10.2e-6 + 0.2e-6 * (0.1 - 0.018) / 0.097 - 9.0005e-6) * 1e6}]
 check wake_return [expr {abs([dict get $result settle_us] - $expected) < 0.005}] "settle_us [dict get $result settle_us], expected $expected"
@@ -71,7 +72,7 @@ check wake_lock_late [expr {abs([dict get $result lock_lead_us] - ($relock - $ex
 set path [file join $folder wake_lock_early.dat]
 write_wave $path $columns 15e-6 1e-9 $enable \
     {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {9.8e-6 0} {9.801e-6 1.2} {15e-6 1.2}} \
-    {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}} $still $still
+    {{0 0.003} {9.5e-6 0.003} {9.6e-6 0.1} {10.2e-6 0.1} {10.4e-6 0.003} {15e-6 0.003}} $still $still $supply
 set result [settle::wake $path]
 set relock [expr {(9.8005e-6 - 9.0005e-6) * 1e6}]
 check wake_lock_early [expr {abs([dict get $result lock_lead_us] - ($relock - $expected)) < 0.005}] \
@@ -80,14 +81,14 @@ check wake_lock_early [expr {abs([dict get $result lock_lead_us] - ($relock - $e
 # WAKE: two excursions, the later one decides whatever their sizes
 set path [file join $folder wake_big_first.dat]
 write_wave $path $columns 15e-6 1e-9 $enable $lock \
-    {{0 0} {9.2e-6 0} {9.3e-6 0.3} {9.4e-6 0} {11.0e-6 0} {11.1e-6 -0.02} {11.3e-6 -0.02} {11.4e-6 0} {15e-6 0}} $still $still
+    {{0 0} {9.2e-6 0} {9.3e-6 0.3} {9.4e-6 0} {11.0e-6 0} {11.1e-6 -0.02} {11.3e-6 -0.02} {11.4e-6 0} {15e-6 0}} $still $still $supply
 set late [expr {(11.3e-6 + 0.1e-6 * 0.005 / 0.02 - 9.0005e-6) * 1e6}]
 set result [settle::wake $path]
 check wake_big_first [expr {abs([dict get $result settle_us] - $late) < 0.005}] "settle_us [dict get $result settle_us], expected $late"
 
 set path [file join $folder wake_big_last.dat]
 write_wave $path $columns 15e-6 1e-9 $enable $lock \
-    {{0 0} {9.2e-6 0} {9.3e-6 -0.02} {9.4e-6 0} {11.0e-6 0} {11.1e-6 0.3} {11.3e-6 0.3} {11.4e-6 0} {15e-6 0}} $still $still
+    {{0 0} {9.2e-6 0} {9.3e-6 -0.02} {9.4e-6 0} {11.0e-6 0} {11.1e-6 0.3} {11.3e-6 0.3} {11.4e-6 0} {15e-6 0}} $still $still $supply
 set late [expr {(11.3e-6 + 0.1e-6 * (0.3 - 0.015) / 0.3 - 9.0005e-6) * 1e6}]
 set result [settle::wake $path]
 check wake_big_last [expr {abs([dict get $result settle_us] - $late) < 0.005}] "settle_us [dict get $result settle_us], expected $late"
@@ -95,53 +96,53 @@ check wake_big_last [expr {abs([dict get $result settle_us] - $late) < 0.005}] "
 # WAKE: a glitch before the wake does not count
 set path [file join $folder wake_before.dat]
 write_wave $path $columns 15e-6 1e-9 $enable $lock \
-    {{0 0} {6e-6 0} {6.1e-6 0.5} {8e-6 0.5} {8.1e-6 0} {15e-6 0}} $still $still
+    {{0 0} {6e-6 0} {6.1e-6 0.5} {8e-6 0.5} {8.1e-6 0} {15e-6 0}} $still $still $supply
 set result [settle::wake $path]
 check wake_before [expr {[dict get $result settle_us] == 0}] "settle_us [dict get $result settle_us]"
 
 # WAKE: faults that must stop the measure
 set path [file join $folder wake_ends_out.dat]
-write_wave $path $columns 15e-6 1e-9 $enable $lock {{0 0} {14e-6 0} {14.5e-6 0.05} {15e-6 0.05}} $still $still
+write_wave $path $columns 15e-6 1e-9 $enable $lock {{0 0} {14e-6 0} {14.5e-6 0.05} {15e-6 0.05}} $still $still $supply
 expect_error wake_ends_outside {settle::wake $path} "*ends outside*"
 
 set path [file join $folder wake_short.dat]
-write_wave $path $columns 12e-6 1e-9 $enable $lock {{0 0} {12e-6 0}} $still $still
+write_wave $path $columns 12e-6 1e-9 $enable $lock {{0 0} {12e-6 0}} $still $still $supply
 expect_error wake_short_window {settle::wake $path} "*under 4 us*"
 
 set path [file join $folder wake_no_sleep.dat]
-write_wave $path $columns 15e-6 1e-9 {{0 0} {1e-6 0} {1.001e-6 1.2} {15e-6 1.2}} $lock {{0 0} {15e-6 0}} $still $still
+write_wave $path $columns 15e-6 1e-9 {{0 0} {1e-6 0} {1.001e-6 1.2} {15e-6 1.2}} $lock {{0 0} {15e-6 0}} $still $still $supply
 expect_error wake_no_sleep {settle::wake $path} "*never falls*"
 
 set path [file join $folder wake_garbled.dat]
-write_wave $path $columns 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}} $still $still
+write_wave $path $columns 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}} $still $still $supply
 set handle [open $path]
 set text [read $handle]
 close $handle
 set handle [open $path w]
-puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 garbled \\5 \\6\n"]
+puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 garbled \\5 \\6 \\7\n"]
 close $handle
 expect_error wake_garbled {settle::wake $path} "*not a number*"
 
 set path [file join $folder wake_lock_garbled.dat]
-write_wave $path $columns 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}} $still $still
+write_wave $path $columns 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}} $still $still $supply
 set handle [open $path]
 set text [read $handle]
 close $handle
 set handle [open $path w]
-puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 nan \\4 \\5 \\6\n"]
+puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 nan \\4 \\5 \\6 \\7\n"]
 close $handle
 expect_error wake_lock_garbled {settle::wake $path} "*not a number*"
 
 set path [file join $folder wake_lock_held.dat]
-write_wave $path $columns 15e-6 1e-9 $enable {{0 0} {3e-6 0} {3.001e-6 1.2} {15e-6 1.2}} {{0 0} {15e-6 0}} $still $still
+write_wave $path $columns 15e-6 1e-9 $enable {{0 0} {3e-6 0} {3.001e-6 1.2} {15e-6 1.2}} {{0 0} {15e-6 0}} $still $still $supply
 expect_error wake_lock_held {settle::wake $path} "*already high*"
 
 set path [file join $folder wake_no_relock.dat]
-write_wave $path $columns 15e-6 1e-9 $enable {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {15e-6 0}} {{0 0} {15e-6 0}} $still $still
+write_wave $path $columns 15e-6 1e-9 $enable {{0 0} {3e-6 0} {3.001e-6 1.2} {5e-6 1.2} {5.001e-6 0} {15e-6 0}} {{0 0} {15e-6 0}} $still $still $supply
 expect_error wake_no_relock {settle::wake $path} "*never rises after the wake*"
 
 set path [file join $folder wake_no_first_lock.dat]
-write_wave $path $columns 15e-6 1e-9 $enable {{0 0} {10.65e-6 0} {10.651e-6 1.2} {15e-6 1.2}} {{0 0} {15e-6 0}} $still $still
+write_wave $path $columns 15e-6 1e-9 $enable {{0 0} {10.65e-6 0} {10.651e-6 1.2} {15e-6 1.2}} {{0 0} {15e-6 0}} $still $still $supply
 expect_error wake_no_first_lock {settle::wake $path} "*never rises before EN falls*"
 
 # WAKE OUTPUTS
@@ -194,26 +195,50 @@ set path [file join $folder wake_outn_out.dat]
 write_outputs $path 15e-6 $enable $lock $low $high
 expect_error wake_outn_ends_outside {settle::wake $path} "OUTN: *ends outside*"
 
+# WAKE WITH THE SUPPLY MOVED
+# VDD falls from 1.2 V to 1.08 V during the sleep. Outputs that follow it keep
+# their drops and settle with the differential output, which returns through
+# 0.1 V, 0.085 V into its return at 0.6 us. Outputs that stay where they were
+# while VDD falls have drops 0.12 V from their own.
+set lowered {{0 1.2} {6e-6 1.2} {7e-6 1.08} {15e-6 1.08}}
+set follow_p {{0 0.95} {5e-6 0.95} {5.001e-6 1.2} {6e-6 1.2} {7e-6 1.08} {9.0005e-6 1.08} {9.6005e-6 0.83} {15e-6 0.83}}
+set follow_n {{0 1.05} {5e-6 1.05} {5.001e-6 1.2} {6e-6 1.2} {7e-6 1.08} {9.0005e-6 1.08} {9.6005e-6 0.93} {15e-6 0.93}}
+set path [file join $folder wake_supply_moved.dat]
+write_outputs $path 15e-6 $enable $lock $follow_p $follow_n $lowered
+set result [settle::wake $path]
+set expected [expr {0.6 * 0.085 / 0.1}]
+check wake_supply_moved [expr {abs([dict get $result settle_us] - $expected) < 0.005}] "settle_us [dict get $result settle_us], expected $expected"
+
+set stay_p {{0 0.95} {5e-6 0.95} {5.001e-6 1.2} {9.0005e-6 1.2} {9.6005e-6 0.95} {15e-6 0.95}}
+set stay_n {{0 1.05} {5e-6 1.05} {5.001e-6 1.2} {9.0005e-6 1.2} {9.6005e-6 1.05} {15e-6 1.05}}
+set path [file join $folder wake_supply_drop_lost.dat]
+write_outputs $path 15e-6 $enable $lock $stay_p $stay_n $lowered
+expect_error wake_supply_drop_lost {settle::wake $path} "OUTP: *ends outside*"
+
+set path [file join $folder wake_no_vdd.dat]
+write_wave $path {time v(en) v(lock) vdiff v(outp) v(outn)} 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}} $still $still
+expect_error wake_missing_vdd {settle::wake $path} "*no column v(vdd)*"
+
 set path [file join $folder wake_outn_garbled.dat]
 write_outputs $path 15e-6 $enable $lock $fast_return $fast_return
 set handle [open $path]
 set text [read $handle]
 close $handle
 set handle [open $path w]
-puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 \\4 \\5 0.9.5\n"]
+puts -nonewline $handle [regsub {\n(\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)\n} $text "\n\\1 \\2 \\3 \\4 \\5 0.9.5 \\7\n"]
 close $handle
 expect_error wake_outn_garbled {settle::wake $path} "*not a number*"
 
 set path [file join $folder wake_no_outp.dat]
-write_wave $path {time v(en) v(lock) vdiff v(outn)} 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}} $still
+write_wave $path {time v(en) v(lock) vdiff v(outn) v(vdd)} 15e-6 1e-9 $enable $lock {{0 0} {15e-6 0}} $still $supply
 expect_error wake_missing_outp {settle::wake $path} "*no column v(outp)*"
 
 set path [file join $folder wake_no_lock.dat]
-write_wave $path {time v(en) vdiff v(outp) v(outn)} 15e-6 1e-9 $enable {{0 0} {15e-6 0}} $still $still
+write_wave $path {time v(en) vdiff v(outp) v(outn) v(vdd)} 15e-6 1e-9 $enable {{0 0} {15e-6 0}} $still $still $supply
 expect_error wake_missing_lock {settle::wake $path} "*no column v(lock)*"
 
 set path [file join $folder wake_column.dat]
-write_wave $path {time v(en) v(lock) v(outp) v(outn)} 15e-6 1e-9 $enable $lock $still $still
+write_wave $path {time v(en) v(lock) v(outp) v(outn) v(vdd)} 15e-6 1e-9 $enable $lock $still $still $supply
 expect_error wake_missing_column {settle::wake $path} "*no column vdiff*"
 
 expect_error wake_missing_file {settle::wake [file join $folder absent.dat]} "*no waveform file*"
