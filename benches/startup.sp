@@ -4,7 +4,7 @@ kunoff bias start-up after a slow supply ramp and after EN
 
 * SUPPLY AND CONTROL
 * The supply ramps over 100 us with EN following it, then EN falls at 120 us and
-* rises again at 125 us. The run goes on for 15 us after that, so that a start
+* rises again at 125 us. The run goes on for 40 us after that, so that a start
 * that comes late still ends settled and gives a figure.
 vsupply vdd 0 pwl(0 0 100u {vdd})
 ven en 0 pwl(0 0 100u {vdd} 120u {vdd} 120.001u 0 125u 0 125.001u {vdd})
@@ -36,9 +36,9 @@ cload_n outn 0 1p
 save v(en) i(vsense_bias) i(vsense_a) i(vsense_b)
 * The step is capped at 100 ns, not at the 10 ns print step, since the slow
 * ramp needs no finer steps and the edges of EN are breakpoints.
-tran 10n 140u 0 100n
+tran 10n 165u 0 100n
 meas tran after_ramp avg i(vsense_bias) from=115u to=120u
-meas tran after_enable avg i(vsense_bias) from=139u to=140u
+meas tran after_enable avg i(vsense_bias) from=164u to=165u
 let ramp_ratio = after_ramp / after_enable
 let ibias_ua = after_enable * 1e6
 print ramp_ratio ibias_ua

@@ -46,37 +46,37 @@ C {sg13g2_pr/rppd.sym} 320 320 0 0 {name=RN w=1u l=215u model=rppd body=VSS spic
 C {lab_pin.sym} 320 290 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 320 350 0 1 {name=l20 lab=OUTN}
 T {gain 10, 40 ns with 1 pF} 260 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 640 320 0 0 {name=MBP l=1u w=26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 640 320 0 0 {name=MBP l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 660 290 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 660 350 0 1 {name=l22 lab=OUTP}
 C {lab_pin.sym} 620 320 0 0 {name=l23 lab=VBP}
 C {lab_pin.sym} 660 320 0 1 {name=l24 lab=VDD}
-T {VBP half of the bleed} 580 370 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 960 320 0 0 {name=MBN l=1u w=26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {VBP share of the bleed} 580 370 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 960 320 0 0 {name=MBN l=1u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 980 290 0 1 {name=l25 lab=VDD}
 C {lab_pin.sym} 980 350 0 1 {name=l26 lab=OUTN}
 C {lab_pin.sym} 940 320 0 0 {name=l27 lab=VBP}
 C {lab_pin.sym} 980 320 0 1 {name=l28 lab=VDD}
-T {VBP half of the bleed} 900 370 0 0 0.2 0.2 {}
+T {VBP share of the bleed} 900 370 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 580 0 0 {name=MBLP l=1u w=26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 550 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 20 610 0 1 {name=l30 lab=OUTP}
 C {lab_pin.sym} -20 580 0 0 {name=l31 lab=vbleed}
 C {lab_pin.sym} 20 580 0 1 {name=l32 lab=VDD}
-T {VBN half, keeps the drop flat} -60 630 0 0 0.2 0.2 {}
+T {VBN share, keeps the drop flat} -60 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 580 0 0 {name=MBLN l=1u w=26u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 340 550 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 340 610 0 1 {name=l34 lab=OUTN}
 C {lab_pin.sym} 300 580 0 0 {name=l35 lab=vbleed}
 C {lab_pin.sym} 340 580 0 1 {name=l36 lab=VDD}
-T {VBN half, keeps the drop flat} 260 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 580 0 0 {name=MNL l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {VBN share, keeps the drop flat} 260 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 580 0 0 {name=MNL l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 550 0 1 {name=l37 lab=vbleed}
 C {lab_pin.sym} 660 610 0 1 {name=l38 lab=nlmid}
 C {lab_pin.sym} 620 580 0 0 {name=l39 lab=VBN}
 C {lab_pin.sym} 660 580 0 1 {name=l40 lab=VSS}
-T {half a tail unit} 580 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 960 580 0 0 {name=MNLB l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.6 tail unit, sets the hot drop} 580 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 960 580 0 0 {name=MNLB l=2u w=1.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 980 550 0 1 {name=l41 lab=nlmid}
 C {lab_pin.sym} 980 610 0 1 {name=l42 lab=VSS}
 C {lab_pin.sym} 940 580 0 0 {name=l43 lab=VBN}
