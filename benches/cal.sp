@@ -25,12 +25,14 @@ vcal cal 0 0
 vavg avg 0 {vdd}
 
 * EDGE STEPS
-* Breakpoints every 0.25 ns over the first 1.5 ns of each CLK edge, where the
+* Breakpoints every 0.25 ns over the first 2.5 ns of each CLK edge, where the
 * comparator strobes and resets and the search block's lines switch. The step
 * otherwise grows to 0.4 ns into the receiver and latch switching, and a run could
-* stop there with "timestep too small". The source drives nothing.
-vedge_steps edge_steps 0 pwl(0 0 50n 0 50.25n 0 50.5n 0 50.75n 0 51n 0 51.25n 0 51.5n 0 100n 0 100.25n 0
-+ 100.5n 0 100.75n 0 101n 0 101.25n 0 101.5n 0 150n 0) r=50n
+* stop there with "timestep too small" (seen 1.9 ns after a strobe). The source
+* drives nothing.
+vedge_steps edge_steps 0 pwl(0 0 50n 0 50.25n 0 50.5n 0 50.75n 0 51n 0 51.25n 0 51.5n 0 51.75n 0 52n 0
++ 52.25n 0 52.5n 0 100n 0 100.25n 0 100.5n 0 100.75n 0 101n 0 101.25n 0 101.5n 0 101.75n 0 102n 0
++ 102.25n 0 102.5n 0 150n 0) r=50n
 
 * RUN TIMER
 * Counts 1 V a microsecond, for the stop after the residual window.

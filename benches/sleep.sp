@@ -20,9 +20,9 @@ vheader vdd vdd_header 0
 
 * STEP MARKS
 * Breakpoints every nanosecond over the supply ramp and every half nanosecond
-* around EN's fall, where the always-on cells switch together from floating
-* or subthreshold nodes and a long step could stop the run with "timestep too
-* small". The source drives nothing.
+* around the write and EN's fall, where the always-on cells switch together
+* from floating or subthreshold nodes and a long step could stop the run with
+* "timestep too small". The source drives nothing.
 vstep_marks step_marks 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 10n 0 11n 0 12n 0 13n 0 14n 0 15n 0 16n 0 17n
 + 0 18n 0 19n 0 20n 0 21n 0 22n 0 23n 0 24n 0 25n 0 26n 0 27n 0 28n 0 29n 0 30n 0 31n 0 32n 0 33n
 + 0 34n 0 35n 0 36n 0 37n 0 38n 0 39n 0 40n 0 41n 0 42n 0 43n 0 44n 0 45n 0 46n 0 47n 0 48n 0 49n
@@ -30,7 +30,12 @@ vstep_marks step_marks 0 pwl(0n 0 1n 0 2n 0 3n 0 4n 0 5n 0 6n 0 7n 0 8n 0 9n 0 1
 + 0 66n 0 67n 0 68n 0 69n 0 70n 0 71n 0 72n 0 73n 0 74n 0 75n 0 76n 0 77n 0 78n 0 79n 0 80n 0 81n
 + 0 82n 0 83n 0 84n 0 85n 0 86n 0 87n 0 88n 0 89n 0 90n 0 91n 0 92n 0 93n 0 94n 0 95n 0 96n 0 97n
 + 0 98n 0 99n 0 100n 0 101n 0 102n 0 103n 0 104n 0 105n 0 106n 0 107n 0 108n 0 109n 0 110n 0 111n
-+ 0 112n 0 113n 0 114n 0 115n 0 116n 0 117n 0 118n 0 119n 0 120n 0 910n 0 910.5n 0 911n 0 911.5n 0
++ 0 112n 0 113n 0 114n 0 115n 0 116n 0 117n 0 118n 0 119n 0 120n 0 650n 0 650.5n 0 651n 0 651.5n 0
++ 652n 0 652.5n 0 653n 0 653.5n 0 654n 0 654.5n 0 655n 0 655.5n 0 656n 0 656.5n 0 657n 0 657.5n 0
++ 658n 0 658.5n 0 659n 0 659.5n 0 660n 0 660.5n 0 661n 0 661.5n 0 662n 0 662.5n 0 663n 0 663.5n 0
++ 664n 0 664.5n 0 665n 0 750n 0 750.5n 0 751n 0 751.5n 0 752n 0 752.5n 0 753n 0 753.5n 0 754n 0
++ 754.5n 0 755n 0 755.5n 0 756n 0 756.5n 0 757n 0 757.5n 0 758n 0 758.5n 0 759n 0 759.5n 0 760n 0
++ 760.5n 0 761n 0 761.5n 0 762n 0 762.5n 0 763n 0 763.5n 0 764n 0 764.5n 0 765n 0 910n 0 910.5n 0 911n 0 911.5n 0
 + 912n 0 912.5n 0 913n 0 913.5n 0 914n 0 914.5n 0 915n 0 915.5n 0 916n 0 916.5n 0 917n 0 917.5n 0
 + 918n 0 918.5n 0 919n 0 919.5n 0 920n 0 920.5n 0 921n 0 921.5n 0 922n 0 922.5n 0 923n 0 923.5n 0
 + 924n 0 924.5n 0 925n 0 925.5n 0 926n 0 926.5n 0 927n 0 927.5n 0 928n 0 928.5n 0 929n 0 929.5n 0
