@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation, and the landings were reviewed after. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing, those with L ids from the review of the second landing, those with M ids from the review of the plan for the work beyond the specification, and those with N ids from the review of the third landing, which also ran small decks of its own. L5 is covered once the DAC is drawn, and M1, M2, M5, N4 and N5 once the modes are built, so their cover is still to come.
+The plan was reviewed twice before design, by readers who worked concrete cases through it by hand and ran no simulation, and the landings were reviewed after. Each case that held is kept here with the fix now in the design and the run or test that covers it. The rows with K ids come from the review of the first landing, those with L ids from the review of the second landing, those with M ids from the review of the plan for the work beyond the specification, and those with N ids from the reviews of the third and later landings, which also ran small decks of their own. L5 is covered once the DAC is drawn, and M1, M2, M5, N4 and N5 once the modes are built, so their cover is still to come.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - S1
      - The DAC current followed a PTAT bias while gm1 stays flat, so a held correction of 8 mV moved by 0.33 %/K, about 2.7 mV/K at the output, and a wake 6 C away from the calibration missed 15 mV with LOCK high.
      - serious
-     - The bias feeds the DAC reference a temperature-flat current over rppd (PTAT plus VGS/R), so Idac/gm1 stays flat.
+     - The bias feeds the DAC reference VGS/R over rppd plus a PTAT share, so Idac/gm1 moves by at most 1.4 % over temperature at typ (see N6).
      - ``held_code_drift`` (drift bench, held to 15 mV): an operating-point search locks the code at +8 mV at the corner's temperature, and the same code is run 10 C warmer and 10 C colder. ``benches/wake_drift.sp``, which calibrates and then wakes a held code 10 C away in one deck, run once at typ (0.41 us, recorded in ``doc/design_notes.md``).
    * - S2
      - The binding residual row asks for the extracted comparator in the channel, but only the comparator alone was to be run after layout, so 5 mV of layout offset would pass unseen.
@@ -136,7 +136,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - Asleep both outputs sit at VDD, so the differential output is near 0 V, inside the 15 mV band around a calibrated value of a few mV. A channel that did not wake read ``settle_us`` = 0, and ``wake_lock_lead`` passed since LOCK is digital.
      - serious
      - The wake bench writes OUTP and OUTN, and the wake measure also holds each output within 50 mV of its own mean over the last 0.5 us before sleep, about a quarter of the 0.21 to 0.27 V that each output moves at a good wake. The wake has settled at the last exit of any of the three signals from its band, and an output that ends outside its band stops the measure. The bench's first calibration is shorter, with EN at 0.3 us and the sleep at 8.6 us.
-     - ``wake_time``, ``wake_relock`` and ``wake_lock_lead``. The planted fault ``vbp_wire_load_five_picofarads`` (the VBP wire load written 5p) leaves both outputs up to 0.11 V low for 3 us after the wake at the slow corner while the differential output stays in its band, and ``wake_time`` reads 3.15 us there, against 0.63 us from the differential output alone. Its runs take as long as clean ones. ``tests/test_settle.tcl`` feeds the measure outputs left at VDD, outputs back with a known settling time decided by either one, an undershoot, outputs at different levels, and missing, garbled and short waveforms.
+     - ``wake_time``, ``wake_relock`` and ``wake_lock_lead``. The planted fault ``vbp_wire_load_six_picofarads`` (the VBP wire load written 6p) leaves both outputs low after the wake at the slow corner while the differential output stays in its band, and ``wake_time`` reads 2.62 us there. Its runs take as long as clean ones. ``tests/test_settle.tcl`` feeds the measure outputs left at VDD, outputs back with a known settling time decided by either one, an undershoot, outputs at different levels, and missing, garbled and short waveforms.
    * - L3
      - gm1 is fitted from the transistor nulls at codes 512 and 1536 and vos_chain from the null at 1024, and ``model_agreement`` ran at +8 mV alone, which locks 28 codes from a fitted null, so the model's poles, limits, noise and comparator never moved its figure.
      - serious
@@ -207,3 +207,8 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - minor
      - The faster search and a lock-time row at the crossings.
      - Not covered yet: they come with the modes.
+   * - N6
+     - A held code missed 15 mV by two to six times once the supply or temperature moved after calibration.
+     - serious
+     - Cascoded core and IDAC mirror, PTAT share retuned.
+     - ``held_code_moved`` and ``wake_supply_moved``.

@@ -1,6 +1,6 @@
 # kunoff
 
-kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give about 40 dB (the run under Results gives the figures at each corner and crossing). After EN rises, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. The channel is ready with the offset cancelled within 10 us, where an analog servo would take milliseconds. The search block keeps the code through sleep, so a later wake with CAL low needs no new search and the output is back within 15 mV in under 2 us.
+kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give about 40 dB (the run under Results gives the figures at each corner and crossing). After EN rises, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. The channel is ready with the offset cancelled within 10 us, where an analog servo would take milliseconds. The search block keeps the code through sleep, so a later wake with CAL low needs no new search after any move of the supply within 1.08 to 1.32 V and of the temperature within -40 to 85 C since the calibration, and the output is back within 15 mV in under 2 us.
 
 Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -40 to 85 C. The comparator is drawn in Magic (`layout/kunoff_comparator.tcl`), clean in the kit's KLayout DRC and matched in LVS, and every bench of the channel simulates its extracted netlist. The other blocks are schematics. The search block is synthesisable SystemVerilog. It runs in ngspice through d_cosim and Verilator, passes a self-checking bench around a real-number model of the channel and a reset test in Icarus, and its always-on and switched parts each go through the kit's stock OpenROAD flow on sg13g2_stdcell. The datasheet, `doc/datasheet.md`, is written by Tcl scripts from the sign-off runs.
 
@@ -28,45 +28,47 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 85d06bb on a fresh clone (8 cores, with an empty HOME), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows come from the real-number model with parameters from block runs of those same netlists, and the model agreement rows compare it with a transistor calibration at +8 mV, +3 mV and -12 mV. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the search block's two routed parts with their extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual and lock rows with mismatch take five fixed-seed samples at each corner with the kit's mismatch models, the ripple row and one model row five at typ, and every other row is nominal. `signoff/kunoff.toml` ended in SIGNOFF PASS with its six planted faults caught (bias start-up, header clamp, late wake, rail clamp of the logic, DAC reference, model limit). Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 6171dbe on a fresh clone (8 cores, with an empty HOME), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows come from the real-number model with parameters from block runs of those same netlists, and the model agreement rows compare it with a transistor calibration at +8 mV, +3 mV and -12 mV. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the search block's two routed parts with their extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual and lock rows with mismatch take five fixed-seed samples at each corner with the kit's mismatch models, the ripple row and one model row five at typ, and every other row is nominal. `signoff/kunoff.toml` ended in SIGNOFF PASS with its six planted faults caught (bias start-up, header clamp, late wake, rail clamp of the logic, DAC reference, model limit), and so did the other two configurations. Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
 
-Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep bench's whole IP at transistor level: the channel, the search block's routed always-on cells as the kit's transistor netlists, and the header cell, whose clamp holds the switched rail at 0 V asleep and whose off current bounds what the switched part can draw. The bench leaves the rail to the circuit (1.39 uA at fast, of which 0.82 uA is the always-on part with CLK running and 0.09 uA the header). Calibrating, `supply_calibrating` is the cal bench's channel, and the search block's own current comes from the flow's power analysis of its routed parts (`flow_idd_cal`, typical Liberty corner). The goal `idd_calibrating_ip_ua` holds their sum, 167.7 uA, to the specification's 260 uA.
+Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep bench's whole IP at transistor level: the channel, the search block's routed always-on cells as the kit's transistor netlists, and the header cell, whose clamp holds the switched rail at 0 V asleep and whose off current bounds what the switched part can draw. The bench leaves the rail to the circuit (1.40 uA at fast, of which 0.82 uA is the always-on part with CLK running and 0.09 uA the header). Calibrating, `supply_calibrating` is the cal bench's channel, and the search block's own current comes from the flow's power analysis of its routed parts (`flow_idd_cal`, typical Liberty corner). The goal `idd_calibrating_ip_ua` holds their sum, 174.9 uA, to the specification's 260 uA.
 
 ### The channel, `signoff/kunoff.toml`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 3.9152 | mV | typ vos=-0.008 sample 4 | 0.0091649 | 3.9152 | met on the schematic |
-| Calibration at the typical corner, ±8 mV input offset | at most 15 | 3.295 | mV | typ vos=-0.008 | 1.8452 | 3.295 | met on the schematic |
-| Calibration at every corner, ±8 mV input offset | at most 15 | 3.295 | mV | typ vos=-0.008 | 0.29202 | 3.295 | met on the schematic |
+| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 6.9476 | mV | slow vos=0.008 sample 1 | 0.17617 | 6.9476 | met on the schematic |
+| Calibration at the typical corner, ±8 mV input offset | at most 15 | 3.1622 | mV | typ vos=-0.008 | 1.7679 | 3.1622 | met on the schematic |
+| Calibration at every corner, ±8 mV input offset | at most 15 | 3.1622 | mV | typ vos=-0.008 | 0.49772 | 3.1622 | met on the schematic |
 | Enable to a locked code within the residual | at most 10 | 7.3524 | us | typ vos=0.008 | 7.1523 | 7.3524 | met on the schematic |
-| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.6411 | us | slow vos=0.008 | 0.54325 | 0.6411 | met on the schematic |
-| Channel gain | at least 37, at most 43 | 40.71 | dB | slow | 39.516 | 40.71 | met on the schematic |
-| -3 dB bandwidth into 1 pF | at least 2 | 2.4028 | MHz | slow | 2.4028 | 3.1484 | met on the schematic |
-| Supply current while calibrating | at most 260 | 118.12 | uA | typ vos=0.008 | 118.11 | 118.12 | met on the schematic |
-| Supply current asleep, code held | at most 3 | 1.3908 | uA | fast | 0.10204 | 1.3908 | met on the schematic |
-| Bias within 2 % of its final current after EN | at most 1 | 0.11576 | us | slow | 0.06021 | 0.11576 | met on the schematic |
+| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.80619 | us | slow vos=0.008 | 0.51128 | 0.80619 | met on the schematic |
+| Channel gain | at least 37, at most 43 | 40.652 | dB | slow | 39.556 | 40.652 | met on the schematic |
+| -3 dB bandwidth into 1 pF | at least 2 | 2.4005 | MHz | slow | 2.4005 | 3.1358 | met on the schematic |
+| Supply current while calibrating | at most 260 | 125.3 | uA | typ vos=-0.008 | 125.18 | 125.3 | met on the schematic |
+| Supply current asleep, code held | at most 3 | 1.3994 | uA | fast | 0.10127 | 1.3994 | met on the schematic |
+| Bias within 2 % of its final current after EN | at most 1 | 0.36609 | us | slow | 0.32538 | 0.36609 | met on the schematic |
 | Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Model final code against the transistor run | at most 12 | 2 | LSB | fast vos=0.008 | 0 | 2 | met on the schematic |
-| Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.7069 | mV | slow | 3.1619 | 3.7069 | met on the schematic |
+| Model final code against the transistor run | at most 12 | 1 | LSB | slow vos=0.008 | 0 | 1 | met on the schematic |
+| Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.6331 | mV | slow | 2.932 | 3.6331 | met on the schematic |
 | Self-checking bench of the search block around the model | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3404 | ns | typ | 0.3404 | 0.3404 | met |
 | Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.0752 | ns | typ | 0.0752 | 0.0752 | met |
 | Violations left by the router | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 | 5.1593 | mV | typ sample 1 | 3.02 | 5.1593 | missed on the schematic (stretch) |
-| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 27.438 | uV | fast | 22.173 | 27.438 | met on the schematic (stretch) |
+| Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 | 5.2478 | mV | typ sample 2 | 2.5806 | 5.2478 | missed on the schematic (stretch) |
+| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 27.686 | uV | fast | 21.904 | 27.686 | met on the schematic (stretch) |
 | Supply current of the header cell asleep, from 1 us after HEADER_OFF rises to the end of a 100 ms sleep | at most 0.1 | 0.090606 | uA | fast | 4.8726e-05 | 0.090606 | met on the schematic |
 | Switched rail at the end of a 100 ms sleep, from a full rail | at most 5 | 0.024383 | mV | fast | -0.001521 | 0.024383 | met on the schematic |
-| Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 1.1 | mV | typ vos=0.008 | 0.52155 | 1.1 | met on the schematic |
+| Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 2.8315 | mV | slow vos=0.008 | 0.9291 | 2.8315 | met on the schematic |
+| Output moved with the code held, supply and temperature moved anywhere in their ranges, ±8 mV input offset | at most 15 | 13.728 | mV | typ vos=-0.008 | 11.85 | 13.728 | met on the schematic |
+| Wake with the held code after the supply fell from 1.20 V to 1.08 V asleep, output within 15 mV of its calibrated value | at most 2 | 0.72828 | us | typ vos=0.008 | 0.72828 | 0.72828 | met on the schematic |
 | LOCK after a wake with the held code, from EN | at most 2 | 1.6524 | us | typ vos=0.008 | 1.6523 | 1.6524 | met on the schematic |
-| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 1.0113 | us | slow vos=0.008 | 1.0113 | 1.1091 | met on the schematic |
-| Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 8.7524 | us | slow vos=-0.008 sample 2 | 7.1523 | 8.7524 | met on the schematic |
+| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 0.84617 | us | slow vos=0.008 | 0.84617 | 1.1411 | met on the schematic |
+| Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 7.9524 | us | typ vos=0.008 sample 1 | 7.1523 | 7.9524 | met on the schematic |
 | Supply current of the search block calibrating, typical Liberty corner, flow's power analysis | at most 260 | 49.582 | uA | typ | 49.582 | 49.582 | met (stretch) |
-| Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 5 | LSB | slow vos=-0.012 | 1 | 5 | met on the schematic |
-| Model final code against the transistor run, +3 and -12 mV input offset, fixed-seed mismatch | at most 12 | 3 | LSB | typ vos=0.003 sample 4 | 0 | 3 | met on the schematic |
+| Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 4 | LSB | typ vos=-0.012 | 1 | 4 | met on the schematic |
+| Model final code against the transistor run, +3 and -12 mV input offset, fixed-seed mismatch | at most 12 | 2 | LSB | typ vos=0.003 sample 5 | 0 | 2 | met on the schematic |
 
-In the same run, the nominal cal runs at the typical corner lock codes 542 (-8 mV) and 1508 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, an earlier design run once outside CI with `signoff sim`).
+In the same run, the nominal cal runs at the typical corner lock codes 538 (-8 mV) and 1512 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, an earlier design run once outside CI with `signoff sim`).
 
 ### The drawn comparator, `signoff/kunoff_comparator.toml`
 
@@ -78,19 +80,19 @@ DRC is clean in the kit's KLayout deck and LVS matches, both as signoff runs the
 
 ### The crossings, `signoff/crossings.toml`
 
-The block benches run at nine crossings of the ranges that the three sign-off corners leave out: ff, tt and ss at 1.08 V and 85 C, ff at 1.08 V and -40 C, ss at 1.32 V and -40 C, tt at 1.20 V at -40 C and at 85 C, ss with the passives at bcs (1.08 V, -40 C) and ff with the passives at wcs (1.08 V, 85 C). The centring row is the project's own goal of 1.5 dB to both gain limits, missed at five crossings.
+The block benches run at nine crossings of the ranges that the three sign-off corners leave out: ff, tt and ss at 1.08 V and 85 C, ff at 1.08 V and -40 C, ss at 1.32 V and -40 C, tt at 1.20 V at -40 C and at 85 C, ss with the passives at bcs (1.08 V, -40 C) and ff with the passives at wcs (1.08 V, 85 C). The centring row is the project's own goal of 1.5 dB to both gain limits, met at every crossing with 0.12 dB to spare at the closest.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Channel gain | at least 37, at most 43 | 41.954 | dB | ss_high_cold | 38.28 | 41.954 | met on the schematic |
-| Channel gain within 1.5 dB of the specification's limits | at least 38.5, at most 41.5 | 41.954 | dB | ss_high_cold | 38.28 | 41.954 | missed on the schematic |
-| -3 dB bandwidth into 1 pF | at least 2 | 2.4456 | MHz | ss_high_cold | 2.4456 | 3.1634 | met on the schematic |
-| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 30.207 | uV | ss_low_hot | 20.278 | 30.207 | met on the schematic (stretch) |
-| Supply current asleep, code held | at most 3 | 1.104 | uA | ff_passives_wcs | 0.1021 | 1.104 | met on the schematic |
+| Channel gain | at least 37, at most 43 | 41.38 | dB | ss_high_cold | 38.676 | 41.38 | met on the schematic |
+| Channel gain within 1.5 dB of the specification's limits | at least 38.5, at most 41.5 | 41.38 | dB | ss_high_cold | 38.676 | 41.38 | met on the schematic |
+| -3 dB bandwidth into 1 pF | at least 2 | 2.4122 | MHz | ss_high_cold | 2.4122 | 3.1573 | met on the schematic |
+| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 30.013 | uV | ss_low_hot | 20.292 | 30.013 | met on the schematic (stretch) |
+| Supply current asleep, code held | at most 3 | 1.112 | uA | ff_low_hot | 0.10134 | 1.112 | met on the schematic |
 | Supply current of the header cell asleep, from 1 us after HEADER_OFF rises to the end of a 100 ms sleep | at most 0.1 | 0.084897 | uA | ff_low_hot | 4.8726e-05 | 0.084897 | met on the schematic |
 | Switched rail at the end of a 100 ms sleep, from a full rail | at most 5 | 0.027912 | mV | ff_low_hot | -0.0018477 | 0.027912 | met on the schematic |
-| Bias within 2 % of its final current after EN | at most 1 | 0.13856 | us | ss_low_hot | 0.066603 | 0.13856 | met on the schematic |
-| Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | ff_low_hot | 1 | 1 | met on the schematic |
+| Bias within 2 % of its final current after EN | at most 1 | 0.39094 | us | ff_passives_wcs | 0.22914 | 0.39094 | met on the schematic |
+| Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | tt_hot | 1 | 1 | met on the schematic |
 | Offset DAC in the channel: DNL at the 127/128 and 1023/1024 steps within 2 LSB, gate line within 0.5 % in 1.4 us | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
 | Bias and gain stages in the channel: load drops, tail and pair voltages, bleed and DAC cell saturation within budget | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
 | Comparator decisions, strobe timing and sleep | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
@@ -115,7 +117,7 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the machine image, Magic and KLayout for the layout, Icarus Verilog and Yosys for the logic benches, and OpenROAD-flow-scripts (`FLOW_HOME`) for the flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, ac, sleep, startup, noise, drift, dac, stages, comparator, model, sweep, ripple, logic, reset, flow), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. `make aon`, part of `make all`, routes the search block's always-on part alone and writes its cells as SPICE instances for the sleep bench (`build/aon/`). `make plots` makes the datasheet's curves from runs of its own, and `make datasheet` writes `doc/datasheet.md` from the last `make signoff` and `make cal-mismatch`. Three long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each), `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets) and `make switched-sleep` (the routed switched part of the search block at transistor level, asleep behind its header at the fast corner).
+Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, wake_supply, ac, sleep, startup, noise, drift, dac, stages, comparator, model, sweep, ripple, logic, reset, flow), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. `make aon`, part of `make all`, routes the search block's always-on part alone and writes its cells as SPICE instances for the sleep bench (`build/aon/`). `make plots` makes the datasheet's curves from runs of its own, and `make datasheet` writes `doc/datasheet.md` from the last `make signoff` and `make cal-mismatch`. Three long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each), `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets) and `make switched-sleep` (the routed switched part of the search block at transistor level, asleep behind its header at the fast corner).
 
 ## Operation
 
@@ -123,7 +125,9 @@ EN starts the bias, the stages, the DAC and the comparator, and opens the search
 
 EN low turns off the analog blocks and the clock receiver, stops the search block's clock and clears its synchronisers at once. LOCK falls, the header turns the switched part off, and every line from it is isolated. A search in progress is lost and runs again at the next wake, while a code whose LOCK has risen is always held. Asleep no flop is clocked, and CLK reaches only the clock gate. At the next EN rise with CAL low and a held code, the held code drives the DAC as soon as the switched part leaves reset, and LOCK rises WAKE_HELD clocks after the start, 17 clocks or about 1.65 us after EN. OVR rises with it when the held code is 0 or 2047. The wake bench holds LOCK within 2 us of EN and at least 0.5 us after the output has settled (rows `wake_relock` and `wake_lock_lead`).
 
-The wake bench (`benches/wake.sp`) calibrates, sleeps for 1 us and wakes with CAL low. The header's clamp takes the switched rail under 5 mV within 50 ns of EN's fall, and the bench prints the rail at the wake (under 0.03 mV at every corner). Asleep both outputs sit at VDD, so the differential output is near 0 V, inside its band, and on its own it would read a channel that never wakes as settled. The measure (`settle.tcl wake`) therefore holds three signals to a band around their own means over the last 0.5 us before sleep: the differential output within 15 mV, and OUTP and OUTN each within 50 mV. Each output moves 0.21 V (fast) to 0.27 V (slow) between VDD and its value at a good wake, and each enters its 50 mV band before the differential output enters its own, so the band changes no figure of a good wake. The wake has settled at the last instant at which any of the three is outside its band, in the 4.05 us that the bench runs after the wake (the measure asks for 4 us at least), and the measure fails without a figure when a signal ends outside its band or LOCK did not rise before the sleep. The planted fault `tests/faults/vbp_wire_load_five_picofarads.patch` writes the VBP wire load as 5p, so the outputs come back late after each wake while the differential output stays in its band. On it the measure reads 3.15 us at slow, where the differential output alone reads 0.63 us, and 1.28 us (typ) and 0.77 us (fast), which pass (`signoff sim signoff/kunoff.toml wake` on a patched copy, schematics with the extracted comparator).
+The wake bench (`benches/wake.sp`) calibrates, sleeps for 1 us and wakes with CAL low. The header's clamp takes the switched rail under 5 mV within 50 ns of EN's fall, and the bench prints the rail at the wake (under 0.03 mV at every corner). Asleep both outputs sit at VDD, so the differential output is near 0 V, inside its band, and on its own it would read a channel that never wakes as settled. The measure (`settle.tcl wake`) therefore holds three signals to a band around their own means over the last 0.5 us before sleep: the differential output within 15 mV, and the drop of OUTP and of OUTN below VDD each within 50 mV. It judges the drops rather than the outputs so that a supply that moves asleep is not read as an unsettled output. Each output moves 0.21 V (fast) to 0.27 V (slow) between VDD and its value at a good wake, and each enters its 50 mV band before the differential output enters its own, so the band changes no figure of a good wake. The wake has settled at the last instant at which any of the three is outside its band, in the 4.05 us that the bench runs after the wake (the measure asks for 4 us at least), and the measure fails without a figure when a signal ends outside its band or LOCK did not rise before the sleep. The planted fault `tests/faults/vbp_wire_load_six_picofarads.patch` writes the VBP wire load as 6p, so the outputs come back late after each wake while the differential output stays in its band. On it the measure reads 2.62 us at slow, and 0.97 us (typ) and 0.70 us (fast), which pass (`signoff sim signoff/kunoff.toml wake` on a patched copy of 4cd3b81, schematics with the extracted comparator).
+
+A held code serves wherever the supply and the temperature go between calibration and wake, within 1.08 to 1.32 V and -40 to 85 C. The drift bench (`benches/drift.sp`) finds the code that nulls the output on operating points of kunoff_core at the corner's own supply and temperature, then runs it at 1.08, 1.20 and 1.32 V and from -40 to 85 C in 12.5 C steps, the supply alone, the temperature alone and both. The row `held_code_moved` holds the largest move of the output to 15 mV at every corner and ±8 mV, and the row `held_code_drift` a 10 C step. The bench `benches/wake_supply.sp` calibrates the whole channel at typ, lowers the supply to 1.08 V over 1 us while EN is low and wakes with CAL low, and its row `wake_supply_moved` holds the wake to 2 us. In the run under Results the held code moves the output by at most 13.7 mV (typ, -8 mV, 1.32 V and -40 C) and the wake after the supply move settles in 0.73 us, on the schematics with the extracted comparator. The correction bows over temperature by about 1.5 %, so a move across the whole temperature range takes most of the 15 mV (`doc/design_notes.md`, Held code over supply and temperature).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -180,17 +184,17 @@ All figures here come from the model, with parameters from block runs on the sch
 
 | Corner | Model code | Transistor code | code_error_lsb | dac_range_mv | dac_lsb_uv | Sweep residual_mv |
 |---|---|---|---|---|---|---|
-| typ | 1508 | 1508 | 0 | ±16.94 | 16.55 | 3.97 |
-| slow | 1503 | 1504 | 1 | ±17.09 | 16.70 | 3.58 |
-| fast | 1521 | 1523 | 2 | ±16.46 | 16.08 | 2.98 |
+| typ | 1512 | 1512 | 0 | ±16.80 | 16.42 | 2.93 |
+| slow | 1471 | 1472 | 1 | ±18.30 | 17.88 | 3.63 |
+| fast | 1550 | 1551 | 1 | ±15.54 | 15.18 | 3.58 |
 
-The rows come from `signoff sim signoff/kunoff.toml model --corner C` and `signoff sim signoff/kunoff.toml sweep --corner C`, at commit 0d425fd for typ and 265fd8a for slow and fast. A model bench takes about 3 min, nearly all of it the transistor calibration, and a sweep about 1 min, with three runs sharing three cores.
+The rows come from the model and sweep benches in the `.ci/run` of commit 6171dbe. A model bench takes about 3 min, nearly all of it the transistor calibration, and a sweep about 1 min, with three runs sharing three cores.
 
-The ripple bench at typ with the five mismatch samples (`signoff sim signoff/kunoff.toml ripple --corner typ`, commit 0d425fd) gives a spread of 3.02 to 4.79 mV, so the stretch row `ripple_spread` (at most 2 mV) is missed. The spread is the input noise's, about two to three output LSB (1.7 mV each at typ) over 16 calibrations, and not the ripple's. The measured supply terms are small (ks from -8.5e-5 to 3.8e-5 over the samples, 10 mV of ripple giving under 1 uV at the input against a 16.6 uV LSB). With ks and kc doubled in a copy of the parameter file of sample 3 (`vvp` of the ripple bench run by hand on that file, outside CI), the same bench moved one of the 16 codes (1506 to 1505) and left the spread at 4.79 mV, and for sample 4 it stayed at 3.02 mV. With them 100 times larger the spread reads 12.87 mV (sample 3) and 6.47 mV (sample 4), so the supply path is live but doubling does not move the figure.
+The ripple bench at typ with the five mismatch samples gives a spread of 2.58 to 5.25 mV in the same run (3.02 to 4.79 mV in `signoff sim signoff/kunoff.toml ripple --corner typ` at commit 0d425fd, on the earlier bias), so the stretch row `ripple_spread` (at most 2 mV) is missed. The spread is the input noise's, about two to three output LSB (1.7 mV each at typ) over 16 calibrations, and not the ripple's. The measured supply terms are small (ks from -8.5e-5 to 3.8e-5 over the samples, 10 mV of ripple giving under 1 uV at the input against a 16.6 uV LSB). With ks and kc doubled in a copy of the parameter file of sample 3 (`vvp` of the ripple bench run by hand on that file, outside CI), the same bench moved one of the 16 codes (1506 to 1505) and left the spread at 4.79 mV, and for sample 4 it stayed at 3.02 mV. With them 100 times larger the spread reads 12.87 mV (sample 3) and 6.47 mV (sample 4), so the supply path is live but doubling does not move the figure.
 
 ## Bench run times
 
-The whole `.ci/run` of 85d06bb took 46.9 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 35.9 min and its six faults 9.6 min (the late wake the longest), the crossings' rows 29.5 min and the comparator's configuration 1.8 min beside them. That is over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
+The whole `.ci/run` of 6171dbe took 58.5 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 47.9 min and its six faults 9.0 min, the crossings' rows 37.6 min and the comparator's configuration 2.2 min beside them. In that run, with up to 16 runs sharing the 8 cores, a drift run took 94 s to 165 s (it visits 33 operating points after its search), the wake after the supply move 403 s, a startup run 64 s to 68 s and a nominal cal run about 8 min. That is over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
 
 Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit c65355c, from each run folder's creation to its log's last write, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples. The model bench's time is nearly all its transistor calibration, and the flow's is ORFS with its detailed routing.
 
@@ -238,14 +242,14 @@ The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds 
 
 `flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1508 at +8 mV, 540 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit 4699cd1 the worst slack was 0.317 ns (slow) and 0.100 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 49.8 uA calibrating (49.82 and 49.70 uA toward the two codes). The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
 
-The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose rail is left to the circuit. As in the channel's decks, 10 pF and an always-off NMOS of 1200 um stand in for the switched cells' rail capacitance and leakage, and the lines from the switched part leave kit buffers on that rail, so they follow it as the switched part's own cells would. Asleep the header's clamp holds the rail at VSS, and the header's off current, which then flows through the clamp, bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from the sleep runs of the `.ci/run` of commit 85d06bb, at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, on the schematic header, the routed always-on cells at transistor level and the extracted comparator.
+The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose rail is left to the circuit. As in the channel's decks, 10 pF and an always-off NMOS of 1200 um stand in for the switched cells' rail capacitance and leakage, and the lines from the switched part leave kit buffers on that rail, so they follow it as the switched part's own cells would. Asleep the header's clamp holds the rail at VSS, and the header's off current, which then flows through the clamp, bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from the sleep runs of the `.ci/run` of commit 6171dbe, at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, on the schematic header, the routed always-on cells at transistor level and the extracted comparator.
 
 | Corner | Whole IP (uA) | Always-on part (uA) | Header (uA) |
 |---|---|---|---|
 | typ | 0.167 | 0.149 | 0.0016 |
-| slow | 0.102 | 0.097 | 0.00006 |
-| fast | 1.391 | 0.823 | 0.090 |
-| worst crossing, ff at 1.08 V and 85 C (passives bcs or wcs) | 1.104 | 0.584 | 0.085 |
+| slow | 0.101 | 0.097 | 0.00006 |
+| fast | 1.399 | 0.823 | 0.090 |
+| worst crossing, ff at 1.08 V and 85 C (passives bcs or wcs) | 1.112 | 0.584 | 0.085 |
 
 The whole switched part (970 cells) ran once outside CI behind its header at the fast corner (`make switched-sleep` at 6e16983, schematic header). The clamp holds its rail at 0.024 mV, and the header and switched part draw 90.21 nA, the header's bound to within 0.01 nA. `doc/design_notes.md` gives every corner, the header's sizes and this run.
 

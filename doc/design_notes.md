@@ -7,11 +7,43 @@ Failures met while designing, each with its cause and its fix. Figures are from 
 - The L = 0.5 um mirrors of the first cut ran in weak inversion and copied the bias 50 % off at the fast corner, because DIBL moved their drain current with VDS. The mirrors are now L = 2 um, and the VBN lines are stacked so that mirror and copy see the same VDS.
 - Asleep, 2.6 uA leaked through the bias resistor at the fast corner, since its foot sat at VSS with the core nodes pulled apart. A switch (MEN) now sits under the resistor and opens with EN.
 - The stage tails leaked 0.35 uA at the fast corner asleep. They are stacked two high, so the off device sees half the drain voltage.
-- Start-up took 1.0 us at the slow corner with a 1100 um2 beta-multiplier core, whose gates the start-up branch had to charge. The core is now 8 um / 64 um wide (L = 2 um), and the bias settles in 0.11 us (typ).
+- Start-up took 1.0 us at the slow corner with a 1100 um2 beta-multiplier core, whose gates the start-up branch had to charge. The core was cut to 8 um / 64 um (L = 2 um) and settled in 0.11 us (typ). It is now 16 um / 128 um with PMOS mirrors of L = 2 um (see Held code over supply and temperature), and settles in 0.33 us (typ) to 0.39 us (ff, 1.08 V, 85 C, passives wcs) in the startup bench. The same core with PMOS mirrors of L = 4 um took 0.98 us (typ) to 1.08 us (slow).
 - With a PTAT-only bleed, stage1's load drop ran from 0.17 V (slow) to 0.51 V (fast), outside the 0.25 to 0.45 V budget. The VBP line now mixes a PTAT half with a VGS/R half, and the drop reads 0.25 V (slow) to 0.45 V (fast). The same mixed bleed keeps stage2's drop from peaking hot.
 - Stage1's pole sat at 25 to 29 ns because of the Miller capacitance of a 40 um stage2 input pair. That pair is now 12 um / 1 um, and its tail was raised to keep stage2's gain, so stage2 takes 30.8 uA against its 28 uA budget.
 - Stage2 was short of gain because of its pair's output resistance. Its pair is L = 1 um, with a larger load.
-- The DAC current followed the PTAT bias while gm1 stays flat, so a held correction moved with temperature. The bias now feeds the DAC reference a temperature-flat current, half PTAT and half VGS over an rppd resistor. Idac/gm1 moves by -0.22 % at -40 C and +0.17 % at 85 C against 27 C (`benches/stages.sp`, typ), and a held code at +8 mV moves the output by 1.0 mV for a 10 C step (drift bench, typ).
+- The DAC current followed the PTAT bias while gm1 stays flat, so a held correction moved with temperature. The bias now feeds the DAC reference VGS over an rppd resistor plus a PTAT share. The DAC range referred to the input, which scales every held correction as Idac/gm1 does, moves by +1.4 % at -40 C and -0.05 % at 85 C against 27 C at typ (17.69, 17.45 and 17.44 mV, `signoff sim signoff/kunoff.toml dac --corner typ --at temp=-40,27,85` at 4cd3b81, schematic). A held code at ±8 mV moves the output by at most 1.0 mV for a 10 C step at typ and 2.8 mV at slow (drift bench).
+
+## Held code over supply and temperature
+
+A held code stopped cancelling the offset once the supply or the temperature moved from the calibration's. With ±8 mV at the input, the drift bench (operating points of kunoff_core at the code that nulls the output) read up to 52.9 mV at typ, 89.9 mV at slow and 42.0 mV at fast after moves within 1.08 to 1.32 V and -40 to 85 C, and the whole channel woken at typ after the supply fell to 1.08 V asleep settled 33.7 mV from its calibrated value (`signoff sim` of drift and wake_supply at 9f2038f on the earlier bias, schematics with the extracted comparator).
+
+- Cause: the correction referred to the input is Idac/gm1, and it moved by about 4 % per 120 mV and by 1 to 3 % over temperature. XMIDAC's drain sat on the DAC gate line, which follows VDD, while XMND sat at its own VGS, so their ratio read 16.0 to 18.0 for a nominal 14 from 1.08 to 1.32 V. The beta multiplier's current also followed VDD, by 7 % over the range, through MN2's drain on pcore and the L = 1 um PMOS mirrors, and gm1 followed it. The old drift bench moved only the temperature, and only by 10 C.
+- Fix: MN2 is cascoded, every PMOS copy of the core current is L = 2 um, and the IDAC mirror (MND and MIDAC at L = 8 um) has a cascode on each side, biased from MPC, MCN and RC, so both bottom devices sit at the same 0.15 to 0.3 V. The DAC reference is VGS/R2 plus a PTAT share that MPD sets against MPG. Over supply alone the held code now moves the output by at most 1.8 mV at typ and 1.2 mV at fast (10.4 mV at slow, from 1.08 V to 1.32 V at -40 C).
+- The bleed line had taken its VGS/R half from the node that R2 now shares with the DAC reference, so the load drops moved by 20 to 30 mV and stage2's fell under 0.18 V at ff, 1.08 V, 85 C. The bleed line has its own VGS/R branch again (MPV, MNV, RV), and stage2's bleeds were rebalanced (MBP and MBN 20 um, MNL and MNLB 1.2 um), so both drops hold their budgets at every corner and crossing (table under Gain stages at the crossings).
+
+Three attempts reached the design as it stands. Each was judged on the drift bench at the three corners and ±8 mV, with the schematics and the extracted comparator; the design runs live under `build/design/`.
+
+1. Cascodes on MN2 and the IDAC mirror with VBN as their gate, and PMOS mirrors at L = 4 um. At typ and +8 mV, the supply moves fell to 3 to 6 mV at 27 C, but VBN is only 0.34 V, so the cascoded drains sat at 40 to 120 mV and the mirror ran in triode, and the moves over temperature grew to 38 to 75 mV.
+2. A cascode bias of its own (a diode over RC), and the PTAT share of the DAC reference tuned by MPD. Judged at the ends of the ranges, the best tuning left 22 to 24 mV, because the share of the VGS/R2 term depends on the process: its magnitude follows VT while the core current follows the inversion level, so the slope over temperature differed by 4 % between the slow and fast corners.
+3. The core at half its density (MN1 16 um, MN2 128 um) and R2 shortened until the slopes of the slow and fast corners agreed, with MPG at 5/4 of a unit so that MNX stays on at ss, -40 C. Judged at the ends of the ranges only, this gave 10 mV. Judged over the whole ranges in 12.5 C steps, the correction bows between its ends, and the slow corner read 16.9 mV at 1.32 V and -15 C where MNX was nearly starved. With MPG at 5/4 and the share retuned, the worst move is 13.7 mV. PMOS mirrors of L = 4 um gave similar moves but started the bias in 1.08 us at slow, so they are L = 2 um.
+
+The table comes from `signoff sim signoff/kunoff.toml drift --corner typ,slow,fast --at vos=0.008,-0.008` on the circuits of 4cd3b81 (`build/chk_drift2`), schematics with the extracted comparator. Each figure is the worst over both offsets.
+
+| Corner of the calibration | Supply moved alone (mV) | Temperature moved alone (mV) | Both moved (mV) | 10 C step (mV) |
+|---|---|---|---|---|
+| typ (tt, 1.20 V, 27 C) | 1.8 | 13.0 | 13.7 | 1.0 |
+| slow (ss, 1.08 V, -40 C, wcs) | 10.4 | 4.2 | 12.0 | 2.8 |
+| fast (ff, 1.32 V, 85 C, bcs) | 1.2 | 12.9 | 10.3 | 2.7 |
+
+The correction still bows over temperature by about 1.5 %, so a move across the whole temperature range takes most of the 15 mV. MNX carries some 0.12 uA at ss, -40 C against 1.3 uA from MPG, and the slow corner's curve bends there. The whole channel woken at typ after the supply fell from 1.20 V to 1.08 V asleep settles in 0.73 us (`signoff sim signoff/kunoff.toml wake_supply --corner typ`, `build/ws1`).
+
+### First CI run on the new bias
+
+The `.ci/run` of 4cd3b81 on a fresh clone failed in the channel's configuration, on three items that the new bias moved and no earlier run had shown.
+
+- The cal run at typ, -8 mV, mismatch sample 1 stopped with "timestep too small" at 5.8019 us, 1.9 ns after a CLK fall, beyond the 1.5 ns of edge breakpoints. The cal bench's breakpoints now cover 2.5 ns of each edge, and the same deck then completed with code 542 and 3.41 mV in 129 s. With xtrtol at 1 instead it completed with the same figures in 146 s (ngspice by hand on the run's deck).
+- The sleep bench at slow stopped with "timestep too small" at 0.6555 us on a node of the always-on cells, as the write rose. The bench now places half-nanosecond breakpoints around both edges of the write, as around EN's fall, and slow then reads 0.101 uA.
+- The late-wake fault, the VBP wire load written 5p, read 1.88 us at slow and passed, so the fault was not caught. Written 6p it reads 2.62 us at slow and passes at typ and fast, while 8p and 10p leave the outputs outside their bands at the end of the run and give no figure (patched copies, `signoff sim` of the wake bench). The fault is now the 6p load.
 
 ## Gain stages at the crossings
 
@@ -24,34 +56,34 @@ The figures below come from the schematic, from `signoff sim` of the ac and stag
 
 ### Gain within 38.5 to 41.5 dB
 
-The project's own row `gain_centred` holds the gain 1.5 dB inside the specification's limits at every crossing. Three attempts were made, none of which met it.
+The project's own row `gain_centred` holds the gain 1.5 dB inside the specification's limits at every crossing. Three attempts were made, none of which met it. The row was met later, with no change aimed at it, once the bias and stage2's bleeds were rebalanced for the held code (see Held code over supply and temperature): the gain runs from 38.68 dB (ss, 1.08 V, 85 C) to 41.38 dB (ss, 1.32 V, -40 C), 0.18 dB and 0.12 dB inside the row.
 
-1. Stage1's pair went from 40 um / 2 um to 80 um / 4 um. Its output conductance fell by only 17 %, and the gain ran from 37.92 to 41.56 dB (common mode 0.55 V, 365 um loads). With the common mode at 0.50 V, 68 um / 4 um and 400 um loads the range is 38.28 dB (ff, 1.08 V, 85 C) to 41.95 dB (ss, 1.32 V, -40 C), with 40.23 dB at typ. This is the design as it stands.
+1. Stage1's pair went from 40 um / 2 um to 80 um / 4 um. Its output conductance fell by only 17 %, and the gain ran from 37.92 to 41.56 dB (common mode 0.55 V, 365 um loads). With the common mode at 0.50 V, 68 um / 4 um and 400 um loads the range was 38.28 dB (ff, 1.08 V, 85 C) to 41.95 dB (ss, 1.32 V, -40 C), with 40.23 dB at typ. This is the pair as it stands.
 2. Stage2's bleeds went from 26 um / 1 um to 52 um / 2 um for more output resistance. Against their L = 1 um diode they copied more current, stage2's drop fell to 0.13 V at ff, 1.08 V, 85 C with the bleeds in triode, and the gain there fell to 36.0 dB. Rejected.
 3. Stage2's pair went from 12 um / 1 um to 24 um / 1 um, so that its gm tracks the bias. Stage2's spread fell by 0.1 dB only, the range moved to 38.91 to 42.57 dB, and the bandwidth at the slow corner fell to 2.40 MHz. Rejected.
 
-A lower common mode helps little: 0.50 V against 0.55 V raised the hot crossings at 1.08 V by 0.14 dB. The spread is about 2.5 dB over temperature and 1.2 dB over supply, against the 3 dB that the row allows. Meeting it needs stage currents that rise faster than PTAT, or a flatter Early voltage, and that is not done.
+A lower common mode helps little: 0.50 V against 0.55 V raised the hot crossings at 1.08 V by 0.14 dB. The spread was about 2.5 dB over temperature and 1.2 dB over supply, against the 3 dB that the row allows. With the present bias it is 2.7 dB, and the margin of 0.12 to 0.18 dB is small, so a change to the stages or the bias lines can lose the row again.
 
 ### Results
 
-The table comes from the stages and dac benches of `signoff sim signoff/kunoff.toml stages dac --corner typ,slow,fast` and of `signoff run signoff/crossings.toml`, on the schematic. The drops and the pair voltage are the least of the two sides, and the DAC range is plus and minus the figure, referred to the input.
+The table comes from the ac, stages and dac benches of `signoff sim signoff/kunoff.toml` at typ, slow and fast and of `signoff sim signoff/crossings.toml` at the nine crossings, on the circuits of 4cd3b81 (`build/chk4`, `build/chk_x4`), schematics with the extracted comparator. The drops and the pair voltage are the least of the two sides, and the DAC range is plus and minus the figure, referred to the input.
 
 | Corner | Gain (dB) | Bandwidth (MHz) | Stage1 drop (V) | Stage2 drop (V) | Stage1 pair (V) | Stage1 tail (V) | DAC cell margin (V) | DAC range (mV) |
 |---|---|---|---|---|---|---|---|---|
-| typ (tt, 1.20 V, 27 C) | 40.23 | 2.86 | 0.345 | 0.242 | 0.580 | 0.275 | 0.127 | 17.6 |
-| slow (ss, 1.08 V, -40 C, wcs) | 40.71 | 2.49 | 0.261 | 0.269 | 0.601 | 0.218 | 0.090 | 17.8 |
-| fast (ff, 1.32 V, 85 C, bcs) | 39.52 | 3.25 | 0.434 | 0.213 | 0.560 | 0.326 | 0.178 | 17.0 |
-| ff_low_hot (ff, 1.08 V, 85 C, bcs) | 38.28 | 3.26 | 0.434 | 0.198 | 0.323 | 0.323 | 0.183 | 16.1 |
-| tt_low_hot (tt, 1.08 V, 85 C) | 38.38 | 2.89 | 0.425 | 0.220 | 0.354 | 0.300 | 0.176 | 16.9 |
-| ss_low_hot (ss, 1.08 V, 85 C, wcs) | 38.35 | 2.59 | 0.417 | 0.244 | 0.387 | 0.276 | 0.170 | 17.6 |
-| ff_low_cold (ff, 1.08 V, -40 C, bcs) | 41.07 | 3.11 | 0.266 | 0.220 | 0.544 | 0.270 | 0.088 | 16.5 |
-| ss_high_cold (ss, 1.32 V, -40 C, wcs) | 41.95 | 2.53 | 0.256 | 0.294 | 0.845 | 0.219 | 0.078 | 19.1 |
-| tt_cold (tt, 1.20 V, -40 C) | 41.57 | 2.79 | 0.261 | 0.255 | 0.693 | 0.245 | 0.084 | 17.8 |
-| tt_hot (tt, 1.20 V, 85 C) | 39.04 | 2.89 | 0.425 | 0.229 | 0.474 | 0.302 | 0.173 | 17.5 |
-| ss_passives_bcs (ss, 1.08 V, -40 C, bcs) | 40.15 | 3.02 | 0.268 | 0.270 | 0.600 | 0.212 | 0.089 | 18.2 |
-| ff_passives_wcs (ff, 1.08 V, 85 C, wcs) | 38.74 | 2.74 | 0.421 | 0.189 | 0.326 | 0.333 | 0.180 | 15.3 |
+| typ (tt, 1.20 V, 27 C) | 40.14 | 2.77 | 0.340 | 0.248 | 0.584 | 0.276 | 0.123 | 17.4 |
+| slow (ss, 1.08 V, -40 C, wcs) | 40.65 | 2.40 | 0.267 | 0.271 | 0.595 | 0.218 | 0.093 | 19.1 |
+| fast (ff, 1.32 V, 85 C, bcs) | 39.56 | 3.14 | 0.421 | 0.229 | 0.573 | 0.326 | 0.167 | 16.0 |
+| ff_low_hot (ff, 1.08 V, 85 C, bcs) | 38.69 | 3.16 | 0.434 | 0.217 | 0.325 | 0.321 | 0.181 | 16.1 |
+| tt_low_hot (tt, 1.08 V, 85 C) | 38.71 | 2.81 | 0.425 | 0.236 | 0.357 | 0.299 | 0.173 | 17.4 |
+| ss_low_hot (ss, 1.08 V, 85 C, wcs) | 38.68 | 2.53 | 0.417 | 0.257 | 0.389 | 0.274 | 0.165 | 19.0 |
+| ff_low_cold (ff, 1.08 V, -40 C, bcs) | 40.95 | 3.00 | 0.269 | 0.226 | 0.540 | 0.271 | 0.092 | 16.2 |
+| ss_high_cold (ss, 1.32 V, -40 C, wcs) | 41.38 | 2.41 | 0.260 | 0.288 | 0.839 | 0.221 | 0.085 | 19.1 |
+| tt_cold (tt, 1.20 V, -40 C) | 41.23 | 2.68 | 0.264 | 0.256 | 0.690 | 0.247 | 0.088 | 17.7 |
+| tt_hot (tt, 1.20 V, 85 C) | 39.17 | 2.81 | 0.418 | 0.243 | 0.481 | 0.301 | 0.166 | 17.4 |
+| ss_passives_bcs (ss, 1.08 V, -40 C, bcs) | 40.06 | 2.91 | 0.272 | 0.272 | 0.596 | 0.212 | 0.090 | 19.7 |
+| ff_passives_wcs (ff, 1.08 V, 85 C, wcs) | 39.20 | 2.65 | 0.424 | 0.207 | 0.325 | 0.331 | 0.182 | 14.8 |
 
-Stage1 draws 14.2 uA and stage2 30.8 uA at typ. The DAC steps at 127/128 and 1023/1024 are within 0.15 LSB of one LSB everywhere, and the gate line is within 0.5 % 0.28 us (typ) to 0.45 us (ff, 1.08 V, 85 C, wcs) after EN.
+Stage1 draws 14.0 uA and stage2 30.7 uA at typ. The DAC steps at 127/128 and 1023/1024 are within 0.15 LSB of one LSB everywhere, and the gate line is within 0.5 % 0.46 us (ff, 1.08 V, 85 C) to 0.66 us (slow) after EN.
 
 ### Benches
 
@@ -154,7 +186,7 @@ The whole run was made once at commit 3bcd36e, whose circuits and search block a
 | slow | 60 | 6.42 (+8 mV, sample 10000022) | 2.43 | 1.62 | 2.02, 0.29 |
 | fast | 60 | 7.06 (+8 mV, sample 10000001) | 2.02 | 1.68 | 3.02, 0.05 |
 
-No sample came near 15 mV. The worst sits some 3.3 sigma above the mean at fast, and the nominal lock time was 6.85 to 7.05 us. The search block was changed afterwards (the synchronisers behind the clock gate, and the valid flag of a locked code); neither change moves a decision or a code of a calibration that EN does not cut, and the cal runs of the sign-off at typ reproduce the nominal figures above.
+No sample came near 15 mV. The worst sits some 3.3 sigma above the mean at fast, and the nominal lock time was 6.85 to 7.05 us. The search block was changed afterwards (the synchronisers behind the clock gate, and the valid flag of a locked code); neither change moves a decision or a code of a calibration that EN does not cut, and the cal runs of the sign-off at typ reproduce the nominal figures above. `make cal-mismatch` has not been run since the bias was changed for the held code (4cd3b81), so this table is that of the earlier bias, and the datasheet leaves it out. In the CI run of 6171dbe the worst of the five CI samples is 6.95 mV (slow, +8 mV, sample 1) against 3.9 mV before.
 
 ### Wake at another temperature
 
@@ -353,16 +385,16 @@ Yosys maps `rtl/kunoff_search_aon.sv` alone (typical Liberty) onto 51 and2_1, 12
 
 `.ci/run` runs the channel's configuration beside the other two, which take their turns, because signoff gives each of a configuration's faults its cores divided by the number of faults for the whole fault phase, a corner at a time, and most of the channel's faults end within minutes. The channel takes 12 job slots, so that the late-wake fault gets two cores, and the others 4, on an 8-core machine. Times are wall-clock, from `.ci/run` on a fresh clone with an empty HOME, and each phase's time is signoff's own.
 
-| Configuration and phase | be79f41 | 3adf8d8 | 85d06bb |
-|---|---|---|---|
-| build and `make test` | 1.0 min | 1.7 min | 1.3 min |
-| crossings, rows (beside the channel) | 29.3 min | 39.9 min | 29.5 min |
-| comparator, all checks | 1.4 min | 1.0 min | 1.8 min |
-| channel, rows | 35.8 min | 42.0 min | 35.9 min |
-| channel, faults | 8.7 min | 9.9 min | 9.6 min |
-| whole run | 45.5 min, failed | 53.6 min, failed | 46.9 min, passed |
+| Configuration and phase | be79f41 | 3adf8d8 | 85d06bb | 4cd3b81 | 6171dbe |
+|---|---|---|---|---|---|
+| build and `make test` | 1.0 min | 1.7 min | 1.3 min | 1.5 min | 1.7 min |
+| crossings, rows (beside the channel) | 29.3 min | 39.9 min | 29.5 min | 31.8 min | 37.6 min |
+| comparator, all checks | 1.4 min | 1.0 min | 1.8 min | 2.0 min | 2.2 min |
+| channel, rows | 35.8 min | 42.0 min | 35.9 min | 38.4 min | 47.9 min |
+| channel, faults | 8.7 min | 9.9 min | 9.6 min | 10.6 min | 9.0 min |
+| whole run | 45.5 min, failed | 53.6 min, failed | 46.9 min, passed | 50.4 min, failed | 58.5 min, passed |
 
-The run at 85d06bb, with the cal bench's trtol at 7 and the startup bench's step capped, passed every configuration and wrote the datasheet. It is still over the 45 min budget by 1.9 min, with the machine's pace swinging by a quarter between runs, so `ci_time` stays in `signoff/pending`.
+The run at 85d06bb, with the cal bench's trtol at 7 and the startup bench's step capped, passed every configuration and wrote the datasheet, 1.9 min over the 45 min budget. The held-code rows added six drift runs of 33 operating points each and one wake run, the startup bench runs 25 us longer, and the cal bench has more breakpoints at its edges. The run at 6171dbe passed every configuration in 58.5 min, 13.5 min over the budget, with the machine's pace swinging by a quarter between runs, so `ci_time` stays in `signoff/pending`. The run at 4cd3b81 failed on the three items under First CI run on the new bias.
 
 The channel's faults at be79f41, each rerunning its row on two cores: bias start-up 3.1 min, DAC reference 2.6 min, header clamp 10 s, model limit 2.5 min, rail clamp (logic) 1.5 min and the late wake 8.7 min. In the rows, the 36 cal runs and the 19 transistor calibrations of the model bench took 78 % of the slot time (12,666 s and 6,435 s of about 24,500 s).
 
