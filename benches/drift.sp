@@ -1,4 +1,4 @@
-kunoff held code after a temperature step
+kunoff held code after supply and temperature moves
 .include ../spice/kunoff_core.sp
 .include ../spice/kunoff_dac.sp
 .param vos=0.008
@@ -65,7 +65,7 @@ cload_n outn 0 1p
 .control
 * A binary search on the operating point stands in for the SAR at the corner's
 * own supply and temperature. The held code is then run 10 C warmer and colder,
-* and at the other ends of the supply and temperature ranges.
+* and over the supply and temperature ranges.
 * Each op opens a new plot, so the search state lives in variables.
 op
 set calibration_temp = "$&v(temperature)"
