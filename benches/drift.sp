@@ -138,37 +138,24 @@ end
 set supply_move_mv = 0
 set temp_move_mv = 0
 set both_move_mv = 0
-set supply_first = 1
-foreach moved_supply $calibration_supply 1.08 1.2 1.32
+foreach moved_supply 1.08 1.2 1.32
   let step = abs($moved_supply - $calibration_supply)
   set supply_moved = 0
   if step gt 1e-3
     set supply_moved = 1
   end
 
-  * ngspice's continue ends a nested foreach, so skips are written as ifs
-  set supply_run = 1
-  if $supply_first eq 0
-    set supply_run = $supply_moved
-  end
-  set supply_first = 0
-  set temp_first = 1
+  * the calibration's own temperature comes first, for the supply moved alone
   foreach moved_temp $calibration_temp -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
     let step = abs($moved_temp - $calibration_temp)
     set temp_moved = 0
     if step gt 0.5
       set temp_moved = 1
     end
-    set run = $temp_moved
-    if $temp_first eq 1
-      set run = $supply_moved
-    end
-    set temp_first = 0
-    if $supply_run eq 0
-      set run = 0
-    end
 
-    if $run eq 1
+    * ngspice's continue ends a nested foreach, so the calibration point is
+    * skipped by an if
+    if $supply_moved + $temp_moved gt 0
       alter vsupply dc = $moved_supply
       option temp=$moved_temp
       op

@@ -126,6 +126,7 @@ Capacitances here are from `signoff extract` of the drawn comparator, and decisi
 - Vectors made by `let` in a `.control` loop were lost at the next `op`, which opens a new plot, and the drift search silently kept code 0. The search state now lives in `set` variables.
 - The cal bench stopped at the first clock edge with "timestep too small", because the 10 ns steps of the seeded noise source fell on the clock's breakpoints. The noise steps now start 3 ns late.
 - At an operating point the search block's outputs are all low, so the first `.noise` point of the cal bench saw the DAC at code 0 and the chain in saturation, and read 51 nV/rtHz at 1 MHz. The bench now finds the input offset that code 0 cancels on a dc sweep and takes `.noise` there. It reads 27 nV/rtHz at 1 MHz (typ), against 16 nV/rtHz at mid-scale in the noise bench, because the noise of the DAC gate line reaches every cell alike and cancels only where the cells split evenly between the two outputs. The cal and wake benches therefore take a density on the high side.
+- The first drift bench over the supply and temperature ranges stopped with "bad type given for option temp", because a control-language variable named temp is taken as the option of that name, and `option temp = -40` with spaces is read as two words. The loop variables have other names and the option is written `option temp=$moved_temp`. A `continue` inside the nested `foreach` ended the inner loop, so the moves after the first skip were lost without an error. Skips are now written as an `if` around the step.
 - The first cal run that locked gave no residual, because `meas` does not take the expression `v(outp,outn)`. The difference is now a vector of its own before the measure.
 - `.noise` in the cal bench was aborted because the input source had no AC value and because `save` ran before it. The source has `ac 1`, and `save` follows the noise run.
 - The first cal run drove the 128-unit cells from the wrong bits and ended at code 2045 with the output 157 mV off. ngspice's Verilator shim tests each output bit with an `int` shift, so bits above 31 of the 47-bit output vector read other bits. The wrapper now has two output vectors of 30 and 17 bits, and the Makefile fails if vlnggen lists them in another order than the bridges expect. The cal bench then locked code 1542 at +8 mV (typ), where the operating-point search of the drift bench finds 1543.
