@@ -194,7 +194,7 @@ The ripple bench at typ with the five mismatch samples gives a spread of 2.58 to
 
 ## Bench run times
 
-The whole `.ci/run` of 6171dbe took 58.5 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 47.9 min and its six faults 9.0 min, the crossings' rows 37.6 min and the comparator's configuration 2.2 min beside them. In that run, with up to 16 runs sharing the 8 cores, a drift run took 94 s to 165 s (it visits 33 operating points after its search), the wake after the supply move 403 s, a startup run 64 s to 68 s and a nominal cal run about 8 min. That is over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
+The whole `.ci/run` of 6171dbe took 58.5 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 47.9 min and its six faults 9.0 min, the crossings' rows 37.6 min and the comparator's configuration 2.2 min beside them. In that run, with up to 16 runs sharing the 8 cores, a drift run took 94 s to 165 s (it visits 33 operating points after its search), the wake after the supply move 403 s, a startup run 64 s to 68 s and a nominal cal run about 8 min. The last run, at 062c31d on a fresh clone, gave the same tables and took 45.7 min: the channel's rows 35.7 min and its faults 8.7 min, the crossings 28.0 min and the comparator 1.7 min. Both are over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
 
 Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit c65355c, from each run folder's creation to its log's last write, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples. The model bench's time is nearly all its transistor calibration, and the flow's is ORFS with its detailed routing.
 
