@@ -135,7 +135,7 @@ A held code serves wherever the supply and the temperature go between calibratio
 | INP, INN | input | common mode 0.50 V from 1 kOhm a side, offset up to ±8 mV |
 | OUTP, OUTN | output | differential output, 1 pF each |
 | CLK | input | 10 MHz, may run while asleep |
-| RST_N | input | asynchronous reset, code to mid-scale (1024) |
+| RST_N | input | asynchronous reset, code to mid-scale (1024); hold low while the supply comes up, since the held code has no power-on reset (otherwise wake the first time with CAL high) |
 | EN | input | enable, asynchronous |
 | CAL | input | forces a search at EN's rise, or starts one on its own rise |
 | AVG | input | locks the mean of 16 decisions (high in every bench) |

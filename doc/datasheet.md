@@ -33,7 +33,7 @@ Every figure below comes from the .ci/run of commit 6171dbe on a fresh clone. Tr
 | INP, INN | input | differential input, common mode 0.50 V |
 | OUTP, OUTN | output | differential output, common mode VDD minus 0.18 to 0.30 V |
 | CLK | input | 10 MHz clock, may run while asleep |
-| RST_N | input | asynchronous reset, code to mid-scale (1024) |
+| RST_N | input | asynchronous reset, code to mid-scale (1024); hold low while the supply comes up, since the held code has no power-on reset (otherwise wake the first time with CAL high) |
 | EN | input | enable, asynchronous |
 | CAL | input | forces a search at EN's rise, or starts one at its own rise |
 | AVG | input | locks the mean of 16 decisions |
