@@ -144,36 +144,32 @@ foreach moved_supply 1.08 1.2 1.32
   if step gt 1e-3
     set supply_moved = 1
   end
+  alter vsupply dc = $moved_supply
 
-  * the calibration's own temperature comes first, for the supply moved alone
-  foreach moved_temp $calibration_temp -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
-    let step = abs($moved_temp - $calibration_temp)
-    set temp_moved = 0
-    if step gt 0.5
-      set temp_moved = 1
+  * the supply moved alone, at the calibration's own temperature
+  if $supply_moved eq 1
+    option temp=$calibration_temp
+    op
+    let move_mv = abs((v(outp) - v(outn)) * 1e3 - $held_mv)
+    if move_mv gt $supply_move_mv
+      set supply_move_mv = "$&move_mv"
     end
+  end
 
-    * ngspice's continue ends a nested foreach, so the calibration point is
-    * skipped by an if
-    if $supply_moved + $temp_moved gt 0
-      alter vsupply dc = $moved_supply
+  * the temperature moved, alone at the calibration's supply or with the supply
+  foreach moved_temp -40 -27.5 -15 -2.5 10 22.5 35 47.5 60 72.5 85
+    let step = abs($moved_temp - $calibration_temp)
+    if step gt 0.5
       option temp=$moved_temp
       op
-      let moved_mv = (v(outp) - v(outn)) * 1e3
-      let move_mv = abs(moved_mv - $held_mv)
+      let move_mv = abs((v(outp) - v(outn)) * 1e3 - $held_mv)
       if $supply_moved eq 0
         if move_mv gt $temp_move_mv
           set temp_move_mv = "$&move_mv"
         end
       else
-        if $temp_moved eq 0
-          if move_mv gt $supply_move_mv
-            set supply_move_mv = "$&move_mv"
-          end
-        else
-          if move_mv gt $both_move_mv
-            set both_move_mv = "$&move_mv"
-          end
+        if move_mv gt $both_move_mv
+          set both_move_mv = "$&move_mv"
         end
       end
     end

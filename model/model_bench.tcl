@@ -91,6 +91,7 @@ proc inline {path} {
 
 proc transistor_code {folder} {
     global root
+    set folder [file normalize $folder]
     set text [inline [file join $root benches cal.sp]]
     set lines [split $text "\n"]
     set body {}
@@ -107,8 +108,13 @@ proc transistor_code {folder} {
     puts $handle [join $body "\n"]
     close $handle
 
+    # ngspice runs in the run folder, where the deck's wrdata writes its trace
     set log [file join $folder cal.log]
-    if {[catch {exec ngspice -b $deck > $log 2>@1} message]} {
+    set here [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$failed} {
         fail "transistor calibration: ngspice failed ($message), see $log"
     }
     set handle [open $log]

@@ -194,7 +194,7 @@ The ripple bench at typ with the five mismatch samples gives a spread of 2.58 to
 
 ## Bench run times
 
-The whole `.ci/run` of 6171dbe took 58.5 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 47.9 min and its six faults 9.0 min, the crossings' rows 37.6 min and the comparator's configuration 2.2 min beside them. In that run, with up to 16 runs sharing the 8 cores, a drift run took 94 s to 165 s (it visits 33 operating points after its search), the wake after the supply move 403 s, a startup run 64 s to 68 s and a nominal cal run about 8 min. The last run, at 062c31d on a fresh clone, gave the same tables and took 45.7 min: the channel's rows 35.7 min and its faults 8.7 min, the crossings 28.0 min and the comparator 1.7 min. Both are over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
+The whole `.ci/run` of 6171dbe took 58.5 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 47.9 min and its six faults 9.0 min, the crossings' rows 37.6 min and the comparator's configuration 2.2 min beside them. In that run, with up to 16 runs sharing the 8 cores, a drift run took 94 s to 165 s (it visits 33 to 37 operating points after its search), the wake after the supply move 403 s, a startup run 64 s to 68 s and a nominal cal run about 8 min. The runs at 062c31d and 1164c2c, on fresh clones, gave the same tables and took 45.7 min (the channel's rows 35.7 min and its faults 8.7 min, the crossings 28.0 min and the comparator 1.7 min) and 44.6 min (35.9, 7.3, 27.8 and 1.7 min). The runs of the same benches swing around the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
 
 Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit c65355c, from each run folder's creation to its log's last write, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples. The model bench's time is nearly all its transistor calibration, and the flow's is ORFS with its detailed routing.
 
@@ -240,7 +240,7 @@ The logic bench (`benches/kunoff_logic_tb.sv`, run by `benches/logic_bench.tcl`)
 
 The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds RST_N with every other input unknown or toggling, RAIL_UP included, then lets RAIL_UP follow HEADER_OFF, and counts the outputs that are X or Z. It runs the RTL with the kit's `sg13g2_slgcp_1` and `sg13g2_dlhrq_1`, and a netlist that Yosys (`read_slang` with SYNTHESIS defined, so the X model stays out) maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
 
-`flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1508 at +8 mV, 540 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit 4699cd1 the worst slack was 0.317 ns (slow) and 0.100 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 49.8 uA calibrating (49.82 and 49.70 uA toward the two codes). The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
+`flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1512 at +8 mV, 538 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit 4699cd1 the worst slack was 0.317 ns (slow) and 0.100 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 49.8 uA calibrating (49.82 and 49.70 uA toward 1508 and 540, the codes locked then). The same command on the tree that moved the targets to 1512 and 538, after the bias change, gave 50.50 and 48.84 uA, against 49.58 and 49.45 uA toward the old codes in the `.ci/run` of 1164c2c, so the search block's figure in the tables under Results, from the run of 6171dbe, is 0.9 uA low. The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
 
 The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose rail is left to the circuit. As in the channel's decks, 10 pF and an always-off NMOS of 1200 um stand in for the switched cells' rail capacitance and leakage, and the lines from the switched part leave kit buffers on that rail, so they follow it as the switched part's own cells would. Asleep the header's clamp holds the rail at VSS, and the header's off current, which then flows through the clamp, bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from the sleep runs of the `.ci/run` of commit 6171dbe, at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, on the schematic header, the routed always-on cells at transistor level and the extracted comparator.
 

@@ -126,7 +126,7 @@ Capacitances here are from `signoff extract` of the drawn comparator, and decisi
 - Vectors made by `let` in a `.control` loop were lost at the next `op`, which opens a new plot, and the drift search silently kept code 0. The search state now lives in `set` variables.
 - The cal bench stopped at the first clock edge with "timestep too small", because the 10 ns steps of the seeded noise source fell on the clock's breakpoints. The noise steps now start 3 ns late.
 - At an operating point the search block's outputs are all low, so the first `.noise` point of the cal bench saw the DAC at code 0 and the chain in saturation, and read 51 nV/rtHz at 1 MHz. The bench now finds the input offset that code 0 cancels on a dc sweep and takes `.noise` there. It reads 27 nV/rtHz at 1 MHz (typ), against 16 nV/rtHz at mid-scale in the noise bench, because the noise of the DAC gate line reaches every cell alike and cancels only where the cells split evenly between the two outputs. The cal and wake benches therefore take a density on the high side.
-- The first drift bench over the supply and temperature ranges stopped with "bad type given for option temp", because a control-language variable named temp is taken as the option of that name, and `option temp = -40` with spaces is read as two words. The loop variables have other names and the option is written `option temp=$moved_temp`. A `continue` inside the nested `foreach` ended the inner loop, so the moves after the first skip were lost without an error. Skips are now written as an `if` around the step.
+- The first drift bench over the supply and temperature ranges stopped with "bad type given for option temp", because a control-language variable named temp is taken as the option of that name, and `option temp = -40` with spaces is read as two words. The loop variables have other names and the option is written `option temp=$moved_temp`. A `continue` inside the nested `foreach` ended the inner loop, so the moves after the first skip were lost without an error. Skips are now written as an `if` around the step. A later loop listed the calibration's temperature first for the supply moved alone, and at slow and fast, where that temperature is an end of the range, ran that point twice at each moved supply. The supply alone now runs once before the temperature loop, which lists the range alone, and the drift bench at slow gives the same figures (`signoff sim signoff/kunoff.toml drift --corner slow` on the changed tree).
 - The first cal run that locked gave no residual, because `meas` does not take the expression `v(outp,outn)`. The difference is now a vector of its own before the measure.
 - `.noise` in the cal bench was aborted because the input source had no AC value and because `save` ran before it. The source has `ac 1`, and `save` follows the noise run.
 - The first cal run drove the 128-unit cells from the wrong bits and ended at code 2045 with the output 157 mV off. ngspice's Verilator shim tests each output bit with an `int` shift, so bits above 31 of the 47-bit output vector read other bits. The wrapper now has two output vectors of 30 and 17 bits, and the Makefile fails if vlnggen lists them in another order than the bridges expect. The cal bench then locked code 1542 at +8 mV (typ), where the operating-point search of the drift bench finds 1543.
@@ -251,6 +251,7 @@ Since the search block was split, `flow/flow.tcl` takes its always-on part (`kun
 - Once the held code came onto the DAC lines at release, the switched part passed held_code and held_valid straight on to its DAC outputs, and the two budgets of 40 % left that path 21.7 ns short at the slow corner (`build/flow_m`, at c49d565). The held word's latches change only as their gated clock opens, so the held word now leaves the always-on part within 20 % of the period and reaches the switched part at 30 %.
 - The calibration current rose from 39.7 to 49.8 uA with the split. The two parts hold 67 flops against 56 in the block before, and the flops' clock pins and the clock trees draw most of the power. With the channel's 116.4 uA (typ, cal at 8b44bf3) the IP draws about 166 uA calibrating against 260 uA.
 - The activity bench locked code 1543 while the design locks 1508 at +8 mV and 540 at -8 mV. It now runs toward both, and the flow takes the larger current. They differ by 0.12 uA, because the clock tree and the flops, which run alike at every code, draw nearly all of it.
+- The bias change of 4cd3b81 moved the typical locks to 1512 and 538, while the activity bench still ran toward 1508 and 540, so `flow_idd_cal` came from codes that the design no longer locks. The targets are now 1512 and 538. In `signoff sim signoff/kunoff.toml flow` on the changed tree the search block drew 50.50 and 48.84 uA toward them, against 49.58 and 49.45 uA toward the old codes in the `.ci/run` of 1164c2c: 0.9 uA more at +8 mV.
 
 ### Sleep bench at transistor level
 
@@ -386,16 +387,16 @@ Yosys maps `rtl/kunoff_search_aon.sv` alone (typical Liberty) onto 51 and2_1, 12
 
 `.ci/run` runs the channel's configuration beside the other two, which take their turns, because signoff gives each of a configuration's faults its cores divided by the number of faults for the whole fault phase, a corner at a time, and most of the channel's faults end within minutes. The channel takes 12 job slots, so that the late-wake fault gets two cores, and the others 4, on an 8-core machine. Times are wall-clock, from `.ci/run` on a fresh clone with an empty HOME, and each phase's time is signoff's own.
 
-| Configuration and phase | be79f41 | 3adf8d8 | 85d06bb | 4cd3b81 | 6171dbe | 062c31d |
-|---|---|---|---|---|---|---|
-| build and `make test` | 1.0 min | 1.7 min | 1.3 min | 1.5 min | 1.7 min | 1.3 min |
-| crossings, rows (beside the channel) | 29.3 min | 39.9 min | 29.5 min | 31.8 min | 37.6 min | 28.0 min |
-| comparator, all checks | 1.4 min | 1.0 min | 1.8 min | 2.0 min | 2.2 min | 1.7 min |
-| channel, rows | 35.8 min | 42.0 min | 35.9 min | 38.4 min | 47.9 min | 35.7 min |
-| channel, faults | 8.7 min | 9.9 min | 9.6 min | 10.6 min | 9.0 min | 8.7 min |
-| whole run | 45.5 min, failed | 53.6 min, failed | 46.9 min, passed | 50.4 min, failed | 58.5 min, passed | 45.7 min, passed |
+| Configuration and phase | be79f41 | 3adf8d8 | 85d06bb | 4cd3b81 | 6171dbe | 062c31d | 1164c2c |
+|---|---|---|---|---|---|---|---|
+| build and `make test` | 1.0 min | 1.7 min | 1.3 min | 1.5 min | 1.7 min | 1.3 min | 1.4 min |
+| crossings, rows (beside the channel) | 29.3 min | 39.9 min | 29.5 min | 31.8 min | 37.6 min | 28.0 min | 27.8 min |
+| comparator, all checks | 1.4 min | 1.0 min | 1.8 min | 2.0 min | 2.2 min | 1.7 min | 1.7 min |
+| channel, rows | 35.8 min | 42.0 min | 35.9 min | 38.4 min | 47.9 min | 35.7 min | 35.9 min |
+| channel, faults | 8.7 min | 9.9 min | 9.6 min | 10.6 min | 9.0 min | 8.7 min | 7.3 min |
+| whole run | 45.5 min, failed | 53.6 min, failed | 46.9 min, passed | 50.4 min, failed | 58.5 min, passed | 45.7 min, passed | 44.6 min, passed |
 
-The run at 85d06bb, with the cal bench's trtol at 7 and the startup bench's step capped, passed every configuration and wrote the datasheet, 1.9 min over the 45 min budget. The held-code rows added six drift runs of 33 operating points each and one wake run, the startup bench runs 25 us longer, and the cal bench has more breakpoints at its edges. The run at 6171dbe passed every configuration in 58.5 min, and the run at 062c31d, whose circuits and benches give the same figures, in 45.7 min, 0.7 min over the budget. The machine's pace swings by a quarter between runs, so `ci_time` stays in `signoff/pending`. The run at 4cd3b81 failed on the three items under First CI run on the new bias.
+The run at 85d06bb, with the cal bench's trtol at 7 and the startup bench's step capped, passed every configuration and wrote the datasheet, 1.9 min over the 45 min budget. The held-code rows added six drift runs of 33 to 37 operating points each and one wake run, the startup bench runs 25 us longer, and the cal bench has more breakpoints at its edges. The run at 6171dbe passed every configuration in 58.5 min, and the run at 062c31d, whose circuits and benches give the same figures, in 45.7 min, 0.7 min over the budget. The run at 1164c2c, which changed documents alone, passed in 44.6 min. The machine's pace swings by a quarter between runs, and one run under the budget does not close that, so `ci_time` stays in `signoff/pending`. The run at 4cd3b81 failed on the three items under First CI run on the new bias.
 
 The channel's faults at be79f41, each rerunning its row on two cores: bias start-up 3.1 min, DAC reference 2.6 min, header clamp 10 s, model limit 2.5 min, rail clamp (logic) 1.5 min and the late wake 8.7 min. In the rows, the 36 cal runs and the 19 transistor calibrations of the model bench took 78 % of the slot time (12,666 s and 6,435 s of about 24,500 s).
 
@@ -413,6 +414,7 @@ Figures in this section come from the model, with parameters from block runs on 
 - gm1 read from the pair's devices (166.1 uS at typ) and gm1 from the shift of the null with the DAC current (165.7 uS) agree within 0.3 %, but the model takes the second, because it is the transconductance that the DAC current actually meets and it makes the model's range exact at codes 512 and 1536 (about -8 and +8 mV). The model then locks 1508 at +8 mV at typ, as the schematic's cal run does.
 - The first planted fault drew the DAC reference diode with twice its fingers. The cells then carry half their current and the range is ±8.5 mV at typ, still over the ±8 mV of the sweep, so the sweep read 3.38 mV and did not catch it. The diode drawn at L = 0.5 um gave 107.7 mV at typ but only 2.73 mV at slow, where the range stayed ±8.0 mV, and at L = 0.13 um it gave 492 mV at fast but 2.75 mV at slow (range ±15.4 mV), because a short diode tracks the 2 um cell fingers differently at each corner. The planted fault is now the diode drawn with four times its fingers, which scales every cell alike, and the sweep reads 346 mV (typ), 371 mV (slow) and 334 mV (fast) with ranges of ±4.4 to ±4.6 mV. Each figure comes from `signoff sim signoff/kunoff.toml sweep --corner C` on a copy under `build/fault/` with the fault applied, the last ones from the patch of commit 948f023.
 - A pole slip is no use as a planted model fault. tau1 and tau2 taken 2 pi times too long left 72 of the sweep's 132 calibrations at typ without LOCK within 300 clocks, and every calibration at +8, +3 and -12 mV, so the model bench fails without a figure (the model's own bench run by hand on a copy of the typ parameter file). The comparator offset is 7e-12 V at nominal, so a slip of its sign moves no nominal code. The planted fault is the stage limit's lower clamp with the wrong sign. It moves no code at +8 mV, runs every corner to code 2047 at -12 mV, and gives 779 mV in the sweep at the slow corner only, since limit2 there (0.78 V) is below the chain's output for the sweep's -8 mV trial (about 0.87 V) while at typ (0.93 V) and fast (1.03 V) it is above it.
+- The model bench ran each transistor calibration's ngspice from the project folder, where signoff starts its commands, so the deck's `wrdata cal_trace.dat` wrote the trace there, from every model run at once, and each `.ci/run` left a stray `cal_trace.dat` in the clone. ngspice now runs in the run's own folder. `signoff sim signoff/kunoff.toml model --corner typ` on the changed tree gave the codes of the `.ci/run` of 1164c2c (1512, 1208 and 296 against the model's 1512, 1206 and 292) and wrote the traces into the run folders.
 - The ripple bench misses its stretch row at typ with the five mismatch samples (3.02 to 4.79 mV against 2 mV). The spread comes from the input noise through the 16-decision mean, while the supply terms from the block runs are too small for 10 mV of ripple to move a code (details in the README's model section). Reaching 2 mV needs less input noise or a longer mean, and neither is tried.
 
 ## Datasheet
