@@ -1,7 +1,7 @@
 BUILD   := build
 CELLS   := kunoff_bias kunoff_stage1 kunoff_stage2 kunoff_dac_ref kunoff_dac_msb \
            kunoff_dac_mid kunoff_dac_unit kunoff_comparator kunoff_ctrl kunoff_header
-BENCHES := cal wake wake_supply ac sleep startup noise drift dac stages comparator header
+BENCHES := cal wake wake_supply ac sleep startup noise drift drift_grid dac stages comparator header
 CORNER  ?= typ
 SAMPLES ?= 0
 JOBS    ?= 1

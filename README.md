@@ -117,7 +117,7 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the machine image, Magic and KLayout for the layout, Icarus Verilog and Yosys for the logic benches, and OpenROAD-flow-scripts (`FLOW_HOME`) for the flow. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
-Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, wake_supply, ac, sleep, startup, noise, drift, dac, stages, comparator, model, sweep, ripple, logic, reset, flow), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. `make aon`, part of `make all`, routes the search block's always-on part alone and writes its cells as SPICE instances for the sleep bench (`build/aon/`). `make plots` makes the datasheet's curves from runs of its own, and `make datasheet` writes `doc/datasheet.md` from the last `make signoff` and `make cal-mismatch`. Three long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each), `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets) and `make switched-sleep` (the routed switched part of the search block at transistor level, asleep behind its header at the fast corner).
+Other targets are `make netlists`, `make cosim`, `make layout`, `make picture` (the layout PNG in `doc/`), `make lint`, `make crossings`, and one target for each bench of `signoff/kunoff.toml` (cal, wake, wake_supply, ac, sleep, startup, noise, drift, drift_grid, dac, stages, comparator, model, sweep, ripple, logic, reset, flow), with `CORNER=typ|slow|fast`, `SAMPLES=N` and `JOBS=N`. `make aon`, part of `make all`, routes the search block's always-on part alone and writes its cells as SPICE instances for the sleep bench (`build/aon/`). `make plots` makes the datasheet's curves from runs of its own, and `make datasheet` writes `doc/datasheet.md` from the last `make signoff` and `make cal-mismatch`. Three long runs stay outside CI: `make cal-offsets` (cal at typ at nine offsets from -12 to +12 mV with five samples each), `make cal-mismatch` (cal with 30 samples of another draw at every corner and both offsets) and `make switched-sleep` (the routed switched part of the search block at transistor level, asleep behind its header at the fast corner).
 
 ## Operation
 
