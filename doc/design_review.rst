@@ -65,7 +65,7 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
    * - S1
      - The DAC current followed a PTAT bias while gm1 stays flat, so a held correction of 8 mV moved by 0.33 %/K, about 2.7 mV/K at the output, and a wake 6 C away from the calibration missed 15 mV with LOCK high.
      - serious
-     - The bias feeds the DAC reference VGS/R over rppd plus a PTAT share, so Idac/gm1 moves by at most 1.4 % over temperature at typ (see N6).
+     - The bias feeds the DAC reference VGS/R over rppd plus a PTAT share, so Idac/gm1 moves by at most 1.0 % over temperature at typ (see N6 and N7).
      - ``held_code_drift`` (drift bench, held to 15 mV): an operating-point search locks the code at +8 mV at the corner's temperature, and the same code is run 10 C warmer and 10 C colder. ``benches/wake_drift.sp``, which calibrates and then wakes a held code 10 C away in one deck, run once at typ (0.41 us, recorded in ``doc/design_notes.md``).
    * - S2
      - The binding residual row asks for the extracted comparator in the channel, but only the comparator alone was to be run after layout, so 5 mV of layout offset would pass unseen.
@@ -212,3 +212,8 @@ The plan was reviewed twice before design, by readers who worked concrete cases 
      - serious
      - Cascoded core and IDAC mirror, PTAT share retuned.
      - ``held_code_moved`` and ``wake_supply_moved``.
+   * - N7
+     - A code held from a calibration at 1.08 V and warm moved the output up to 17.2 mV at a wake at 1.32 V and cold.
+     - serious
+     - Bias shares, R2, IDAC cascodes and the reference diode's length retuned.
+     - ``held_code_anywhere``.

@@ -117,13 +117,15 @@ foreach corner {slow fast} {
 # ACTIVITY
 # The two routed parts run in Icarus on a copy of the kit's cell models,
 # connected as in the RTL. The calibration runs toward each code that the
-# design locks at the typical corner, 1512 at +8 mV and 538 at -8 mV (nominal
-# cal runs in the .ci/run of 6171dbe and of 1164c2c, schematic with the
-# extracted comparator), and the larger current is the search block's figure.
+# design locks at the typical corner, 1506 at +8 mV and 544 at -8 mV (nominal
+# cal runs, `signoff sim signoff/kunoff.toml cal --corner typ` on the bias
+# whose held code serves a calibration anywhere in the ranges, schematic with
+# the extracted comparator), and the larger current is the search block's
+# figure.
 # The code moves it by a few per cent, because the clock tree and the flops,
 # which run alike at every code, draw most of it. Sleep is dumped once, after the
 # first calibration.
-set targets {1512 538}
+set targets {1506 544}
 write_sim_cells [file join $platform verilog sg13g2_stdcell.v] [file join $run cells.v]
 run_logged $run/iverilog.log iverilog -g2012 -o [file join $run activity.vvp] \
   -s kunoff_search_activity [file join $root flow kunoff_search_activity.v] \

@@ -142,19 +142,19 @@ C {lab_pin.sym} 940 1540 0 0 {name=l81 lab=VBN}
 C {lab_pin.sym} 980 1540 0 1 {name=l82 lab=VSS}
 T {lower half of MICMP} 900 1590 0 0 0.2 0.2 {}
 T {DAC REFERENCE CURRENT} -60 1800 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MPG l=2u w=20u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 1920 0 0 {name=MPG l=2u w=21.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 1890 0 1 {name=l83 lab=VDD}
 C {lab_pin.sym} 20 1950 0 1 {name=l84 lab=vgs}
 C {lab_pin.sym} -20 1920 0 0 {name=l85 lab=pcore}
 C {lab_pin.sym} 20 1920 0 1 {name=l86 lab=VDD}
-T {5/4 unit, keeps MNX on at ss, -40 C} -60 1970 0 0 0.2 0.2 {}
+T {1.34 units, keeps MNX on at ss, -40 C} -60 1970 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 1920 0 0 {name=MNX l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 1890 0 1 {name=l87 lab=vgs}
 C {lab_pin.sym} 340 1950 0 1 {name=l88 lab=VSS}
 C {lab_pin.sym} 300 1920 0 0 {name=l89 lab=vgs}
 C {lab_pin.sym} 340 1920 0 1 {name=l90 lab=VSS}
 T {sets VGS across R2} 260 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 640 1920 0 0 {name=R2 w=0.5u l=440u model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 1920 0 0 {name=R2 w=0.5u l=391u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 1890 0 1 {name=l91 lab=vgs}
 C {lab_pin.sym} 640 1950 0 1 {name=l92 lab=VSS}
 T {VGS/R2, the falling share of Idac} 580 1970 0 0 0.2 0.2 {}
@@ -164,19 +164,19 @@ C {lab_pin.sym} 980 1950 0 1 {name=l94 lab=VSS}
 C {lab_pin.sym} 940 1920 0 0 {name=l95 lab=vgs}
 C {lab_pin.sym} 980 1920 0 1 {name=l96 lab=VSS}
 T {removes the MNX current} 900 1970 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 2180 0 0 {name=MPD l=2u w=23.88u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 2180 0 0 {name=MPD l=2u w=24.6u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2150 0 1 {name=l97 lab=VDD}
 C {lab_pin.sym} 20 2210 0 1 {name=l98 lab=vdac}
 C {lab_pin.sym} -20 2180 0 0 {name=l99 lab=pcore}
 C {lab_pin.sym} 20 2180 0 1 {name=l100 lab=VDD}
-T {sets the PTAT share, Idac/gm1 flat over T} -60 2230 0 0 0.2 0.2 {}
+T {sets the PTAT share, which centres the bow of Idac/gm1 in -40 to 85 C} -60 2230 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 320 2180 0 0 {name=MND l=8u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 340 2150 0 1 {name=l101 lab=dref}
 C {lab_pin.sym} 340 2210 0 1 {name=l102 lab=VSS}
 C {lab_pin.sym} 300 2180 0 0 {name=l103 lab=vdac}
 C {lab_pin.sym} 340 2180 0 1 {name=l104 lab=VSS}
 T {carries VGS/R2 and the PTAT share} 260 2230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 640 2180 0 0 {name=MNDC l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 2180 0 0 {name=MNDC l=1.6u w=3.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 660 2150 0 1 {name=l105 lab=vdac}
 C {lab_pin.sym} 660 2210 0 1 {name=l106 lab=dref}
 C {lab_pin.sym} 620 2180 0 0 {name=l107 lab=vcn}
@@ -188,12 +188,12 @@ C {lab_pin.sym} 980 2210 0 1 {name=l110 lab=VSS}
 C {lab_pin.sym} 940 2180 0 0 {name=l111 lab=vdac}
 C {lab_pin.sym} 980 2180 0 1 {name=l112 lab=VSS}
 T {15 uA sink, 10 times MND} 900 2230 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 2440 0 0 {name=MIDACC l=1u w=20u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 2440 0 0 {name=MIDACC l=1.6u w=32u ng=10 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2410 0 1 {name=l113 lab=IDAC}
 C {lab_pin.sym} 20 2470 0 1 {name=l114 lab=dout}
 C {lab_pin.sym} -20 2440 0 0 {name=l115 lab=vcn}
 C {lab_pin.sym} 20 2440 0 1 {name=l116 lab=VSS}
-T {keeps the gate line off MIDAC's drain} -60 2490 0 0 0.2 0.2 {}
+T {keeps the gate line off MIDAC's drain; L = 1.6 um, so Idac follows VDD as gm1 does} -60 2490 0 0 0.2 0.2 {}
 T {START-UP AND POWER-DOWN} -60 2700 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 2820 0 0 {name=MSU0 l=20u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 2790 0 1 {name=l117 lab=VDD}

@@ -11,12 +11,12 @@ C {ipin.sym} -600 -280 0 0 {name=p4 lab=ENB}
 C {iopin.sym} -600 -240 0 0 {name=p5 lab=IDAC}
 C {opin.sym} -600 -200 0 0 {name=p6 lab=GATE}
 T {REFERENCE DIODE} -60 -120 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MD l=2u w=27.6u ng=184 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MD l=2.8u w=38.7u ng=258 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=VDD}
 C {lab_pin.sym} 20 30 0 1 {name=l2 lab=GATE}
 C {lab_pin.sym} -20 0 0 0 {name=l3 lab=GATE}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=VDD}
-T {cell fingers at L/8, W trimmed for the ratio} -60 50 0 0 0.2 0.2 {}
+T {cell fingers at L = 2.8 um: its drift per corner offsets that of gm1} -60 50 0 0 0.2 0.2 {}
 T {POWER-DOWN} -60 320 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=MCN l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 410 0 1 {name=l5 lab=GATE}

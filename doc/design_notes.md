@@ -7,7 +7,7 @@ Failures met while designing, each with its cause and its fix. Figures are from 
 - The L = 0.5 um mirrors of the first cut ran in weak inversion and copied the bias 50 % off at the fast corner, because DIBL moved their drain current with VDS. The mirrors are now L = 2 um, and the VBN lines are stacked so that mirror and copy see the same VDS.
 - Asleep, 2.6 uA leaked through the bias resistor at the fast corner, since its foot sat at VSS with the core nodes pulled apart. A switch (MEN) now sits under the resistor and opens with EN.
 - The stage tails leaked 0.35 uA at the fast corner asleep. They are stacked two high, so the off device sees half the drain voltage.
-- Start-up took 1.0 us at the slow corner with a 1100 um2 beta-multiplier core, whose gates the start-up branch had to charge. The core was cut to 8 um / 64 um (L = 2 um) and settled in 0.11 us (typ). It is now 16 um / 128 um with PMOS mirrors of L = 2 um (see Held code over supply and temperature), and settles in 0.33 us (typ) to 0.39 us (ff, 1.08 V, 85 C, passives wcs) in the startup bench. The same core with PMOS mirrors of L = 4 um took 0.98 us (typ) to 1.08 us (slow).
+- Start-up took 1.0 us at the slow corner with a 1100 um2 beta-multiplier core, whose gates the start-up branch had to charge. The core was cut to 8 um / 64 um (L = 2 um) and settled in 0.11 us (typ). It is now 16 um / 128 um with PMOS mirrors of L = 2 um (see Held code over supply and temperature), and settles in 0.24 us to 0.45 us (slow) over the corners and crossings in the startup bench (`signoff sim` of the startup bench in both configurations, on the bias of Calibration anywhere in the ranges). The same core with PMOS mirrors of L = 4 um took 0.98 us (typ) to 1.08 us (slow).
 - With a PTAT-only bleed, stage1's load drop ran from 0.17 V (slow) to 0.51 V (fast), outside the 0.25 to 0.45 V budget. The VBP line now mixes a PTAT half with a VGS/R half, and the drop reads 0.25 V (slow) to 0.45 V (fast). The same mixed bleed keeps stage2's drop from peaking hot.
 - Stage1's pole sat at 25 to 29 ns because of the Miller capacitance of a 40 um stage2 input pair. That pair is now 12 um / 1 um, and its tail was raised to keep stage2's gain, so stage2 takes 30.8 uA against its 28 uA budget.
 - Stage2 was short of gain because of its pair's output resistance. Its pair is L = 1 um, with a larger load.
@@ -36,6 +36,21 @@ The table comes from `signoff sim signoff/kunoff.toml drift --corner typ,slow,fa
 | fast (ff, 1.32 V, 85 C, bcs) | 1.2 | 12.9 | 10.3 | 2.7 |
 
 The correction still bows over temperature by about 1.5 %, so a move across the whole temperature range takes most of the 15 mV. MNX carries some 0.12 uA at ss, -40 C against 1.3 uA from MPG, and the slow corner's curve bends there. The whole channel woken at typ after the supply fell from 1.20 V to 1.08 V asleep settles in 0.73 us (`signoff sim signoff/kunoff.toml wake_supply --corner typ`, `build/ws1`).
+
+### Calibration anywhere in the ranges
+
+The drift bench calibrates only at each corner's own supply and temperature. A calibration can take place anywhere in 1.08 to 1.32 V and -40 to 85 C, and with the calibration at 1.08 V and warm and the wake at 1.32 V and cold the held code moved the output by up to 17.17 mV. The drift_grid bench (`benches/drift_grid.sp`) reads kunoff_core's output at two codes on each point of the drift bench's grid, finds each point's held code and every pair's move on that linear model, and runs the three worst pairs with their own search. Before the change its row `held_code_anywhere` read 16.62 and 17.08 mV at typ (calibrated at 1.08 V and 47.5 C, woken at 1.32 V and -40 C), 16.66 and 17.17 mV at slow (1.08 V and 72.5 C to 1.32 V and -27.5 C) and 13.42 and 13.47 mV at fast, at +8 and -8 mV (`signoff sim signoff/kunoff.toml drift_grid --corner typ,slow,fast --at vos=0.008,-0.008` at 097ba45, `build/chk_grid1`, schematics with the extracted comparator). The linear model read within 0.04 mV of the exact runs, 0.52 mV at slow and -8 mV.
+
+- Cause: the correction referred to the input, Idac/gm1, bowed over temperature with its lowest point near 47.5 C at typ and 72.5 C at slow, and rose with the supply when cold. The design runs (`build/design/explore`, operating points of kunoff_core at a fixed code, +8 mV, the input offset that the code cancels found from two input offsets) split it as follows. The DAC mirror, an L = 2 um reference diode into L = 16 um cells, lost (the DAC alone from an ideal reference current at 1.20 V) 5.0 % (tt), 4.2 % (ss) and 5.6 % (ff) of its ratio from -40 to 85 C, gm1 moved by -1.4 %, +0.3 % and -2.5 %, and the bias's PTAT share cancelled the sum at typ alone, so each corner kept its own slope. From 1.08 to 1.32 V at -40 C, gm1 rose by 2.7 % (typ) and the IDAC sink by 3.3 %, 2.1 % of it in its own mirror: MND and MIDAC sat at 0.13 to 0.14 V, near triode, and the L = 1 um output cascode let MIDAC's drain rise by 11 mV as the gate line rose with VDD.
+- Fix: the IDAC mirror's cascodes MNDC and MIDACC are L = 1.6 um at the same density, so Idac follows the supply as gm1 does. The DAC reference diode is 258 fingers of 0.15 um at L = 2.8 um, whose drift over temperature per corner offsets gm1's. MPD (24.6 um), MPG (21.5 um) and R2 (391 um) set the PTAT and VGS/R2 shares so that the bow's lowest point lies inside the range at every corner, and MNX stays on at ss, -40 C.
+
+Three attempts were made, each judged on the three corners' grids at +8 mV on the linear model of the design runs, and the last on the drift_grid bench.
+
+1. Ideal PMOS cascodes on MPD, MPG and MP3 left the supply's share as it was (20.2 mV at typ), which pointed at the IDAC mirror. Its cascodes at L = 2 um alone cut the IDAC sink's rise with the supply to 2.1 % at -40 C, and the correction then fell with the supply as gm1 rose: 16.0 mV (typ), 11.7 mV (slow) and 16.3 mV (fast).
+2. MPD, MPG and R2 tuned on a linear model of the three grids, with the cascodes at L = 1.4 um, gave at best 14.1, 12.9 and 14.5 mV. Less MPG (18.9 um) put typ at 7.5 mV but starved MNX at ss, -40 C, where the slow curve then fell by 1.1 % in the last 12.5 C and read 17.4 mV; more MPG with a shorter R2 read 13.8 to 16.2 mV at the worst corner of each try.
+3. The reference diode's length as a fourth setting, which moves the mirror's slope differently at each corner, gave 9.7, 11.3 and 11.5 mV on the linear model and is the design.
+
+On the changed circuits `held_code_anywhere` reads 9.32 and 9.55 mV at typ, 11.05 and 11.20 mV at slow and 11.77 and 11.56 mV at fast (+8 and -8 mV, `build/chk_grid2`). The drift bench reads at most 11.57 mV for `held_code_moved` (fast, +8 mV) and 6.26 mV for a 10 C step (slow, +8 mV, from -40 C, where the slow curve still bends), against 13.73 and 2.83 mV before (`build/chk_drift2`). Both on the schematics with the extracted comparator.
 
 ### First CI run on the new bias
 
