@@ -145,7 +145,7 @@ proc limit_text {row} {
 proc source_of {row} {
   set bench [lindex [split [dict get $row figure] .] 0]
   switch -- $bench {
-    cal - wake - wake_supply - drift - wake_drift - ac - sleep - startup - noise { return "schematics, extracted comparator" }
+    cal - wake - wake_supply - drift - drift_grid - wake_drift - ac - sleep - startup - noise { return "schematics, extracted comparator" }
     model  { return "model against the transistors" }
     sweep - ripple { return "model" }
     logic  { return "RTL around the model" }

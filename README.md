@@ -28,47 +28,48 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 6171dbe on a fresh clone (8 cores, with an empty HOME), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows come from the real-number model with parameters from block runs of those same netlists, and the model agreement rows compare it with a transistor calibration at +8 mV, +3 mV and -12 mV. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the search block's two routed parts with their extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual and lock rows with mismatch take five fixed-seed samples at each corner with the kit's mismatch models, the ripple row and one model row five at typ, and every other row is nominal. `signoff/kunoff.toml` ended in SIGNOFF PASS with its six planted faults caught (bias start-up, header clamp, late wake, rail clamp of the logic, DAC reference, model limit), and so did the other two configurations. Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 2073d4f on a fresh clone (8 cores, with an empty HOME), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows come from the real-number model with parameters from block runs of those same netlists, and the model agreement rows compare it with a transistor calibration at +8 mV, +3 mV and -12 mV. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the search block's two routed parts with their extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual and lock rows with mismatch take five fixed-seed samples at each corner with the kit's mismatch models, the ripple row and one model row five at typ, and every other row is nominal. In that run the other two configurations ended in SIGNOFF PASS. `signoff/kunoff.toml` caught its six planted faults (bias start-up, header clamp, late wake, rail clamp of the logic, DAC reference, model limit) and passed every row but the flow's, and ended in SIGNOFF FAIL: its flow bench had not finished after the 20 minutes that it then had, so the two slack rows, `flow_route`, `flow_idd_cal` and the goal `idd_calibrating_ip_ua` have no figure in that run ("not measured" below). The bench now has 45 minutes. The flow's figures given in the text come from `signoff sim signoff/kunoff.toml flow` on the same commit. Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
 
-Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep bench's whole IP at transistor level: the channel, the search block's routed always-on cells as the kit's transistor netlists, and the header cell, whose clamp holds the switched rail at 0 V asleep and whose off current bounds what the switched part can draw. The bench leaves the rail to the circuit (1.40 uA at fast, of which 0.82 uA is the always-on part with CLK running and 0.09 uA the header). Calibrating, `supply_calibrating` is the cal bench's channel, and the search block's own current comes from the flow's power analysis of its routed parts (`flow_idd_cal`, typical Liberty corner). The goal `idd_calibrating_ip_ua` holds their sum, 174.9 uA, to the specification's 260 uA.
+Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep bench's whole IP at transistor level: the channel, the search block's routed always-on cells as the kit's transistor netlists, and the header cell, whose clamp holds the switched rail at 0 V asleep and whose off current bounds what the switched part can draw. The bench leaves the rail to the circuit (1.40 uA at fast, of which 0.82 uA is the always-on part with CLK running and 0.09 uA the header). Calibrating, `supply_calibrating` is the cal bench's channel, and the search block's own current comes from the flow's power analysis of its routed parts (`flow_idd_cal`, typical Liberty corner). The goal `idd_calibrating_ip_ua` holds their sum to the specification's 260 uA: 178.0 uA, from the 126.23 uA of that run's cal bench and the 51.76 uA of the flow command below, which the run itself did not give.
 
 ### The channel, `signoff/kunoff.toml`
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 6.9476 | mV | slow vos=0.008 sample 1 | 0.17617 | 6.9476 | met on the schematic |
-| Calibration at the typical corner, ±8 mV input offset | at most 15 | 3.1622 | mV | typ vos=-0.008 | 1.7679 | 3.1622 | met on the schematic |
-| Calibration at every corner, ±8 mV input offset | at most 15 | 3.1622 | mV | typ vos=-0.008 | 0.49772 | 3.1622 | met on the schematic |
+| Residual output offset after calibration, ±8 mV input offset, fixed-seed mismatch | at most 15 | 5.9797 | mV | fast vos=-0.008 sample 1 | 0.48584 | 5.9797 | met on the schematic |
+| Calibration at the typical corner, ±8 mV input offset | at most 15 | 2.6382 | mV | typ vos=-0.008 | 2.356 | 2.6382 | met on the schematic |
+| Calibration at every corner, ±8 mV input offset | at most 15 | 2.9336 | mV | fast vos=0.008 | 0.41469 | 2.9336 | met on the schematic |
 | Enable to a locked code within the residual | at most 10 | 7.3524 | us | typ vos=0.008 | 7.1523 | 7.3524 | met on the schematic |
-| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.80619 | us | slow vos=0.008 | 0.51128 | 0.80619 | met on the schematic |
-| Channel gain | at least 37, at most 43 | 40.652 | dB | slow | 39.556 | 40.652 | met on the schematic |
-| -3 dB bandwidth into 1 pF | at least 2 | 2.4005 | MHz | slow | 2.4005 | 3.1358 | met on the schematic |
-| Supply current while calibrating | at most 260 | 125.3 | uA | typ vos=-0.008 | 125.18 | 125.3 | met on the schematic |
-| Supply current asleep, code held | at most 3 | 1.3994 | uA | fast | 0.10127 | 1.3994 | met on the schematic |
-| Bias within 2 % of its final current after EN | at most 1 | 0.36609 | us | slow | 0.32538 | 0.36609 | met on the schematic |
+| Wake with the held code, output within 15 mV of its calibrated value | at most 2 | 0.79204 | us | slow vos=0.008 | 0.50189 | 0.79204 | met on the schematic |
+| Channel gain | at least 37, at most 43 | 40.649 | dB | slow | 39.556 | 40.649 | met on the schematic |
+| -3 dB bandwidth into 1 pF | at least 2 | 2.402 | MHz | slow | 2.402 | 3.1359 | met on the schematic |
+| Supply current while calibrating | at most 260 | 126.23 | uA | typ vos=-0.008 | 126.1 | 126.23 | met on the schematic |
+| Supply current asleep, code held | at most 3 | 1.3997 | uA | fast | 0.10127 | 1.3997 | met on the schematic |
+| Bias within 2 % of its final current after EN | at most 1 | 0.44645 | us | slow | 0.30176 | 0.44645 | met on the schematic |
 | Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | typ | 1 | 1 | met on the schematic |
-| Model final code against the transistor run | at most 12 | 1 | LSB | slow vos=0.008 | 0 | 1 | met on the schematic |
-| Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.6331 | mV | slow | 2.932 | 3.6331 | met on the schematic |
+| Model final code against the transistor run | at most 12 | 2 | LSB | fast vos=0.008 | 1 | 2 | met on the schematic |
+| Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.9295 | mV | slow | 3.3308 | 3.9295 | met on the schematic |
 | Self-checking bench of the search block around the model | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3404 | ns | typ | 0.3404 | 0.3404 | met |
-| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.0752 | ns | typ | 0.0752 | 0.0752 | met |
-| Violations left by the router | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 | 5.2478 | mV | typ sample 2 | 2.5806 | 5.2478 | missed on the schematic (stretch) |
-| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 27.686 | uV | fast | 21.904 | 27.686 | met on the schematic (stretch) |
+| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| Violations left by the router | at most 0 |  |  |  |  |  | not measured |
+| Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 | 5.2405 | mV | typ sample 5 | 3.2312 | 5.2405 | missed on the schematic (stretch) |
+| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 27.687 | uV | fast | 21.918 | 27.687 | met on the schematic (stretch) |
 | Supply current of the header cell asleep, from 1 us after HEADER_OFF rises to the end of a 100 ms sleep | at most 0.1 | 0.090606 | uA | fast | 4.8726e-05 | 0.090606 | met on the schematic |
 | Switched rail at the end of a 100 ms sleep, from a full rail | at most 5 | 0.024383 | mV | fast | -0.001521 | 0.024383 | met on the schematic |
-| Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 2.8315 | mV | slow vos=0.008 | 0.9291 | 2.8315 | met on the schematic |
-| Output moved with the code held, supply and temperature moved anywhere in their ranges, ±8 mV input offset | at most 15 | 13.728 | mV | typ vos=-0.008 | 11.85 | 13.728 | met on the schematic |
-| Wake with the held code after the supply fell from 1.20 V to 1.08 V asleep, output within 15 mV of its calibrated value | at most 2 | 0.72828 | us | typ vos=0.008 | 0.72828 | 0.72828 | met on the schematic |
+| Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 6.263 | mV | slow vos=0.008 | 0.90446 | 6.263 | met on the schematic |
+| Output moved with the code held, supply and temperature moved anywhere in their ranges, ±8 mV input offset | at most 15 | 11.57 | mV | fast vos=0.008 | 6.9133 | 11.57 | met on the schematic |
+| Output moved with the code held, calibrated and woken anywhere on 1.08, 1.20 and 1.32 V by -40 to 85 C in 12.5 C steps, ±8 mV input offset | at most 15 | 11.766 | mV | fast vos=0.008 | 9.3165 | 11.766 | met on the schematic |
+| Wake with the held code after the supply fell from 1.20 V to 1.08 V asleep, output within 15 mV of its calibrated value | at most 2 | 0.71657 | us | typ vos=0.008 | 0.71657 | 0.71657 | met on the schematic |
 | LOCK after a wake with the held code, from EN | at most 2 | 1.6524 | us | typ vos=0.008 | 1.6523 | 1.6524 | met on the schematic |
-| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 0.84617 | us | slow vos=0.008 | 0.84617 | 1.1411 | met on the schematic |
-| Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 7.9524 | us | typ vos=0.008 sample 1 | 7.1523 | 7.9524 | met on the schematic |
-| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis | at most 260 | 49.582 | uA | typ | 49.582 | 49.582 | met (stretch) |
+| Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 0.86032 | us | slow vos=0.008 | 0.86032 | 1.1504 | met on the schematic |
+| Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 7.7524 | us | typ vos=0.008 sample 3 | 7.1523 | 7.7524 | met on the schematic |
+| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis | at most 260 |  | uA |  |  |  | not measured (stretch) |
 | Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 4 | LSB | typ vos=-0.012 | 1 | 4 | met on the schematic |
-| Model final code against the transistor run, +3 and -12 mV input offset, fixed-seed mismatch | at most 12 | 2 | LSB | typ vos=0.003 sample 5 | 0 | 2 | met on the schematic |
+| Model final code against the transistor run, +3 and -12 mV input offset, fixed-seed mismatch | at most 12 | 2 | LSB | typ vos=-0.012 sample 4 | 0 | 2 | met on the schematic |
 
-In the same run, the nominal cal runs at the typical corner lock codes 538 (-8 mV) and 1512 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, an earlier design run once outside CI with `signoff sim`).
+In the same run, the nominal cal runs at the typical corner lock codes 544 (-8 mV) and 1506 (+8 mV). A run at +20 mV, beyond the DAC range, ended at code 2047 with OVR and LOCK 5.25 us after EN (typ, schematic, an earlier design run once outside CI with `signoff sim`).
 
 ### The drawn comparator, `signoff/kunoff_comparator.toml`
 
@@ -84,15 +85,15 @@ The block benches run at nine crossings of the ranges that the three sign-off co
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Channel gain | at least 37, at most 43 | 41.38 | dB | ss_high_cold | 38.676 | 41.38 | met on the schematic |
-| Channel gain within 1.5 dB of the specification's limits | at least 38.5, at most 41.5 | 41.38 | dB | ss_high_cold | 38.676 | 41.38 | met on the schematic |
-| -3 dB bandwidth into 1 pF | at least 2 | 2.4122 | MHz | ss_high_cold | 2.4122 | 3.1573 | met on the schematic |
-| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 30.013 | uV | ss_low_hot | 20.292 | 30.013 | met on the schematic (stretch) |
-| Supply current asleep, code held | at most 3 | 1.112 | uA | ff_low_hot | 0.10134 | 1.112 | met on the schematic |
+| Channel gain | at least 37, at most 43 | 41.378 | dB | ss_high_cold | 38.678 | 41.378 | met on the schematic |
+| Channel gain within 1.5 dB of the specification's limits | at least 38.5, at most 41.5 | 41.378 | dB | ss_high_cold | 38.678 | 41.378 | met on the schematic |
+| -3 dB bandwidth into 1 pF | at least 2 | 2.413 | MHz | ss_high_cold | 2.413 | 3.1574 | met on the schematic |
+| Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 30.031 | uV | ss_low_hot | 20.293 | 30.031 | met on the schematic (stretch) |
+| Supply current asleep, code held | at most 3 | 1.1122 | uA | ff_low_hot | 0.10134 | 1.1122 | met on the schematic |
 | Supply current of the header cell asleep, from 1 us after HEADER_OFF rises to the end of a 100 ms sleep | at most 0.1 | 0.084897 | uA | ff_low_hot | 4.8726e-05 | 0.084897 | met on the schematic |
 | Switched rail at the end of a 100 ms sleep, from a full rail | at most 5 | 0.027912 | mV | ff_low_hot | -0.0018477 | 0.027912 | met on the schematic |
-| Bias within 2 % of its final current after EN | at most 1 | 0.39094 | us | ff_passives_wcs | 0.22914 | 0.39094 | met on the schematic |
-| Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | tt_hot | 1 | 1 | met on the schematic |
+| Bias within 2 % of its final current after EN | at most 1 | 0.41673 | us | ss_passives_bcs | 0.24181 | 0.41673 | met on the schematic |
+| Bias current after a slow supply ramp over the current after an EN toggle | at least 0.98, at most 1.02 | 1 |  | ff_low_hot | 1 | 1 | met on the schematic |
 | Offset DAC in the channel: DNL at the 127/128 and 1023/1024 steps within 2 LSB, gate line within 0.5 % in 1.4 us | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
 | Bias and gain stages in the channel: load drops, tail and pair voltages, bleed and DAC cell saturation within budget | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
 | Comparator decisions, strobe timing and sleep | at most 0 | 0 |  | ff_low_hot | 0 | 0 | met on the schematic |
@@ -127,7 +128,7 @@ EN low turns off the analog blocks and the clock receiver, stops the search bloc
 
 The wake bench (`benches/wake.sp`) calibrates, sleeps for 1 us and wakes with CAL low. The header's clamp takes the switched rail under 5 mV within 50 ns of EN's fall, and the bench prints the rail at the wake (under 0.03 mV at every corner). Asleep both outputs sit at VDD, so the differential output is near 0 V, inside its band, and on its own it would read a channel that never wakes as settled. The measure (`settle.tcl wake`) therefore holds three signals to a band around their own means over the last 0.5 us before sleep: the differential output within 15 mV, and the drop of OUTP and of OUTN below VDD each within 50 mV. It judges the drops rather than the outputs so that a supply that moves asleep is not read as an unsettled output. Each output moves 0.21 V (fast) to 0.27 V (slow) between VDD and its value at a good wake, and each enters its 50 mV band before the differential output enters its own, so the band changes no figure of a good wake. The wake has settled at the last instant at which any of the three is outside its band, in the 4.05 us that the bench runs after the wake (the measure asks for 4 us at least), and the measure fails without a figure when a signal ends outside its band or LOCK did not rise before the sleep. The planted fault `tests/faults/vbp_wire_load_six_picofarads.patch` writes the VBP wire load as 6p, so the outputs come back late after each wake while the differential output stays in its band. On it the measure reads 2.62 us at slow, and 0.97 us (typ) and 0.70 us (fast), which pass (`signoff sim signoff/kunoff.toml wake` on a patched copy of 4cd3b81, schematics with the extracted comparator).
 
-A held code serves wherever the supply and the temperature go between calibration and wake, within 1.08 to 1.32 V and -40 to 85 C. The drift bench (`benches/drift.sp`) finds the code that nulls the output on operating points of kunoff_core at the corner's own supply and temperature, then runs it at 1.08, 1.20 and 1.32 V and from -40 to 85 C in 12.5 C steps, the supply alone, the temperature alone and both. The row `held_code_moved` holds the largest move of the output to 15 mV at every corner and ±8 mV, and the row `held_code_drift` a 10 C step. The bench `benches/wake_supply.sp` calibrates the whole channel at typ, lowers the supply to 1.08 V over 1 us while EN is low and wakes with CAL low, and its row `wake_supply_moved` holds the wake to 2 us. In the run under Results the held code moves the output by at most 13.7 mV (typ, -8 mV, 1.32 V and -40 C) and the wake after the supply move settles in 0.73 us, on the schematics with the extracted comparator. The correction bows over temperature by about 1.5 %, so a move across the whole temperature range takes most of the 15 mV (`doc/design_notes.md`, Held code over supply and temperature).
+A held code serves wherever the supply and the temperature go between calibration and wake, within 1.08 to 1.32 V and -40 to 85 C, wherever in those ranges the calibration took place. The drift bench (`benches/drift.sp`) finds the code that nulls the output on operating points of kunoff_core at the corner's own supply and temperature, then runs it at 1.08, 1.20 and 1.32 V and from -40 to 85 C in 12.5 C steps, the supply alone, the temperature alone and both. The row `held_code_moved` holds the largest move of the output to 15 mV at every corner and ±8 mV, and the row `held_code_drift` a 10 C step. The drift_grid bench (`benches/drift_grid.sp`) lets the calibration fall on any point of that grid as well: it reads the output at two codes on each of the 33 points, finds each point's held code and the move of every pair of points on that linear model, and runs the three worst pairs with their own search. Its row `held_code_anywhere` holds the largest move to 15 mV at every corner and ±8 mV. The bench `benches/wake_supply.sp` calibrates the whole channel at typ, lowers the supply to 1.08 V over 1 us while EN is low and wakes with CAL low, and its row `wake_supply_moved` holds the wake to 2 us. In the run under Results the held code moves the output by at most 11.57 mV from the corner's own calibration and 11.77 mV from a calibration anywhere on the grid (both fast, +8 mV), and the wake after the supply move settles in 0.72 us, on the schematics with the extracted comparator. The correction Idac/gm1 still bows over temperature by about 1 %, and the bias puts the bow's lowest point inside the range at every corner (`doc/design_notes.md`, Held code over supply and temperature).
 
 | Port | Direction | Description |
 |---|---|---|
@@ -184,17 +185,17 @@ All figures here come from the model, with parameters from block runs on the sch
 
 | Corner | Model code | Transistor code | code_error_lsb | dac_range_mv | dac_lsb_uv | Sweep residual_mv |
 |---|---|---|---|---|---|---|
-| typ | 1512 | 1512 | 0 | ±16.80 | 16.42 | 2.93 |
-| slow | 1471 | 1472 | 1 | ±18.30 | 17.88 | 3.63 |
-| fast | 1550 | 1551 | 1 | ±15.54 | 15.18 | 3.58 |
+| typ | 1505 | 1506 | 1 | ±17.03 | 16.63 | 3.67 |
+| slow | 1463 | 1464 | 1 | ±18.61 | 18.18 | 3.93 |
+| fast | 1549 | 1551 | 2 | ±15.58 | 15.22 | 3.33 |
 
-The rows come from the model and sweep benches in the `.ci/run` of commit 6171dbe. A model bench takes about 3 min, nearly all of it the transistor calibration, and a sweep about 1 min, with three runs sharing three cores.
+The rows come from the model and sweep benches in the `.ci/run` of commit 2073d4f. A model bench takes about 3 min, nearly all of it the transistor calibration, and a sweep about 1 min, with three runs sharing three cores.
 
-The ripple bench at typ with the five mismatch samples gives a spread of 2.58 to 5.25 mV in the same run (3.02 to 4.79 mV in `signoff sim signoff/kunoff.toml ripple --corner typ` at commit 0d425fd, on the earlier bias), so the stretch row `ripple_spread` (at most 2 mV) is missed. The spread is the input noise's, about two to three output LSB (1.7 mV each at typ) over 16 calibrations, and not the ripple's. The measured supply terms are small (ks from -8.5e-5 to 3.8e-5 over the samples, 10 mV of ripple giving under 1 uV at the input against a 16.6 uV LSB). With ks and kc doubled in a copy of the parameter file of sample 3 (`vvp` of the ripple bench run by hand on that file, outside CI), the same bench moved one of the 16 codes (1506 to 1505) and left the spread at 4.79 mV, and for sample 4 it stayed at 3.02 mV. With them 100 times larger the spread reads 12.87 mV (sample 3) and 6.47 mV (sample 4), so the supply path is live but doubling does not move the figure.
+The ripple bench at typ with the five mismatch samples gives a spread of 3.23 to 5.24 mV in the same run (3.02 to 4.79 mV in `signoff sim signoff/kunoff.toml ripple --corner typ` at commit 0d425fd, on the earlier bias), so the stretch row `ripple_spread` (at most 2 mV) is missed. The spread is the input noise's, about two to three output LSB (1.7 mV each at typ) over 16 calibrations, and not the ripple's. The measured supply terms are small (ks from -8.5e-5 to 3.8e-5 over the samples, 10 mV of ripple giving under 1 uV at the input against a 16.6 uV LSB). With ks and kc doubled in a copy of the parameter file of sample 3 (`vvp` of the ripple bench run by hand on that file, outside CI), the same bench moved one of the 16 codes (1506 to 1505) and left the spread at 4.79 mV, and for sample 4 it stayed at 3.02 mV. With them 100 times larger the spread reads 12.87 mV (sample 3) and 6.47 mV (sample 4), so the supply path is live but doubling does not move the figure.
 
 ## Bench run times
 
-The whole `.ci/run` of 6171dbe took 58.5 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 47.9 min and its six faults 9.0 min, the crossings' rows 37.6 min and the comparator's configuration 2.2 min beside them. In that run, with up to 16 runs sharing the 8 cores, a drift run took 94 s to 165 s (it visits 33 to 37 operating points after its search), the wake after the supply move 403 s, a startup run 64 s to 68 s and a nominal cal run about 8 min. The runs at 062c31d and 1164c2c, on fresh clones, gave the same tables and took 45.7 min (the channel's rows 35.7 min and its faults 8.7 min, the crossings 28.0 min and the comparator 1.7 min) and 44.6 min (35.9, 7.3, 27.8 and 1.7 min). The runs of the same benches swing around the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
+The whole `.ci/run` of 2073d4f took 86.0 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 66.6 min and its six faults 17.3 min, the crossings' rows 41.9 min and the comparator's configuration 3.0 min beside them, and it failed on the flow bench's time-out (see Results). In that run, with up to 16 runs sharing the 8 cores, a drift run took 119 s to 175 s, a drift_grid run 623 s to 749 s (117 operating points), the wake after the supply move 609 s, a startup run 62 s to 71 s and a nominal cal run 539 s to 619 s. The whole runs at 062c31d to 7aa8711, before drift_grid, took 38.9 to 58.5 min, among them 45.7 min at 062c31d (the channel's rows 35.7 min and its faults 8.7 min, the crossings 28.0 min and the comparator 1.7 min) and 44.6 min at 1164c2c (35.9, 7.3, 27.8 and 1.7 min). In the run of 2073d4f the crossings' rows, whose benches did not change, took 41.9 min against 24.1 to 37.6 min, so that run's machine was slower as well. CI is over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
 
 Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit c65355c, from each run folder's creation to its log's last write, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples. The model bench's time is nearly all its transistor calibration, and the flow's is ORFS with its detailed routing.
 
@@ -240,7 +241,7 @@ The logic bench (`benches/kunoff_logic_tb.sv`, run by `benches/logic_bench.tcl`)
 
 The reset bench (`benches/kunoff_reset_tb.sv`, `benches/reset_bench.tcl`) holds RST_N with every other input unknown or toggling, RAIL_UP included, then lets RAIL_UP follow HEADER_OFF, and counts the outputs that are X or Z. It runs the RTL with the kit's `sg13g2_slgcp_1` and `sg13g2_dlhrq_1`, and a netlist that Yosys (`read_slang` with SYNTHESIS defined, so the X model stays out) maps onto sg13g2_stdcell in the same run, both with the kit's cell models.
 
-`flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1512 at +8 mV, 538 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit 4699cd1 the worst slack was 0.317 ns (slow) and 0.100 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 49.8 uA calibrating (49.82 and 49.70 uA toward 1508 and 540, the codes locked then). The same command on the tree that moved the targets to 1512 and 538, after the bias change, gave 50.50 and 48.84 uA, against 49.58 and 49.45 uA toward the old codes in the `.ci/run` of 1164c2c, so the search block's figure in the tables under Results, from the run of 6171dbe, is 0.9 uA low. The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
+`flow/flow.tcl` runs the kit's stock OpenROAD flow on the search block's two parts as two blocks: the always-on part (`kunoff_search_aon`, on VDD) and the switched part (`kunoff_search_core`, on the rail behind the header). Both take `flow/config.mk` (with `KUNOFF_PART=aon` or `core`) and an SDC of their own (`flow/kunoff_search_aon.sdc`, `flow/kunoff_search_core.sdc`), in which a line that crosses between the parts leaves its source within 40 ns and reaches the other part at 60 ns of the 100 ns period. The always-on part has a fixed 100 um core 20 um inside its die, for the platform's power ring, and no port buffers, and the flow fails if the free clock reaches any of its cells but the clock gate. The flow times both routed parts with their extracted parasitics at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with 5 % derates, and each figure is the worse of the two parts. The calibrating current is the sum of both parts' power at the typical Liberty corner on the switching of the two routed netlists in Icarus, connected as in the RTL with RAIL_UP following HEADER_OFF (`flow/kunoff_search_activity.v`). The calibration runs toward each code that the design locks at typ (1506 at +8 mV, 544 at -8 mV), and the larger current counts. In `signoff sim signoff/kunoff.toml flow` at commit 4699cd1 the worst slack was 0.317 ns (slow) and 0.100 ns (fast), both hold in the always-on part, with no router violation, and the search block drew 49.8 uA calibrating (49.82 and 49.70 uA toward 1508 and 540, the codes locked then). On commit 2073d4f, whose typical locks are 1506 and 544, the same command gave the same slacks (0.3404 ns slow, 0.0752 ns fast) with no router violation, and 48.67 and 51.76 uA toward the two codes, so the search block draws 51.8 uA calibrating. Its switched part's detailed routing clears its last violation in its 19th iteration, and the whole command took 11.7 min with few runs beside it. The flow also prints the always-on part's Liberty current asleep, which leaves out the leakage hot at the fast corner. AVG has no synchroniser, so it must be held while EN is high, as every bench holds it.
 
 The sleep bench (`benches/sleep.sp`) holds the search block at transistor level. It simulates the channel, the cells of the routed always-on part as the kit's transistor netlists (`build/aon/kunoff_search_aon.spice`, which `make all` routes and writes with `flow/spice_instances.tcl`), and the header cell, whose rail is left to the circuit. As in the channel's decks, 10 pF and an always-off NMOS of 1200 um stand in for the switched cells' rail capacitance and leakage, and the lines from the switched part leave kit buffers on that rail, so they follow it as the switched part's own cells would. Asleep the header's clamp holds the rail at VSS, and the header's off current, which then flows through the clamp, bounds what the switched part can draw. The bench writes code 1706 with its valid flag through the isolated write lines, drops EN, and averages the supply current from 2 to 3.5 us with CLK at 10 MHz. It prints `idd_ua` only if the latches still hold the code, and beside it the always-on part's share (`idd_always_on_ua`) and the header's (`idd_header_ua`). The figures below come from the sleep runs of the `.ci/run` of commit 6171dbe, at each corner of `signoff/kunoff.toml` and `signoff/crossings.toml`, on the schematic header, the routed always-on cells at transistor level and the extracted comparator.
 
