@@ -28,9 +28,9 @@ Every analog block is sg13_lv MOS and kit resistors, from 1.08 to 1.32 V over -4
 
 ## Results
 
-The figures below come from the `.ci/run` of commit 2073d4f on a fresh clone (8 cores, with an empty HOME), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows come from the real-number model with parameters from block runs of those same netlists, and the model agreement rows compare it with a transistor calibration at +8 mV, +3 mV and -12 mV. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the search block's two routed parts with their extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual and lock rows with mismatch take five fixed-seed samples at each corner with the kit's mismatch models, the ripple row and one model row five at typ, and every other row is nominal. In that run the other two configurations ended in SIGNOFF PASS. `signoff/kunoff.toml` caught its six planted faults (bias start-up, header clamp, late wake, rail clamp of the logic, DAC reference, model limit) and passed every row but the flow's, and ended in SIGNOFF FAIL: its flow bench had not finished after the 20 minutes that it then had, so the two slack rows, `flow_route`, `flow_idd_cal` and the goal `idd_calibrating_ip_ua` have no figure in that run ("not measured" below). The bench now has 45 minutes. The flow's figures given in the text come from `signoff sim signoff/kunoff.toml flow` on the same commit. Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
+The figures below come from the `.ci/run` of commit 42241f4 on a fresh clone (8 cores, with an empty HOME), in ngspice 45, with the comparator's extracted layout (capacitance only, from `signoff`'s Magic extraction) and the schematics of every other block, with their estimated wire loads. The model rows come from the real-number model with parameters from block runs of those same netlists, and the model agreement rows compare it with a transistor calibration at +8 mV, +3 mV and -12 mV. The logic rows come from Icarus runs of the RTL and of a synthesised netlist, and the flow rows from the search block's two routed parts with their extracted parasitics. signoff labels the transistor and model rows "on the schematic" because most blocks are schematics. Each table is that run's `spec/table.md`. The residual and lock rows with mismatch take five fixed-seed samples at each corner with the kit's mismatch models, the ripple row and one model row five at typ, and every other row is nominal. In that run all three configurations ended in SIGNOFF PASS, and `signoff/kunoff.toml` caught its six planted faults (bias start-up, header clamp, late wake, rail clamp of the logic, DAC reference, model limit). Its circuits and benches are those of 2073d4f, whose `.ci/run` gave the same figures but no flow figures, as its flow bench timed out. The project's CI run of 42241f4 failed, because its model sweep gave no figure, most likely at its time-out of 5 minutes then (`doc/design_notes.md`, CI time). Only the stretch row `ripple_spread` is missed, which gates nothing and is listed in `signoff/pending`.
 
-Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep bench's whole IP at transistor level: the channel, the search block's routed always-on cells as the kit's transistor netlists, and the header cell, whose clamp holds the switched rail at 0 V asleep and whose off current bounds what the switched part can draw. The bench leaves the rail to the circuit (1.40 uA at fast, of which 0.82 uA is the always-on part with CLK running and 0.09 uA the header). Calibrating, `supply_calibrating` is the cal bench's channel, and the search block's own current comes from the flow's power analysis of its routed parts (`flow_idd_cal`, typical Liberty corner). The goal `idd_calibrating_ip_ua` holds their sum to the specification's 260 uA: 178.0 uA, from the 126.23 uA of that run's cal bench and the 51.76 uA of the flow command below, which the run itself did not give.
+Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep bench's whole IP at transistor level: the channel, the search block's routed always-on cells as the kit's transistor netlists, and the header cell, whose clamp holds the switched rail at 0 V asleep and whose off current bounds what the switched part can draw. The bench leaves the rail to the circuit (1.40 uA at fast, of which 0.82 uA is the always-on part with CLK running and 0.09 uA the header). Calibrating, `supply_calibrating` is the cal bench's channel, and the search block's own current comes from the flow's power analysis of its routed parts (`flow_idd_cal`, typical Liberty corner). The goal `idd_calibrating_ip_ua` holds their sum to the specification's 260 uA: 177.99 uA in that run, from the 126.23 uA of its cal bench and the 51.76 uA of its flow bench.
 
 ### The channel, `signoff/kunoff.toml`
 
@@ -51,9 +51,9 @@ Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep ben
 | Worst residual on the model over input offsets from -8 to +8 mV | at most 15 | 3.9295 | mV | slow | 3.3308 | 3.9295 | met on the schematic |
 | Self-checking bench of the search block around the model | at most 0 | 0 |  | typ | 0 | 0 | met on the schematic |
 | Outputs unknown after reset, in Icarus | at most 0 | 0 |  | typ | 0 | 0 | met |
-| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| Violations left by the router | at most 0 |  |  |  |  |  | not measured |
+| Worst setup or hold slack at the slow Liberty corner, 5 % derate | at least 0 | 0.3404 | ns | typ | 0.3404 | 0.3404 | met |
+| Worst setup or hold slack at the fast Liberty corner, 5 % derate | at least 0 | 0.0752 | ns | typ | 0.0752 | 0.0752 | met |
+| Violations left by the router | at most 0 | 0 |  | typ | 0 | 0 | met |
 | Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model | at most 2 | 5.2405 | mV | typ sample 5 | 3.2312 | 5.2405 | missed on the schematic (stretch) |
 | Input-referred noise from 1 kHz to 2 MHz, estimated from .noise | at most 60 | 27.687 | uV | fast | 21.918 | 27.687 | met on the schematic (stretch) |
 | Supply current of the header cell asleep, from 1 us after HEADER_OFF rises to the end of a 100 ms sleep | at most 0.1 | 0.090606 | uA | fast | 4.8726e-05 | 0.090606 | met on the schematic |
@@ -65,7 +65,7 @@ Both supply rows hold the search block. Asleep, `supply_asleep` is the sleep ben
 | LOCK after a wake with the held code, from EN | at most 2 | 1.6524 | us | typ vos=0.008 | 1.6523 | 1.6524 | met on the schematic |
 | Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 0.86032 | us | slow vos=0.008 | 0.86032 | 1.1504 | met on the schematic |
 | Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 7.7524 | us | typ vos=0.008 sample 3 | 7.1523 | 7.7524 | met on the schematic |
-| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis | at most 260 |  | uA |  |  |  | not measured (stretch) |
+| Supply current of the search block calibrating, typical Liberty corner, flow's power analysis | at most 260 | 51.764 | uA | typ | 51.764 | 51.764 | met (stretch) |
 | Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 4 | LSB | typ vos=-0.012 | 1 | 4 | met on the schematic |
 | Model final code against the transistor run, +3 and -12 mV input offset, fixed-seed mismatch | at most 12 | 2 | LSB | typ vos=-0.012 sample 4 | 0 | 2 | met on the schematic |
 
@@ -189,13 +189,13 @@ All figures here come from the model, with parameters from block runs on the sch
 | slow | 1463 | 1464 | 1 | ±18.61 | 18.18 | 3.93 |
 | fast | 1549 | 1551 | 2 | ±15.58 | 15.22 | 3.33 |
 
-The rows come from the model and sweep benches in the `.ci/run` of commit 2073d4f. A model bench takes about 3 min, nearly all of it the transistor calibration, and a sweep about 1 min, with three runs sharing three cores.
+The rows come from the model and sweep benches in the `.ci/run` of commit 42241f4. A model run there took 7.6 to 12.5 min, nearly all of it the transistor calibration, and a sweep run 4.5 to 5.0 min (its block runs, then 132 model calibrations), beside the channel's other runs.
 
 The ripple bench at typ with the five mismatch samples gives a spread of 3.23 to 5.24 mV in the same run (3.02 to 4.79 mV in `signoff sim signoff/kunoff.toml ripple --corner typ` at commit 0d425fd, on the earlier bias), so the stretch row `ripple_spread` (at most 2 mV) is missed. The spread is the input noise's, about two to three output LSB (1.7 mV each at typ) over 16 calibrations, and not the ripple's. The measured supply terms are small (ks from -8.5e-5 to 3.8e-5 over the samples, 10 mV of ripple giving under 1 uV at the input against a 16.6 uV LSB). With ks and kc doubled in a copy of the parameter file of sample 3 (`vvp` of the ripple bench run by hand on that file, outside CI), the same bench moved one of the 16 codes (1506 to 1505) and left the spread at 4.79 mV, and for sample 4 it stayed at 3.02 mV. With them 100 times larger the spread reads 12.87 mV (sample 3) and 6.47 mV (sample 4), so the supply path is live but doubling does not move the figure.
 
 ## Bench run times
 
-The whole `.ci/run` of 2073d4f took 86.0 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 66.6 min and its six faults 17.3 min, the crossings' rows 41.9 min and the comparator's configuration 3.0 min beside them, and it failed on the flow bench's time-out (see Results). In that run, with up to 16 runs sharing the 8 cores, a drift run took 119 s to 175 s, a drift_grid run 623 s to 749 s (117 operating points), the wake after the supply move 609 s, a startup run 62 s to 71 s and a nominal cal run 539 s to 619 s. The whole runs at 062c31d to 7aa8711, before drift_grid, took 38.9 to 58.5 min, among them 45.7 min at 062c31d (the channel's rows 35.7 min and its faults 8.7 min, the crossings 28.0 min and the comparator 1.7 min) and 44.6 min at 1164c2c (35.9, 7.3, 27.8 and 1.7 min). In the run of 2073d4f the crossings' rows, whose benches did not change, took 41.9 min against 24.1 to 37.6 min, so that run's machine was slower as well. CI is over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
+The whole `.ci/run` of 42241f4 took 89.7 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 68.2 min and its six faults 19.9 min, the crossings' rows 44.1 min and the comparator's configuration 3.2 min beside them. In that run, with up to 16 runs sharing the 8 cores, a drift run took 2.2 to 3.2 min, a drift_grid run 10.6 to 12.1 min (117 operating points), the wake after the supply move 9.4 min, a startup run 1.1 to 1.3 min and a nominal cal run 9.1 to 9.5 min. The project's CI run of the same commit took 99.9 min and failed on the model sweep (see Results). `.ci/run` now gives the channel 18 job slots, so that the late-wake fault, which ran alone for the last 14 min of that run, gets three cores. The whole runs at 062c31d to 7aa8711, before drift_grid, took 38.9 to 58.5 min, among them 45.7 min at 062c31d (the channel's rows 35.7 min and its faults 8.7 min, the crossings 28.0 min and the comparator 1.7 min) and 44.6 min at 1164c2c (35.9, 7.3, 27.8 and 1.7 min). CI is over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
 
 Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit c65355c, from each run folder's creation to its log's last write, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples. The model bench's time is nearly all its transistor calibration, and the flow's is ORFS with its detailed routing.
 

@@ -3,7 +3,7 @@
 
 kunoff is a digitally calibrated DC-offset cancellation channel for the readout of a duty-cycled sensor, on IHP SG13G2. Two NMOS gain stages give 40 dB into 1 pF. When the channel wakes, a comparator senses the sign of the output offset, a successive-approximation search sets an 11-bit code, and a PMOS current DAC steers the correction into the loads of the first stage. An input offset of up to ±8 mV is cancelled to a 15 mV output residual within 10 us. The code is held through sleep, so a later wake needs no new search after any move of the supply within 1.08 to 1.32 V and of the temperature within -40 to 85 C since the calibration, and the output is back within 2 us.
 
-Every figure below comes from the .ci/run of commit 2073d4f on a fresh clone, except the four flow figures, which come from `signoff sim signoff/kunoff.toml flow` on the same commit because the flow bench of that run did not finish within its 20 minutes. Transistor figures are ngspice runs of the whole channel with the comparator's extracted layout (capacitance only) and the schematics of the other blocks. Model figures come from the real-number model, whose parameters are taken from block runs of the same transistors at the same corner.
+Every figure below comes from the .ci/run of commit 42241f4 on a fresh clone. Transistor figures are ngspice runs of the whole channel with the comparator's extracted layout (capacitance only) and the schematics of the other blocks. Model figures come from the real-number model, whose parameters are taken from block runs of the same transistors at the same corner.
 
 ## Block diagram
 
@@ -80,6 +80,8 @@ Each corner column gives the worst value at that corner over the offsets that th
 | Violations left by the router | at most 0 | 0 | not run | not run |  |  |  | routed layout, OpenSTA |
 | Spread of the 16-fold averaged code under 10 mV of supply ripple at 100 kHz, on the model (stretch) | at most 2 | 5.241 | not run | not run | 5.241 | 0.9534 | mV | model |
 | Input-referred noise from 1 kHz to 2 MHz, estimated from .noise (stretch) | at most 60 | 25.39 | 21.92 | 27.69 |  |  | uV | schematics, extracted comparator |
+| Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 4 | 4 | 2 |  |  | LSB | model against the transistors |
+| Model final code against the transistor run, +3 and -12 mV input offset, fixed-seed mismatch | at most 12 | 2 | not run | not run | 2 | 0.6992 | LSB | model against the transistors |
 | Supply current of the header cell asleep, from 1 us after HEADER_OFF rises to the end of a 100 ms sleep | at most 0.1 | 0.001581 | 4.873e-05 | 0.09061 |  |  | uA | header schematic |
 | Switched rail at the end of a 100 ms sleep, from a full rail | at most 5 | -0.0001629 | -0.001521 | 0.02438 |  |  | mV | header schematic |
 | Output moved by a 10 C step with the code held, +8 mV input offset | at most 15 | 0.9045 | 6.263 | 2.238 |  |  | mV | schematics, extracted comparator |
@@ -90,8 +92,6 @@ Each corner column gives the worst value at that corner over the offsets that th
 | Lead of LOCK over the output's settling after a wake with the held code | at least 0.5 | 0.9426 | 0.8603 | 1.03 |  |  | us | schematics, extracted comparator |
 | Enable to a locked code, ±8 mV input offset, fixed-seed mismatch | at most 10 | 7.752 | 7.552 | 7.552 | 7.752 | 0.2044 | us | schematics, extracted comparator |
 | Supply current of the search block calibrating, typical Liberty corner, flow's power analysis (stretch) | at most 260 | 51.76 | not run | not run |  |  | uA | routed layout, OpenSTA |
-| Model final code against the transistor run, +3 and -12 mV input offset | at most 12 | 4 | 4 | 2 |  |  | LSB | model against the transistors |
-| Model final code against the transistor run, +3 and -12 mV input offset, fixed-seed mismatch | at most 12 | 2 | not run | not run | 2 | 0.6992 | LSB | model against the transistors |
 
 The supply current of the whole IP, each at its worst corner, holds the search block too. Calibrating, the search block's current comes from the flow's power analysis of its routed parts at the typical Liberty corner. Asleep, the header cell clamps the switched part's rail to VSS. The sleep bench simulates the always-on cells as the kit's transistor netlists and the header cell with a stand-in for the switched cells' leakage and rail capacitance, and leaves the rail to the circuit, so the header's off current through its clamp bounds what the switched part can draw:
 
@@ -148,6 +148,8 @@ A wake with CAL low and a held code drives the DAC as the switched part leaves r
 | LOCK after a held-code wake, us | 1.652 | 1.652 | 1.652 |
 
 ## Curves
+
+The curves come from runs of their own, which `make plots` (`scripts/plots.tcl`) makes on the same circuits: the ac bench at the three corners, the cal bench at typ and +8 mV, and the sweep bench at typ.
 
 Gain against frequency at the three corners (transistors):
 
