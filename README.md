@@ -195,7 +195,7 @@ The ripple bench at typ with the five mismatch samples gives a spread of 3.23 to
 
 ## Bench run times
 
-The whole `.ci/run` of 42241f4 took 89.7 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 68.2 min and its six faults 19.9 min, the crossings' rows 44.1 min and the comparator's configuration 3.2 min beside them. In that run, with up to 16 runs sharing the 8 cores, a drift run took 2.2 to 3.2 min, a drift_grid run 10.6 to 12.1 min (117 operating points), the wake after the supply move 9.4 min, a startup run 1.1 to 1.3 min and a nominal cal run 9.1 to 9.5 min. The project's CI run of the same commit took 99.9 min and failed on the model sweep (see Results). `.ci/run` now gives the channel 18 job slots, so that the late-wake fault, which ran alone for the last 14 min of that run, gets three cores. The whole runs at 062c31d to 7aa8711, before drift_grid, took 38.9 to 58.5 min, among them 45.7 min at 062c31d (the channel's rows 35.7 min and its faults 8.7 min, the crossings 28.0 min and the comparator 1.7 min) and 44.6 min at 1164c2c (35.9, 7.3, 27.8 and 1.7 min). CI is over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
+The whole `.ci/run` of 42241f4 took 89.7 min on 8 cores, with the channel's configuration on 12 job slots beside the others on 4: the channel's rows 68.2 min and its six faults 19.9 min, the crossings' rows 44.1 min and the comparator's configuration 3.2 min beside them. In that run, with up to 16 runs sharing the 8 cores, a drift run took 2.2 to 3.2 min, a drift_grid run 10.6 to 12.1 min (117 operating points), the wake after the supply move 9.4 min, a startup run 1.1 to 1.3 min and a nominal cal run 9.1 to 9.5 min. The project's CI run of the same commit took 99.9 min and failed on the model sweep (see Results). The `.ci/run` of 45fa6fc, with the same figures, gave the channel 18 job slots and took 91.3 min, so it is back on 12 (`doc/design_notes.md`, CI time). The whole runs at 062c31d to 7aa8711, before drift_grid, took 38.9 to 58.5 min, among them 45.7 min at 062c31d (the channel's rows 35.7 min and its faults 8.7 min, the crossings 28.0 min and the comparator 1.7 min) and 44.6 min at 1164c2c (35.9, 7.3, 27.8 and 1.7 min). CI is over the 45 min budget, so `signoff/pending` keeps ci_time, and `doc/design_notes.md` (CI time) gives the earlier runs. The table below is from the older run of c65355c, before the search block's split, and is a record, not a test.
 
 Each run uses one ngspice thread. The times below are the wall-clock times of single runs in the `.ci/run` of commit c65355c, from each run folder's creation to its log's last write, where signoff ran up to eight runs at a time on this machine. They are a record, not a test. A cal run stops 1.52 us after LOCK, and each corner's cal figure spans the two nominal runs and the ten mismatch samples. The model bench's time is nearly all its transistor calibration, and the flow's is ORFS with its detailed routing.
 

@@ -400,20 +400,20 @@ Yosys maps `rtl/kunoff_search_aon.sv` alone (typical Liberty) onto 51 and2_1, 12
 
 ## CI time
 
-`.ci/run` runs the channel's configuration beside the other two, which take their turns, because signoff gives each of a configuration's faults its cores divided by the number of faults for the whole fault phase, a corner at a time, and most of the channel's faults end within minutes. The channel took 12 job slots up to 42241f4, so that the late-wake fault got two cores, and takes 18 now, so that it gets three; the others take 4, on an 8-core machine. Times are wall-clock, from `.ci/run` on a fresh clone with an empty HOME, and each phase's time is signoff's own.
+`.ci/run` runs the channel's configuration beside the other two, which take their turns, because signoff gives each of a configuration's faults its cores divided by the number of faults for the whole fault phase, a corner at a time, and most of the channel's faults end within minutes. The channel takes 12 job slots, so that the late-wake fault gets two cores, and the others 4, on an 8-core machine (18 slots at 45fa6fc). Times are wall-clock, from `.ci/run` on a fresh clone with an empty HOME, and each phase's time is signoff's own.
 
-| Configuration and phase | be79f41 | 3adf8d8 | 85d06bb | 4cd3b81 | 6171dbe | 062c31d | 1164c2c | 2073d4f | 42241f4 |
-|---|---|---|---|---|---|---|---|---|---|
-| build and `make test` | 1.0 min | 1.7 min | 1.3 min | 1.5 min | 1.7 min | 1.3 min | 1.4 min | 2.0 min | 1.6 min |
-| crossings, rows (beside the channel) | 29.3 min | 39.9 min | 29.5 min | 31.8 min | 37.6 min | 28.0 min | 27.8 min | 41.9 min | 44.1 min |
-| comparator, all checks | 1.4 min | 1.0 min | 1.8 min | 2.0 min | 2.2 min | 1.7 min | 1.7 min | 3.0 min | 3.2 min |
-| channel, rows | 35.8 min | 42.0 min | 35.9 min | 38.4 min | 47.9 min | 35.7 min | 35.9 min | 66.6 min | 68.2 min |
-| channel, faults | 8.7 min | 9.9 min | 9.6 min | 10.6 min | 9.0 min | 8.7 min | 7.3 min | 17.3 min | 19.9 min |
-| whole run | 45.5 min, failed | 53.6 min, failed | 46.9 min, passed | 50.4 min, failed | 58.5 min, passed | 45.7 min, passed | 44.6 min, passed | 86.0 min, failed | 89.7 min, passed |
+| Configuration and phase | be79f41 | 3adf8d8 | 85d06bb | 4cd3b81 | 6171dbe | 062c31d | 1164c2c | 2073d4f | 42241f4 | 45fa6fc |
+|---|---|---|---|---|---|---|---|---|---|---|
+| build and `make test` | 1.0 min | 1.7 min | 1.3 min | 1.5 min | 1.7 min | 1.3 min | 1.4 min | 2.0 min | 1.6 min | 2.4 min |
+| crossings, rows (beside the channel) | 29.3 min | 39.9 min | 29.5 min | 31.8 min | 37.6 min | 28.0 min | 27.8 min | 41.9 min | 44.1 min | 69.1 min |
+| comparator, all checks | 1.4 min | 1.0 min | 1.8 min | 2.0 min | 2.2 min | 1.7 min | 1.7 min | 3.0 min | 3.2 min | 2.6 min |
+| channel, rows | 35.8 min | 42.0 min | 35.9 min | 38.4 min | 47.9 min | 35.7 min | 35.9 min | 66.6 min | 68.2 min | 75.9 min |
+| channel, faults | 8.7 min | 9.9 min | 9.6 min | 10.6 min | 9.0 min | 8.7 min | 7.3 min | 17.3 min | 19.9 min | 12.9 min |
+| whole run | 45.5 min, failed | 53.6 min, failed | 46.9 min, passed | 50.4 min, failed | 58.5 min, passed | 45.7 min, passed | 44.6 min, passed | 86.0 min, failed | 89.7 min, passed | 91.3 min, passed |
 
 The run at 85d06bb, with the cal bench's trtol at 7 and the startup bench's step capped, passed every configuration and wrote the datasheet, 1.9 min over the 45 min budget. The held-code rows added six drift runs of 33 to 37 operating points each and one wake run, the startup bench runs 25 us longer, and the cal bench has more breakpoints at its edges. The run at 6171dbe passed every configuration in 58.5 min, and the run at 062c31d, whose circuits and benches give the same figures, in 45.7 min, 0.7 min over the budget. The run at 1164c2c, which changed documents alone, passed in 44.6 min. The machine's pace swings by a quarter between runs, and one run under the budget does not close that, so `ci_time` stays in `signoff/pending`. The run at 4cd3b81 failed on the three items under First CI run on the new bias. The run at 2073d4f, which added the six drift_grid runs, failed because the flow bench had not finished after its 20 minutes: the switched part's detailed routing keeps one violation through its single-threaded repair passes and had reached its 16th iteration. Alone, `signoff sim signoff/kunoff.toml flow` on the same commit cleared the violation in the 19th iteration and took 11.7 min, so the bench now has 45 minutes. Every other row of that run passed and its faults were caught, while its crossings' rows, on unchanged benches, took 41.9 min, so the machine was slower than in any earlier run.
 
-The project's own CI run of 42241f4 failed after 99.9 min, where the run in the table passed in 89.7 min. Its row `model_sweep` had no figure, so the two model faults that it guards could catch nothing. The part of its log that was kept does not show the sweep runs' own lines, but in the run in the table the sweep bench's block runs and its 132 model calibrations had taken 4.5 to 5.0 min a corner against a time-out of 5 min, and the whole run was 11 % faster, so a time-out is the likely cause. `make plots` had failed the same way when it ran beside a `.ci/run` (its sweep run timed out). The time-outs of the model benches are now at least twice their longest runs in the run in the table (model 30 min, sweep and ripple 15 min), and cal and drift_grid take the default of 30 min. In the same run the late-wake fault ran alone for the last 14 of the fault phase's 19.9 min, in three rounds of two wake runs, while the other configurations had ended, and the 16 runs of `model_agreement_off_fit` started last among the rows (46 to 61 min) and set the end of the rows at 68.2 min. The channel now takes 18 job slots, so that the fault gets three cores and two rounds, and those two rows come first among the configuration's own rows. With 22 jobs on 8 cores each run takes longer while the crossings run, which the time-outs above allow for. `make plots` on the unloaded machine then redrew the datasheet plots (see Datasheet).
+The project's own CI run of 42241f4 failed after 99.9 min, where its run in the table passed in 89.7 min. Its row `model_sweep` had no figure, so the two model faults that it guards could catch nothing. The part of its log that was kept does not show the sweep runs' own lines, but in that run the sweep bench's block runs and its 132 model calibrations had taken 4.5 to 5.0 min a corner against a time-out of 5 min, and the whole run was 11 % faster, so a time-out is the likely cause. `make plots` had failed the same way when it ran beside a `.ci/run` (its sweep run timed out). The time-outs of the model benches are now at least twice their longest runs in that run (model 30 min, sweep and ripple 15 min), and cal and drift_grid take the default of 30 min. In the same run the late-wake fault ran alone for the last 14 of the fault phase's 19.9 min, in three rounds of two wake runs, while the other configurations had ended, and the 16 runs of `model_agreement_off_fit` started last among the rows (46 to 61 min) and set the end of the rows at 68.2 min. Those two rows now come first among the configuration's own rows. At 45fa6fc the channel took 18 job slots, so that the fault got three cores and two rounds: its fault phase took 12.9 min, but with 22 jobs on 8 cores every run of the rows was slower (cal runs 15.5 to 17.7 min against 9.1 to 10.7, model runs 17.6 to 19.4 min against 7.6 to 12.5, the sweep 6.9 to 8.0 min, the flow bench 36.5 of its 45 min against 20.2), the rows took 75.9 min, the crossings 69.1 min, and the whole run 91.3 min against 89.7, with the same figures in every row. The drift_grid runs, now after the model rows, started last (33 min after the first model run). The channel is back on 12 slots, which leave the flow bench and the model runs further from their time-outs. `make plots` on the unloaded machine then redrew the datasheet plots (see Datasheet).
 
 The channel's faults at be79f41, each rerunning its row on two cores: bias start-up 3.1 min, DAC reference 2.6 min, header clamp 10 s, model limit 2.5 min, rail clamp (logic) 1.5 min and the late wake 8.7 min. In the rows, the 36 cal runs and the 19 transistor calibrations of the model bench took 78 % of the slot time (12,666 s and 6,435 s of about 24,500 s).
 
